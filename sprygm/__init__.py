@@ -1,0 +1,1 @@
+"""Sprygm: sizing, netlists, layout and sign-off inputs for the qsmult current multiplier (SKY130)."""

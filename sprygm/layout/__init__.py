@@ -1,0 +1,1 @@
+"""Sprygm's own layout: rule values, device primitives, placement, routing, cells and checks."""

@@ -1,0 +1,71 @@
+"""Cells of qsmult drawn from the sizing record: matched groups inside guard rings.
+
+A matched group is one row of identical fingers in a pattern (common centroid or interdigitated,
+with a dummy at each end), routed by route.py and closed in a guard ring of the right tap.
+"""
+import klayout.db as db
+
+from . import rules as R
+from .devices import box, guard_ring, layer, mos_row, finger_width
+from .route import draw_tracks, route_row
+
+
+def label(cell: db.Cell, metal: str, b: db.Box, text: str):
+    """A port: pin shape and text on the metal, in the top cell."""
+    cell.shapes(layer(cell.layout(), f"{metal}_pin")).insert(b)
+    c = b.center()
+    cell.shapes(layer(cell.layout(), f"{metal}_label")).insert(db.Text(text, db.Trans(c.x, c.y)))
+
+
+def matched_group(layout: db.Layout, name: str, kind: str, w_finger: int, l: int, pattern: str,
+                  nets: dict, supply: str) -> db.Cell:
+    """One row of fingers in `pattern` with every terminal routed to its net, inside a guard ring.
+
+    nets: {device letter: {'d': net, 'g': net, 's': net}}; dummies ('D') tie every terminal to
+    `supply` (VSS for nfet rows, VDD for pfet rows), which is also the ring's net.
+    """
+    top = layout.create_cell(name)
+    row, fingers = mos_row(layout, f"{name}_row", kind, w_finger, l, pattern)
+    top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
+    terminals = []
+    for f in fingers:
+        tn = nets[f.device] if f.device else {"d": supply, "g": supply, "s": supply}
+        for t in ("s", "d", "g"):
+            _, b = f.ports[t]
+            side = "top" if t == "g" else "bottom"
+            terminals.append((b.center().x, b, tn[t], side))
+    row_right = fingers[-1].x + finger_width(l)
+    tracks, links = route_row(top, terminals, w_finger, row_right)
+    # Everything the ring must enclose: the row with its implant, the tracks, the links.
+    inner = db.Box(-R.SDM_ENC_DIFF, -R.SDM_ENC_DIFF, row_right + R.SDM_ENC_DIFF, w_finger + R.SDM_ENC_DIFF)
+    for t in tracks.values():
+        inner += t.box
+    inner = inner.enlarged(R.RING_GAP, R.RING_GAP)
+    inner = db.Box(*(R.snap(v) if v >= 0 else -R.snap(-v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
+    ring = guard_ring(layout, f"{name}_ring", "ptap" if kind == "nfet" else "ntap", inner)
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    ring_x = inner.left - R.RING_WIDTH // 2
+    draw_tracks(top, tracks, x_left=inner.left - R.RING_WIDTH, supply=supply, ring_x=ring_x)
+    # Ports: one per net, on its first track; the supply on the ring.
+    done = set()
+    for (side, net), t in tracks.items():
+        if net in done or net == supply:
+            continue
+        done.add(net)
+        b = t.box
+        label(top, "met2", db.Box(b.left, b.bottom, b.left + R.TRACK, b.top), net)
+    _, rb = ring.ports["ring"]
+    label(top, "met1", db.Box(rb.left, rb.center().y - 200, rb.right, rb.center().y + 200), supply)
+    return top
+
+
+def write_gds(cell: db.Cell, path):
+    """Write `cell` flat: Magic derives device types per cell, so implants must lie in the same
+    cell as the diffusion they dope."""
+    layout = cell.layout()
+    cell.flatten(True)
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.select_all_cells = False
+    opts.select_cell(cell.cell_index())
+    layout.write(str(path), opts)
