@@ -1,0 +1,297 @@
+"""Sprygm's own layout checks, read from a built cell's GDS (never from the generator's intent).
+
+- guard ring: every transistor's diffusion island lies in the hole of a closed tap ring of the
+  right kind (NMOS: p+ tap outside any n-well; PMOS: n+ tap inside the n-well), and its bulk
+  reaches the supply through the tap;
+- matching: the pair's named devices share one gate-area centroid (common centroid), or the
+  mirror's named devices alternate along their row (interdigitated);
+- dummies: each row of fingers ends at both ends in a finger with gate, source and drain on the
+  supply (VSS for NMOS, VDD for PMOS).
+
+Devices come from KLayout's MOS4 extractor with the kit's connectivity, so a device is known by
+the nets its terminals reach, and nets by the labels on met1 and met2.
+
+    python -m sprygm.layout.checks GDS [GDS ...]
+"""
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import rules as R
+
+# Centroid tolerance, nm. A symmetric drawing on the 5 nm grid puts both centroids on the same
+# point up to half-grid rounding of gate centres; moving any one finger of an n-finger device by
+# one slot shifts its centroid by pitch/n, and even the least pitch (1.32 um: a 0.72 um finger at
+# L = 0.15 um plus the 0.6 um gap) over 64 fingers is 20 nm. 10 nm lies between the two.
+CENTROID_TOL_NM = 10
+
+# How each cell's named devices must be matched (plan 3.6): the squaring pair is common centroid,
+# the mirrors are interdigitated.
+MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated"}
+
+KIND = {"NMOS": "nfet", "PMOS": "pfet"}
+SUPPLY = {"nfet": "VSS", "pfet": "VDD"}
+GDS_MAGIC = b"\x00\x06\x00\x02"      # the HEADER record every GDSII stream starts with
+
+
+class CheckError(Exception):
+    """The GDS cannot be checked: missing, not GDS, garbled, no single top cell, no devices."""
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str           # 'nfet' or 'pfet'
+    x: float            # gate centre, nm
+    y: float
+    w: float            # nm
+    l: float            # nm
+    nets: dict          # terminal ('s', 'g', 'd', 'b') -> net name ('$n' when unlabelled)
+    rows: tuple         # (bottom, top) of the gate, nm: fingers sharing it form a row
+
+    def sd(self):
+        return {self.nets["s"], self.nets["d"]}
+
+    def describe(self):
+        n = self.nets
+        return f"{self.name} at x={self.x / 1000:.3f} um (S={n['s']} G={n['g']} D={n['d']})"
+
+
+@dataclass
+class Extracted:
+    path: Path
+    name: str           # the top cell
+    regions: dict       # layer name -> flat merged Region
+    devices: list
+
+
+def read(path) -> Extracted:
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    with open(path, "rb") as f:
+        if f.read(4) != GDS_MAGIC:
+            raise CheckError(f"{path}: not a GDS stream")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        raise CheckError(f"{path}: unreadable GDS: {e}") from None
+    if abs(layout.dbu - R.DBU_UM) > 1e-12:
+        raise CheckError(f"{path}: database unit {layout.dbu} um, Sprygm's GDS is in {R.DBU_UM} um")
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells, need exactly one")
+    top = layout.cell(tops[0])
+    idx = {n: layout.find_layer(*ld) for n, ld in R.LAYERS.items()}
+    # The bulk of NMOS devices is the substrate: a layer of the cell's extent minus the n-well.
+    sub_idx = layout.layer()
+    top.shapes(sub_idx).insert(top.bbox().enlarged(1000, 1000))
+    flat = {n: db.Region(db.RecursiveShapeIterator(layout, top, i)).merged() if i is not None else db.Region()
+            for n, i in idx.items() if not n.endswith(("_label", "_pin"))}
+    devices = _extract(layout, top, idx, sub_idx, flat)
+    if not devices:
+        raise CheckError(f"{path}: no transistors in {top.name}")
+    return Extracted(path, top.name, flat, devices)
+
+
+def _extract(layout, top, idx, sub_idx, flat) -> list:
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    spare = layout.layer()      # stands in for a layer the GDS lacks
+    m = {n: l2n.make_layer(idx[n] if idx[n] is not None else spare, n)
+         for n in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "nsdm", "psdm")}
+    texts = {n: l2n.make_text_layer(idx[n] if idx[n] is not None else spare, n) for n in ("met1_label", "met2_label")}
+    sub = l2n.make_layer(sub_idx, "sub")
+    nw = m["nwell"]
+    ndiff = (m["diff"] & m["nsdm"]) - nw
+    pdiff = m["diff"] & m["psdm"] & nw
+    ngate, pgate = ndiff & m["poly"], pdiff & m["poly"]
+    nsd, psd = ndiff - ngate, pdiff - pgate
+    ptap, ntap = (m["tap"] & m["psdm"]) - nw, m["tap"] & m["nsdm"] & nw
+    bulk = sub - nw
+    for n, r in (("ngate", ngate), ("pgate", pgate), ("nsd", nsd), ("psd", psd),
+                 ("ptap", ptap), ("ntap", ntap), ("bulk", bulk)):
+        l2n.register(r, n)
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": m["poly"], "W": bulk})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": psd, "G": pgate, "P": m["poly"], "W": nw})
+    stack = ("poly", "licon", "li", "mcon", "met1", "via", "met2")
+    for a, b in zip(stack, stack[1:]):
+        l2n.connect(m[a], m[b])
+    for r in (nsd, psd, ptap, ntap):
+        l2n.connect(r, m["licon"])
+    l2n.connect(ptap, bulk)
+    l2n.connect(ntap, nw)
+    for r in [m[n] for n in stack] + [nsd, psd, ptap, ntap, bulk, nw]:
+        l2n.connect(r)
+    l2n.connect(m["met1"], texts["met1_label"])
+    l2n.connect(m["met2"], texts["met2_label"])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        return []
+    gates = flat["poly"] & flat["diff"]
+    dbu = layout.dbu
+    devices = []
+    for d in circuit.each_device():
+        nets = {}
+        for t in d.device_class().terminal_definitions():
+            net = d.net_for_terminal(t.id())
+            nets[t.name.lower()] = net.expanded_name() if net else "(open)"
+        # The extractor places a device at its gate's centre; the gate polygon gives the row.
+        c = d.trans.disp
+        x, y = c.x / dbu, c.y / dbu
+        hit = gates.interacting(db.Region(db.Box(int(x) - 1, int(y) - 1, int(x) + 1, int(y) + 1)))
+        gb = hit.bbox()
+        devices.append(Device(d.expanded_name(), KIND[d.device_class().name], x, y,
+                              d.parameter("W") * 1000, d.parameter("L") * 1000, nets, (gb.bottom, gb.top)))
+    return devices
+
+
+def guard_ring(ex: Extracted) -> list:
+    """Each transistor's diffusion island in the hole of a closed ring of the right tap, its bulk on
+the supply."""
+    r = ex.regions
+    gates = r["poly"] & r["diff"]
+    ngate = (gates & r["nsdm"]) - r["nwell"]
+    pgate = gates & r["psdm"] & r["nwell"]
+    fails = []
+    odd = gates - ngate - pgate
+    if not odd.is_empty():
+        fails.append(f"{odd.count()} gate(s) neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
+    prings = (r["tap"] & r["psdm"]).merged().not_interacting(r["nwell"])
+    nrings = (r["tap"] & r["nsdm"]).merged().inside(r["nwell"])
+    for kind, gate, rings, ring_name in (("NMOS", ngate, prings, "p+ tap ring outside nwell"),
+                                         ("PMOS", pgate, nrings, "n+ tap ring inside nwell")):
+        islands = r["diff"].interacting(gate)
+        # A ring cut open has no hole, so nothing can be inside it.
+        outside = islands.not_inside(rings.holes())
+        for p in outside.each():
+            b = p.bbox()
+            fails.append(f"{kind} diffusion at ({b.left / 1000:.3f}, {b.bottom / 1000:.3f}) um "
+                         f"is not inside a closed {ring_name}")
+    # A ring that is drawn but not contacted leaves the bulk floating.
+    for d in ex.devices:
+        if d.nets["b"] != SUPPLY[d.kind]:
+            fails.append(f"{d.describe()} has its bulk on {d.nets['b']}, not on {SUPPLY[d.kind]}")
+    return fails
+
+
+def matched(ex: Extracted, drains: dict) -> dict:
+    """{device letter: [fingers]}, a device known by the net on its drain (or source: the extractor
+    does not tell them apart)."""
+    return {k: [d for d in ex.devices if net in d.sd()] for k, net in drains.items()}
+
+
+def centroids(ex: Extracted, drains: dict) -> dict:
+    """{device letter: (x, y) in nm}, the gate-area centroid of each named device."""
+    out = {}
+    for k, fingers in matched(ex, drains).items():
+        a = sum(d.w * d.l for d in fingers)
+        if a:
+            out[k] = (sum(d.w * d.l * d.x for d in fingers) / a, sum(d.w * d.l * d.y for d in fingers) / a)
+    return out
+
+
+def centroid_offset(ex: Extracted, drains: dict) -> float:
+    """Largest distance (nm) between any named device's centroid and the first one's."""
+    c = list(centroids(ex, drains).values())
+    return max(((x - c[0][0]) ** 2 + (y - c[0][1]) ** 2) ** 0.5 for x, y in c)
+
+
+def common_centroid(ex: Extracted, drains: dict) -> list:
+    fails = [f"no finger of device {k} (drain {drains[k]})" for k, f in matched(ex, drains).items() if not f]
+    if fails:
+        return fails
+    off = centroid_offset(ex, drains)
+    if off > CENTROID_TOL_NM:
+        c = centroids(ex, drains)
+        where = ", ".join(f"{k} at ({x / 1000:.3f}, {y / 1000:.3f})" for k, (x, y) in c.items())
+        fails.append(f"centroids {off:.0f} nm apart (tolerance {CENTROID_TOL_NM} nm): {where} um")
+    return fails
+
+
+def interdigitated(ex: Extracted, drains: dict) -> list:
+    """Along each row, no two neighbouring fingers of the named devices belong to one device."""
+    m = matched(ex, drains)
+    fails = [f"no finger of device {k} (drain {drains[k]})" for k, f in m.items() if not f]
+    owner = {id(d): k for k, fingers in m.items() for d in fingers}
+    for row in _rows(ex).values():
+        seq = "".join(owner[id(d)] for d in row if id(d) in owner)
+        for i in range(len(seq) - 1):
+            if seq[i] == seq[i + 1]:
+                fails.append(f"row order {seq}: two neighbouring fingers of {seq[i]}")
+                break
+    return fails
+
+
+def _rows(ex: Extracted) -> dict:
+    rows = {}
+    for d in ex.devices:
+        rows.setdefault((d.kind, d.rows), []).append(d)
+    return {k: sorted(v, key=lambda d: d.x) for k, v in rows.items()}
+
+
+def is_dummy(d: Device) -> bool:
+    s = SUPPLY[d.kind]
+    return d.nets["g"] == s and d.nets["s"] == s and d.nets["d"] == s
+
+
+def dummies(ex: Extracted) -> list:
+    fails = []
+    for (kind, (y0, y1)), row in _rows(ex).items():
+        for end, d in (("left", row[0]), ("right", row[-1])):
+            if not is_dummy(d):
+                fails.append(f"{kind} row y={y0 / 1000:.3f}..{y1 / 1000:.3f} um ends {end} in {d.describe()}, "
+                             f"not a dummy on {SUPPLY[kind]}")
+    return fails
+
+
+def check(ex: Extracted, rec: dict) -> list:
+    """[(check name, failures, note)] for one cell, the matched devices named by the record."""
+    from .. import netlist
+    out = [("guard_ring", guard_ring(ex), ""), ("dummies", dummies(ex), "")]
+    style = MATCHING.get(ex.name)
+    if style is None or ex.name not in rec:
+        out.append(("matching", [f"cell {ex.name} is not in the sizing record"], ""))
+        return out
+    drains = {k: n["d"] for k, n in netlist.group_nets(ex.name, rec).items()}
+    if style == "centroid":
+        out.append(("common_centroid", common_centroid(ex, drains), ""))
+    else:
+        fails = interdigitated(ex, drains)
+        note = "" if fails else f"centroid offset {centroid_offset(ex, drains):.0f} nm (information)"
+        out.append(("interdigitated", fails, note))
+    return out
+
+
+def main(argv) -> int:
+    from .. import sizing
+    if not argv:
+        print("usage: python -m sprygm.layout.checks GDS [GDS ...]", file=sys.stderr)
+        return 2
+    try:
+        rec = sizing.load()
+    except sizing.SizingError as e:
+        print(f"FAIL record: {e}")
+        return 1
+    bad = 0
+    for p in argv:
+        try:
+            ex = read(p)
+        except CheckError as e:
+            print(f"FAIL {p} read: {e}")
+            bad += 1
+            continue
+        for name, fails, note in check(ex, rec):
+            if fails:
+                bad += 1
+                print(f"FAIL {ex.name} {name}: {'; '.join(fails)}")
+            else:
+                print(f"PASS {ex.name} {name}" + (f": {note}" if note else ""))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

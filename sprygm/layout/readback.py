@@ -1,0 +1,83 @@
+"""Read a built cell's GDS back and compare its devices with the sizing record.
+
+Each extracted transistor is named by its terminal nets as sprygm.netlist.group_nets names the
+record's devices (a dummy has gate, source and drain on the supply); then its kind, W per finger
+and L must be the record's, and each device must have as many fingers as the record's pattern
+gives it, dummies included.
+
+    python -m sprygm.layout.readback [--gds DIR] [--record FILE]
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from .. import netlist, sizing
+from . import rules as R
+from .build import CELLS
+from .checks import CheckError, is_dummy, read
+
+# Sizes are drawn on the 5 nm grid, so a drawn size either equals the record's or is at least one
+# grid step off: half a step separates the two whatever the extractor's float rounding.
+SIZE_TOL_NM = R.GRID / 2
+
+
+def identify(dev, nets: dict) -> str:
+    """The record's letter for an extracted device ('D' for a dummy, '' if none fits)."""
+    if is_dummy(dev):
+        return "D"
+    for k, n in nets.items():
+        if dev.nets["g"] == n["g"] and dev.sd() == {n["s"], n["d"]}:
+            return k
+    return ""
+
+
+def readback(gds, cell: str, rec: dict) -> list:
+    """Failure strings (empty = the drawn cell is the record's)."""
+    try:
+        ex = read(gds)
+    except CheckError as e:
+        return [str(e)]
+    g = rec[cell]
+    fails = [] if ex.name == cell else [f"top cell is {ex.name}, expected {cell}"]
+    nets = netlist.group_nets(cell, rec)
+    want_w, want_l = sizing.nm(g["w_finger_um"]), sizing.nm(g["l_um"])
+    count = {}
+    for d in ex.devices:
+        k = identify(d, nets)
+        if not k:
+            fails.append(f"{d.describe()} is no device of [{cell}]")
+            continue
+        count[k] = count.get(k, 0) + 1
+        if d.kind != g["kind"]:
+            fails.append(f"{d.describe()} is {d.kind}, record says {g['kind']}")
+        for what, got, want in (("W", d.w, want_w), ("L", d.l, want_l)):
+            if abs(got - want) > SIZE_TOL_NM:
+                fails.append(f"{d.describe()} {what} = {got / 1000:.4f} um, record says {want / 1000:.4f} um")
+    for k in sorted(set(g["pattern"])):
+        want = g["pattern"].count(k)
+        if count.get(k, 0) != want:
+            who = "dummies" if k == "D" else f"fingers of {k}"
+            fails.append(f"{count.get(k, 0)} {who} drawn, record's pattern {g['pattern']} gives {want}")
+    return fails
+
+
+def main(argv) -> int:
+    ap = argparse.ArgumentParser(prog="python -m sprygm.layout.readback")
+    ap.add_argument("--gds", type=Path, default=sizing.ROOT / "build" / "gds", help="folder of <cell>.gds")
+    ap.add_argument("--record", type=Path, default=sizing.RECORD)
+    a = ap.parse_args(argv)
+    try:
+        rec = sizing.load(a.record)
+    except sizing.SizingError as e:
+        print(f"FAIL record: {e}")
+        return 1
+    bad = 0
+    for cell in CELLS:
+        fails = readback(a.gds / f"{cell}.gds", cell, rec)
+        bad += bool(fails)
+        print(f"FAIL {cell} readback: {'; '.join(fails)}" if fails else f"PASS {cell} readback")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

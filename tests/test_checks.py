@@ -1,0 +1,143 @@
+"""sprygm.layout.checks: clean cells pass; a cut ring, a moved centroid, a missing end dummy and
+unreadable inputs fail."""
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sprygm.layout import checks as C
+from sprygm.layout import rules as R
+
+CELLS = ("qsq_pair", "pmirror")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "sprygm.layout.checks", *map(str, args)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def edited_copy(src, dst, edit):
+    """Read `src`, let edit(layout, top) change it, write `dst`."""
+    layout = db.Layout()
+    layout.read(str(src))
+    edit(layout, layout.top_cell())
+    layout.write(str(dst))
+    return dst
+
+
+def named(ex, rec):
+    return {name: fails for name, fails, _ in C.check(ex, rec)}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clean_cell_passes_every_check(gds, rec, cell):
+    assert named(C.read(gds[cell]), rec) == {"guard_ring": [], "dummies": [],
+                                             "common_centroid" if cell == "qsq_pair" else "interdigitated": []}
+
+
+def test_cli_passes_clean_cells(gds):
+    r = cli(gds["qsq_pair"], gds["pmirror"])
+    assert r.returncode == 0, r.stdout
+    assert len([l for l in r.stdout.splitlines() if l.startswith("PASS")]) == 6
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_cut_open_fails(gds, tmp_path, cell):
+    def cut(layout, top):
+        shapes = top.shapes(layout.find_layer(*R.LAYERS["tap"]))
+        tap = db.Region(shapes)
+        b = tap.bbox()
+        cy = b.center().y
+        # Across the whole width of the ring's left side.
+        shapes.clear()
+        shapes.insert(tap - db.Region(db.Box(b.left - 10, cy - 300, b.left + R.RING_WIDTH + 10, cy + 300)))
+    ex = C.read(edited_copy(gds[cell], tmp_path / "cut.gds", cut))
+    fails = C.guard_ring(ex)
+    assert len(fails) == 6 and all("closed" in f for f in fails)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ring_without_contacts_leaves_bulk_floating(gds, tmp_path, cell):
+    def uncontact(layout, top):
+        ring = db.Region(top.shapes(layout.find_layer(*R.LAYERS["tap"])))
+        licon = top.shapes(layout.find_layer(*R.LAYERS["licon"]))
+        for s in [s for s in licon.each() if not ring.interacting(db.Region(s.bbox())).is_empty()]:
+            licon.erase(s)
+    ex = C.read(edited_copy(gds[cell], tmp_path / "floating.gds", uncontact))
+    fails = C.guard_ring(ex)
+    assert len(fails) == 6 and all("bulk on $" in f for f in fails)
+
+
+@pytest.mark.parametrize("pattern", ["DAABBD", "DBBAAD", "DABABD", "DBABAD"])
+def test_pair_centroid_off_by_a_finger_fails(build, rec, pattern):
+    fails = named(C.read(build("qsq_pair", pattern=pattern)), rec)["common_centroid"]
+    assert len(fails) == 1 and "centroids" in fails[0]
+
+
+def test_other_common_centroid_order_passes(build, rec):
+    assert named(C.read(build("qsq_pair", pattern="DBAABD")), rec)["common_centroid"] == []
+
+
+def test_mirror_fingers_side_by_side_fail_interdigitation(build, rec):
+    fails = named(C.read(build("pmirror", pattern="DAABBD")), rec)["interdigitated"]
+    assert fails and "neighbouring fingers of A" in fails[0]
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_row_without_end_dummy_fails(gds, tmp_path, end):
+    def drop_end_finger(layout, top):
+        shapes = top.shapes(layout.find_layer(*R.LAYERS["diff"]))
+        pick = min if end == "left" else max
+        shapes.erase(pick(shapes.each(), key=lambda s: s.bbox().left))
+    ex = C.read(edited_copy(gds["qsq_pair"], tmp_path / "nodummy.gds", drop_end_finger))
+    fails = C.dummies(ex)
+    assert len(fails) == 1 and f"ends {end} in" in fails[0] and "not a dummy" in fails[0]
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(C.CheckError, match="no such file"):
+        C.read(tmp_path / "none.gds")
+    assert cli(tmp_path / "none.gds").returncode != 0
+
+
+@pytest.mark.parametrize("content", [b"this is a text file, not GDS\n", b""])
+def test_garbled_gds_fails(tmp_path, content):
+    p = tmp_path / "garbled.gds"
+    p.write_bytes(content)
+    with pytest.raises(C.CheckError, match="not a GDS"):
+        C.read(p)
+    assert cli(p).returncode != 0
+
+
+def test_truncated_gds_fails(gds, tmp_path):
+    p = tmp_path / "cut.gds"
+    p.write_bytes(gds["qsq_pair"].read_bytes()[:300])
+    with pytest.raises(C.CheckError, match="unreadable"):
+        C.read(p)
+
+
+def test_gds_without_top_cell_fails(tmp_path):
+    p = tmp_path / "empty.gds"
+    db.Layout().write(str(p))
+    with pytest.raises(C.CheckError, match="0 top cells"):
+        C.read(p)
+    assert cli(p).returncode != 0
+
+
+def test_gds_without_devices_fails(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("qsq_pair")
+    top.shapes(layout.layer(*R.LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+    p = tmp_path / "nodev.gds"
+    layout.write(str(p))
+    with pytest.raises(C.CheckError, match="no transistors"):
+        C.read(p)
+    assert cli(p).returncode != 0
+
+
+def test_cli_fails_on_any_failure_among_good_files(gds, tmp_path):
+    r = cli(gds["qsq_pair"], tmp_path / "none.gds")
+    assert r.returncode != 0 and r.stdout.count("PASS") == 3

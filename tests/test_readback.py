@@ -1,0 +1,83 @@
+"""sprygm.layout.readback: the drawn devices are the record's; a wrong W, L or finger count, and
+unreadable inputs, fail."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sprygm import sizing
+from sprygm.layout.readback import readback
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def cli(*args, **kw):
+    return subprocess.run([sys.executable, "-m", "sprygm.layout.readback", *map(str, args)],
+                          capture_output=True, text=True, cwd=ROOT, **kw)
+
+
+@pytest.mark.parametrize("cell", ["qsq_pair", "pmirror"])
+def test_clean_cell_reads_back_as_the_record(gds, rec, cell):
+    assert readback(gds[cell], cell, rec) == []
+
+
+def test_cli_passes_clean_cells(gds):
+    r = cli("--gds", gds["qsq_pair"].parent)
+    assert r.returncode == 0 and r.stdout.count("PASS") == 2, r.stdout
+
+
+def test_planted_wrong_finger_w_fails(tmp_path):
+    """tests/faults/wrong_finger_w.patch draws the diffusion taller than W; the record is unchanged."""
+    for d in ("sprygm", "design"):
+        shutil.copytree(ROOT / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "wrong_finger_w.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    env = {**os.environ, "PYTHONPATH": str(tmp_path)}
+    subprocess.run([sys.executable, "-m", "sprygm", "layout"], cwd=tmp_path, env=env, check=True, capture_output=True)
+    r = cli("--gds", tmp_path / "build" / "gds", "--record", ROOT / "design" / "qsmult.sizing.toml")
+    assert r.returncode != 0
+    lines = r.stdout.splitlines()
+    assert len(lines) == 2 and all(l.startswith("FAIL") and " W = " in l and " L = " not in l for l in lines)
+
+
+@pytest.mark.parametrize("key,what", [("w_finger_um", "W"), ("l_um", "L")])
+def test_size_one_grid_step_off_fails_on_grid_passes(build, rec, key, what):
+    off = rec["qsq_pair"][key] + 0.005
+    p = build("qsq_pair", **{key: off})
+    fails = readback(p, "qsq_pair", rec)
+    assert len(fails) == 6 and all(f" {what} = " in f for f in fails)
+    assert readback(p, "qsq_pair", {**rec, "qsq_pair": {**rec["qsq_pair"], key: off}}) == []
+
+
+@pytest.mark.parametrize("pattern,msg", [("DABBD", "1 fingers of A drawn"), ("DDABBADD", "4 dummies drawn")])
+def test_wrong_finger_or_dummy_count_fails(build, rec, pattern, msg):
+    fails = readback(build("qsq_pair", pattern=pattern), "qsq_pair", rec)
+    assert len(fails) == 1 and msg in fails[0]
+
+
+def test_wrong_kind_fails(build, rec):
+    p = build("qsq_pair", kind="pfet")
+    assert any("is pfet, record says nfet" in f for f in readback(p, "qsq_pair", rec))
+
+
+def test_missing_gds_fails(tmp_path):
+    r = cli("--gds", tmp_path)
+    assert r.returncode != 0 and r.stdout.count("no such file") == 2
+
+
+def test_garbled_gds_fails(gds, tmp_path, rec):
+    (tmp_path / "qsq_pair.gds").write_text("not a layout\n")
+    shutil.copy(gds["pmirror"], tmp_path / "pmirror.gds")
+    assert readback(tmp_path / "qsq_pair.gds", "qsq_pair", rec) != []
+    r = cli("--gds", tmp_path)
+    assert r.returncode != 0 and "PASS pmirror" in r.stdout and "FAIL qsq_pair" in r.stdout
+
+
+def test_garbled_record_fails(gds, tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[qsq_pair\nkind = ")
+    r = cli("--gds", gds["qsq_pair"].parent, "--record", bad)
+    assert r.returncode != 0 and "FAIL record" in r.stdout
