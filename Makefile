@@ -37,7 +37,7 @@ check-layout: layout
 	$(PY) -m sprygm.layout.readback
 
 signoff: netlist layout
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
@@ -45,7 +45,7 @@ pending:
 
 test: netlist layout check-layout
 	$(PY) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 
 clean:
 	rm -rf build

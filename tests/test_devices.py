@@ -33,3 +33,15 @@ def test_finger_geometry_is_the_requested_w_and_l():
     gate = db.Region(f.cell.begin_shapes_rec(ly.layer(66, 20))) & db.Region(f.cell.begin_shapes_rec(ly.layer(65, 20)))
     b = gate.bbox()
     assert (b.width(), b.height()) == (16000, 2000)
+
+
+def test_short_gate_contact_head_keeps_poly4_from_diffusion():
+    # A Magic full-rule probe found the head (wider than a 0.15 um gate) sitting on the diffusion
+    # edge: field poly must stay poly.4 (75 nm) from diffusion. Just past the limit would be 70 nm.
+    ly = _layout()
+    f = devices.mos_finger(ly, "f", 420, 150)
+    sd = devices.sd_extension()
+    poly = db.Region(f.cell.begin_shapes_rec(ly.layer(66, 20)))
+    beside_gate = poly - db.Region(db.Box(sd, -10**6, sd + 150, 10**6))
+    assert not beside_gate.is_empty()
+    assert beside_gate.bbox().bottom >= 420 + 75

@@ -86,16 +86,18 @@ def mos_finger(layout: db.Layout, name: str, w: int, l: int, gate_contacts: int 
         ports[term] = ("met1", m)
     # Gate with its contact head above the diffusion.
     gx0, gx1 = sd, sd + l
-    box(cell, "poly", gx0, -R.POLY_ENDCAP, gx1, w + R.POLY_ENDCAP)
-    gc = (gx0 + gx1) // 2
-    head_w = max(l, R.LICON + 2 * R.LICON_POLY_ENC1)
+    # The gate stem rises at the gate's own width; only the head above it may be wider, so that
+    # no field poly comes within poly.4 of the diffusion.
+    box(cell, "poly", gx0, -R.POLY_ENDCAP, gx1, w + R.GATE_CONTACT_RISE)
+    gc = _down((gx0 + gx1) / 2)           # on the grid even where L/2 is not
+    half = R.snap(max(l, R.LICON + 2 * R.LICON_POLY_ENC1) / 2)
     ly0 = w + R.GATE_CONTACT_RISE
-    xs = _row(gc - head_w // 2 + R.LICON_POLY_ENC1, gc + head_w // 2 - R.LICON_POLY_ENC1,
+    xs = _row(gc - half + R.LICON_POLY_ENC1, gc + half - R.LICON_POLY_ENC1,
               R.LICON, R.LICON + R.LICON_SPACE)
     if len(xs) > gate_contacts:
         xs = xs[(len(xs) - gate_contacts) // 2:][:gate_contacts]
-    hx0, hx1 = min(gx0, R.snap(gc - head_w // 2)), max(gx1, R.snap(gc + head_w // 2))
-    box(cell, "poly", hx0, w, hx1, ly0 + R.LICON + R.LICON_POLY_ENC)
+    hx0, hx1 = min(gx0, gc - half), max(gx1, gc + half)
+    box(cell, "poly", hx0, ly0 - R.LICON_POLY_ENC, hx1, ly0 + R.LICON + R.LICON_POLY_ENC)
     for x in xs:
         box(cell, "licon", x, ly0, x + R.LICON, ly0 + R.LICON)
     ms = _row(xs[0], xs[-1] + R.LICON, R.MCON, R.MCON + R.MCON_SPACE)
