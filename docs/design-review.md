@@ -19,3 +19,22 @@ signoff/pending until then.
 | R8 | target law's c0, c1, c2 unchecked | open: brief:check:target_law and brief:fault:flipped_y_sign, issue to come |
 | R9 | tables stop at VSB = 0.6 V | open: brief:release1:tables and brief:release1:proof, issue to come |
 | R10 | locked pending list had no room for the top cell's first layout | signoff/pending holds no `qsmult:drc/lvs/pex/lef` rows while the top cell has no layout (`layout = ""` in signoff/qsmult.toml); `signoff run` lock check PASS in CI |
+
+## Second review of the plan (cases filed with the issues)
+
+Both cases were checked with the shortest simulation that shows them; the figures and the decks
+that made them are in *Second review: two cases checked*, run `studies/review2/run.sh`
+(2026-12-22). Both hold for the plan. Neither part they concern is built yet, so each rule stands in
+the description of its pending row until the part lands.
+
+| case | finding | what it sets | covered by |
+|---|---|---|---|
+| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | open: rows brief:chain:mapping (solver constraint) and brief:cell:offset_scaling_mirrors (the constant leg) |
+| S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | open: row brief:bench:dcgrid |
+
+The kit's corner names: the study also found that `fs` gives the slowest NMOS (Vth +27 mV against
++15 mV at ss) and `sf` the slowest PMOS, the reverse of the library header's words (a second deck, nfet_01v8 and pfet_01v8 W/L 4/4 at
+|Vgs| = 0.6 V, |Vds| = 0.9 V, 27 C, gave NMOS drain currents of 0.40 uA at fs, 0.51 at ss, 0.70 at
+tt, 0.95 at ff and 1.15 uA at sf, and the least PMOS current at sf); the signoff
+corners are used by name as the locked specification lists them, and the cold-corner headroom
+checks of the study (brief:study:squarer) take ss, sf and fs alike.

@@ -1,13 +1,14 @@
 # Second review: two cases checked (qsmult plan, architecture 1.1 to 1.4)
 
-Scratch decks and logs: `/tmp/review2/` (not committed). ngspice 45, batch, `set num_threads=1`,
-`.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice <corner>`, `.spiceinit` with
-`set ngbehavior=hsa` (as the PDK's `spinit` recommends). Devices called as
-`XM1 d g s b sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1`: the library sets `.option scale=1.0u`, so W, L
-are in um without suffix; `t0.sp` (tt 27 C, diode at 5 uA) showed w = l = 4e-06, Vgs 0.743 V, Vth 0.538 V.
-Corner note: in this install `parameters_fet_fs.spice` shifts nfet_01v8 Vth by +27 mV (ss: +15 mV)
-and `sf` shifts pfet_01v8 Vth by -37 mV (more negative); the simulations agree: the NMOS is slowest
-at "fs" and the PMOS slowest at "sf", although the library header labels sf as slow N / fast P.
+Run: `studies/review2/run.sh` (templates and post script in studies/review2/; it writes the decks
+and logs into a run folder, build/review2 by default, not committed), run on 2026-12-22; a second run
+of it reproduced the figures compared (the compliance table, the tt 27 C stack voltages, case 1
+part B at Iin = 4 and 5 uA). ngspice 45 batch, `set num_threads=1`, models from the
+kit's combined library at each corner, `.spiceinit` `set ngbehavior=hsa`. Call:
+`XM1 d g s b sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1`; the library sets `.option scale=1.0u`, so W, L
+are um without suffix (`t0`, tt 27 C, 5 uA diode: w = l = 4e-06, Vgs 0.743 V).
+Corner note: `parameters_fet_fs.spice` shifts nfet Vth +27 mV (ss +15 mV), `sf` shifts pfet Vth
+-37 mV; simulated, the NMOS is slowest at "fs", the PMOS at "sf" (header: sf = slow N / fast P).
 
 ## Case 1: standing output current at Iin = 0 nearly vanishes at Io = 0 -- holds
 
@@ -31,16 +32,15 @@ allocation, taken equal at Io = 0 and Io = 1.25 uA; offsets arise ahead of the o
   7.778 + 12.19 = 19.97 uA, gives 35 - 12 + 19.97 = **42.97 uA** against 40 (this is how the case's
   43 follows). It is a lower bound: the mirror's input side ((7.778 + 12.19)/bo) and the reference
   branches of b11 Io (11.6 uA at Io = 2.5) and I0o are not counted in it.
-- Using the sigma limit 0.15556 instead of 0.145 changes nothing qualitative (4 sigma = 0.622 uA,
-  S(0) = 0.0565 uA).
+- With the limit 0.15556 instead of 0.145: 4 sigma = 0.622 uA, S(0) = 0.0565 uA (same picture).
 
 **Suggested fix** (constant Ik at the output mirror's input, removed again through I0o): Ik =
 0.58 - 0.0527 = **0.527 uA** (output-referred) gives S = 0.58 uA at Io = 0, 1.107 uA at 1.25 uA,
 1.635 uA at 2.5 uA, so >= 4 sigma at every Io of the grid. It resolves the clipping in the sense
 checked here (part B below). Rough supply cost: +0.53 uA in the output device (largest current
 9.41 instead of 8.89 uA), +0.53/bo uA on the mirror's input side, plus the branch that derives Ik
-and its removal from IBIAS (about 0.5 to 1 uA unless an existing bias branch is reused): **about
-1 to 2 uA**, against about +8 to +20 uA for the Io-proportional route. Not simulated: the added
+and its removal from IBIAS (about 0.5 to 1 uA unless an existing bias branch is reused; bo >= 1
+assumed): **about 1 to 2 uA**, against at least +8 uA over the allocation for the Io-proportional route. Not simulated: the added
 sigma from Ik and its removal (at an assumed 1 % per copy, 0.527 x sqrt(2) x 1 % = 0.0075 uA,
 negligible in quadrature with 0.145) and their systematic ratio error, which lands in c0
 (zero_terms row); both Ik and its removal must be matched copies of one reference. Side effect:
@@ -55,9 +55,9 @@ and 4/4 output, output drain held at 0.9 V, ideal net input Inet into the diode 
 | Iout (uA) | 9.1e-7 | 9.1e-7 | 9.1e-7 | 1.1e-6 | 0.0106 | 0.0552 | 0.104 | 0.298 | 0.593 | 1.017 |
 | V(diode) (V) | -0.576 | -0.539 | -0.485 | 0 | 0.414 | 0.482 | 0.510 | 0.557 | 0.591 | 0.621 |
 
-Every negative net input gives 0.9 pA out: the negative part of a sample is lost. (With the ideal
-sink the diode node falls to about -0.5 V, held by the drain junction: a bench artefact; the gain
-of 1.02 to 1.05 comes from the 0.9 V output Vds against the diode's 0.41 to 0.62 V.)
+Every negative net input gives 0.9 pA out: the negative part of a sample is lost. (The ideal sink
+pulls the diode node to about -0.5 V, held by the drain junction: a bench artefact. Gain 1.02 to
+1.05 comes from the 0.9 V output Vds against the diode's 0.41 to 0.62 V.)
 
 **Simulation, part B** (`case1_law.sp`, tt 27 C, same mirror, gain 1): input 0.0527 - 0.29 +
 0.074 Iin (Io = 0, -2 sigma sample); A without fix (I0o = 0.0527 removed at the output), B with
@@ -74,7 +74,7 @@ A ignores Iin up to 3.2 uA; B tracks the target within 0.013 uA (the mirror's Vd
 ## Case 2: ideal input sources hide pin voltages a 1.8 V source cannot drive -- holds for a stacked (cascoded) input; not for a single-Vgs input
 
 **Pin voltage with an ideal source** (`case2_stack_<corner>_<temp>.sp`, from `case2_stack.tpl` by
-`run_case2.sh`). Stack = top diode (source on bottom diode's drain) over bottom diode, bodies at 0.
+`run.sh`). Stack = top diode (source on bottom diode's drain) over bottom diode, bodies at 0.
 
 | corner | stack 4/4, 5 uA | stack 8/8, 5 uA | single 4/4, 5 uA | single 8/8, 5 uA | stack 4/4, 2.5 uA | stack 4/4, 1 uA |
 |---|---|---|---|---|---|---|
@@ -110,17 +110,16 @@ The first column is the triode knee; the second is dominated by channel-length m
 | fs -40 C | 3.924 / 1.702 | 4.277 / 1.683 | 4.985 / 0.794 |
 
 The stacked input loses 6 % (tt) to 22 % (fs -40 C) of a 5 uA Iin, up to 1.08 uA, which at the
-law's largest slope (1.556 at Io = 2.5) is 1.7 uA of output (22 % FS). The headroom left by the
-stack, 0.05 to 0.21 V at 5 uA, is below the 0.27 to 0.305 V knee at every corner simulated. At
-1 uA (IBIAS) the stack leaves 0.28 V at fs -40 C: at the knee, no margin. A single diode input
-leaves at least 1.0 V and loses only the source's own CLM (0.3 %).
+law's largest slope (1.556 at Io = 2.5) is 1.7 uA of output (22 % FS). The headroom the stack
+leaves at 5 uA (0.05 to 0.21 V at the four corners above, 0.14 to 0.29 V at 85 C) is below the
+knee (0.27 V at -40 C, 0.305 V at 85 C) at all nine corners. At 1 uA (IBIAS) it leaves 0.28 V at
+fs -40 C: no margin. A single diode leaves >= 1.0 V and loses only the source's CLM (0.3 %).
 
 **Proposed maximum pin voltage** for IIN (at 5 uA), IO (2.5 uA) and IBIAS (1 uA) at VDD 1.8 V:
 **1.45 V at all nine corners**. Basis: 1.8 V minus the largest triode knee of a simple pfet_01v8
 8/2 source at 5 uA (0.305 V, 85 C; 0.27 V at -40 C), rounded down by 45 mV. Reading "saturated"
 as 1 % of the mirror's matched current instead gives 1.8 - 0.610 = 1.19 V (sf -40 C). Either
 limit admits a one-Vgs input (at most 0.794 V, fs -40 C, 5 uA) and excludes the two-diode stack
-(at least 1.60 V at 5 uA at tt, 1.75 V at fs -40 C). Not simulated: knees at 2.5 and 1 uA (expected
-lower, so the 5 uA figure is conservative), cascoded sources, and the real sample-and-hold output.
-Each bench could then check the pin voltage against the limit instead of letting an ideal source
-hide it.
+(1.51 to 1.75 V at 5 uA over the nine corners). Not simulated: knees at 2.5 and 1 uA (expected
+lower, so the 5 uA figure is conservative), cascoded sources, the real sample-and-hold output.
+Benches could then check each pin voltage against the limit that an ideal source now hides.
