@@ -18,5 +18,9 @@ for ct in "tt 27" "ss -40" "sf -40" "fs -40" "ff -40" "ss 85" "sf 85" "fs 85" "f
     ngspice -b case2_${t}_$1_$2.sp > case2_${t}_$1_$2.log 2>&1
   done
 done
-grep -h "^RES" case2_*.log
+for c in tt ss ff sf fs; do
+  sed -e "s|PDKROOT|$PDK_ROOT|g" -e "s/CORNER/$c/g" "$here/corner_id.tpl" > corner_id_$c.sp
+  ngspice -b corner_id_$c.sp > corner_id_$c.log 2>&1
+done
+grep -h "^RES" corner_id_*.log case2_*.log
 python3 case2_compliance.py

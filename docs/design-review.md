@@ -33,7 +33,7 @@ the description of its pending row until the part lands.
 | S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | open: row brief:bench:dcgrid |
 
 The kit's corner names: the study also found that `fs` gives the slowest NMOS (Vth +27 mV against
-+15 mV at ss) and `sf` the slowest PMOS, the reverse of the library header's words (a second deck, nfet_01v8 and pfet_01v8 W/L 4/4 at
++15 mV at ss) and `sf` the slowest PMOS, the reverse of the library header's words (decks corner_id of the same run, nfet_01v8 and pfet_01v8 W/L 4/4 at
 |Vgs| = 0.6 V, |Vds| = 0.9 V, 27 C, gave NMOS drain currents of 0.40 uA at fs, 0.51 at ss, 0.70 at
 tt, 0.95 at ff and 1.15 uA at sf, and the least PMOS current at sf); the signoff
 corners are used by name as the locked specification lists them, and the cold-corner headroom
