@@ -141,3 +141,25 @@ def test_gds_without_devices_fails(tmp_path):
 def test_cli_fails_on_any_failure_among_good_files(gds, tmp_path):
     r = cli(gds["qsq_pair"], tmp_path / "none.gds")
     assert r.returncode != 0 and r.stdout.count("PASS") == 3
+
+
+def _quad(tmp_path, pattern):
+    """Four matched loop devices in one row (design review R4), drains DA, DB, DC, DE."""
+    from sprygm.layout.cells import matched_group, write_gds
+    ly = db.Layout()
+    ly.dbu = 0.001
+    nets = {k: {"d": f"D{k}", "g": f"G{k}", "s": "S"} for k in "ABCE"}
+    top = matched_group(ly, "quad", "nfet", 2000, 8000, pattern, nets, "VSS")
+    return write_gds(top, tmp_path / "quad.gds") or tmp_path / "quad.gds"
+
+
+def test_four_matched_devices_in_one_common_centroid_row(tmp_path):
+    ex = C.read(_quad(tmp_path, "DABCEECBAD"))
+    drains = {k: f"D{k}" for k in "ABCE"}
+    assert C.common_centroid(ex, drains) == []
+    assert C.guard_ring(ex) == [] and C.dummies(ex) == []
+
+
+def test_four_devices_one_finger_out_of_place_fail(tmp_path):
+    ex = C.read(_quad(tmp_path, "DABCEECABD"))
+    assert C.common_centroid(ex, {k: f"D{k}" for k in "ABCE"})
