@@ -42,16 +42,9 @@ def test_garbled_record_fails(tmp_path):
         sizing.load(p)
 
 
-def test_pattern_without_end_dummy_fails(tmp_path):
-    text = (ROOT / "design" / "qsmult.sizing.toml").read_text().replace('"DABBAD"', '"DABBA"')
-    p = tmp_path / "rec.toml"
-    p.write_text(text)
-    with pytest.raises(sizing.SizingError):
-        sizing.load(p)
-
-
-def test_pattern_with_wrong_finger_count_fails(tmp_path):
-    text = (ROOT / "design" / "qsmult.sizing.toml").read_text().replace('"DABBAD"', '"DABBBAD"')
+@pytest.mark.parametrize("pattern", ["DABBA", "DABBBAD"], ids=["no_end_dummy", "wrong_finger_count"])
+def test_bad_pattern_fails(tmp_path, pattern):
+    text = (ROOT / "design" / "qsmult.sizing.toml").read_text().replace('"DABBAD"', f'"{pattern}"')
     p = tmp_path / "rec.toml"
     p.write_text(text)
     with pytest.raises(sizing.SizingError):

@@ -81,3 +81,16 @@ def test_garbled_record_fails(gds, tmp_path):
     bad.write_text("[qsq_pair\nkind = ")
     r = cli("--gds", gds["qsq_pair"].parent, "--record", bad)
     assert r.returncode != 0 and "FAIL record" in r.stdout
+
+
+def test_pair_with_a_shared_gate_reads_back_and_passes_the_checks(build, rec):
+    # The squarer topology is open (plan 1.2): the record may ask for a pair that shares its gate.
+    import copy
+    from sprygm.layout import checks
+    r = copy.deepcopy(rec)
+    r["qsq_pair"]["share"] = "gate"
+    p = build("qsq_pair", share="gate")
+    assert readback(p, "qsq_pair", r) == []
+    ex = checks.read(p)
+    assert {d.nets["g"] for d in ex.devices if not checks.is_dummy(d)} == {"G"}
+    assert [f for _, f, _ in checks.check(ex, r) if f] == []
