@@ -8,7 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from sprygm import sizing
 from sprygm.layout.readback import readback
 
 ROOT = Path(__file__).resolve().parent.parent

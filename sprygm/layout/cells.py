@@ -6,7 +6,7 @@ with a dummy at each end), routed by route.py and closed in a guard ring of the 
 import klayout.db as db
 
 from . import rules as R
-from .devices import box, guard_ring, layer, mos_row, finger_width
+from .devices import finger_width, guard_ring, layer, mos_row
 from .route import draw_tracks, route_row
 
 
