@@ -163,3 +163,10 @@ def test_four_matched_devices_in_one_common_centroid_row(tmp_path):
 def test_four_devices_one_finger_out_of_place_fail(tmp_path):
     ex = C.read(_quad(tmp_path, "DABCEECABD"))
     assert C.common_centroid(ex, {k: f"D{k}" for k in "ABCE"})
+
+
+def test_mirror_centroid_offset_equals_hand_calculation(gds):
+    # DABABD: A on slots 1 and 3, B on 2 and 4, so B's centroid lies one finger pitch right of A's.
+    # Pitch by hand: 2 x 0.285 um (contact, licon-to-gate) + L 4 um + 0.6 um gap = 5.17 um.
+    ex = C.read(gds["pmirror"])
+    assert abs(C.centroid_offset(ex, {"A": "IN", "B": "OUT"}) - 5170) < 1
