@@ -47,16 +47,17 @@ of Release 1 replace them.
 
 ## Time
 
-Measured on 2026-12-22 on a clean clone of main at the commit that wrote this section's numbers
+Measured on 2026-12-22 on a clean clone of main (commit "Test: the mirror's reported centroid offset
+against a hand calculation of the finger pitch")
 (empty HOME, venv installed from PyPI in the run):
 
 | what | this machine, 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run`, whole | 28 s | 30 s |
+| `.ci/run`, whole | 32 s | 34 s |
 | `signoff run signoff/qsmult.toml` (DRC, LVS, PEX of two cells; no bench yet) | 4 s | 4 s |
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
-2 cores is redesigned (plan section 5). Most of today's time is the venv install and pytest;
-the estimates in the plan for the later steps (characterisation about 12 min, table proof 2 min,
+2 cores is redesigned (plan section 5). In those runs pytest took 4 s and signoff 4 s; the rest
+is mostly the venv install from PyPI. The estimates in the plan for the later steps (characterisation about 12 min, table proof 2 min,
 signoff with nine corners, 40 samples and three faults about 20 min, on 2 cores) are estimates,
 not measurements, until those steps exist.
