@@ -51,7 +51,7 @@ def plan_tracks(terminals, w: int):
 def route_row(cell: db.Cell, terminals, w: int, row_right: int):
     """Draw straps, tracks, vias and links for `terminals` (see plan_tracks) into `cell`.
 
-    Returns ({(side, net): Track}, list of link x positions, bounding box of the routing).
+    Returns ({(side, net): Track}, list of link x positions); each track spans its vias and links.
     """
     ys = plan_tracks(terminals, w)
     half = R.STRAP // 2
