@@ -36,14 +36,16 @@ check-layout: layout
 	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds
 	$(PY) -m sprygm.layout.readback
 
-signoff: netlist layout
+# signoff and test read the committed cells/*.spice: `make netlist` rewrites them, so CI must not,
+# or the test that holds the committed netlists to the generator could never fail.
+signoff: layout
 	signoff run -v $(CONFIG)
 
 pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: netlist layout check-layout
+test: layout check-layout
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 

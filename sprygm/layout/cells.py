@@ -35,7 +35,7 @@ def matched_group(layout: db.Layout, name: str, kind: str, w_finger: int, l: int
             side = "top" if t == "g" else "bottom"
             terminals.append((b.center().x, b, tn[t], side))
     row_right = fingers[-1].x + finger_width(l)
-    tracks, links = route_row(top, terminals, w_finger, row_right)
+    tracks = route_row(top, terminals, w_finger, row_right)
     # Everything the ring must enclose: the row with its implant, the tracks, the links.
     inner = db.Box(-R.SDM_ENC_DIFF, -R.SDM_ENC_DIFF, row_right + R.SDM_ENC_DIFF, w_finger + R.SDM_ENC_DIFF)
     for t in tracks.values():

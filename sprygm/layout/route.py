@@ -51,7 +51,7 @@ def plan_tracks(terminals, w: int):
 def route_row(cell: db.Cell, terminals, w: int, row_right: int):
     """Draw straps, tracks, vias and links for `terminals` (see plan_tracks) into `cell`.
 
-    Returns ({(side, net): Track}, list of link x positions); each track spans its vias and links.
+    Returns {(side, net): Track}; each track spans its vias and links.
     """
     ys = plan_tracks(terminals, w)
     half = R.STRAP // 2
@@ -66,7 +66,6 @@ def route_row(cell: db.Cell, terminals, w: int, row_right: int):
         xs.setdefault((side, net), []).append(x)
     # Links for nets on both sides.
     both = [net for (side, net) in ys if side == "bottom" and ("top", net) in ys]
-    links = []
     for k, net in enumerate(both):
         x = row_right + LINK_PITCH * (k + 1)
         yb, yt = ys[("bottom", net)], ys[("top", net)]
@@ -75,12 +74,11 @@ def route_row(cell: db.Cell, terminals, w: int, row_right: int):
         _via(cell, x, yt + R.TRACK // 2)
         xs[("bottom", net)].append(x)
         xs[("top", net)].append(x)
-        links.append(x)
     tracks = {}
     for key, y0 in ys.items():
         lo, hi = min(xs[key]) - END_MARGIN, max(xs[key]) + END_MARGIN
         tracks[key] = Track(key[1], db.Box(lo, y0, hi, y0 + R.TRACK))
-    return tracks, links
+    return tracks
 
 
 def draw_tracks(cell: db.Cell, tracks: dict, x_left: int = None, supply: str = None, ring_x: int = None):
