@@ -1,0 +1,117 @@
+"""Batch ngspice: decks in run folders of their own, one thread each, and strict reading of results."""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+# ngspice reads .spiceinit from the run folder; the kit's combined models want hsa
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# a line of the log that voids the run
+FAULT = re.compile(r"(^|\W)(error|fatal|abort(ed)?|singular matrix|timestep too small|"
+                   r"no convergence|could not find|not converged|unknown)(\W|$)", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed, or printed something that cannot be read."""
+
+
+def lib_line(process: str) -> str:
+    return f".lib {kit.model_lib()} {process}"
+
+
+def run(deck: str, folder: Path, name: str = "deck") -> str:
+    """Runs `deck` with ngspice -b in `folder` and returns its log; any failure raises SpiceError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {folder / name}.sp; see {name}.log")
+    faults = [line.strip() for line in log.splitlines() if FAULT.search(line)]
+    if faults:
+        raise SpiceError(f"ngspice reported a fault in {folder / name}.sp: {faults[0]}")
+    return log
+
+
+def printed(log: str, names) -> dict:
+    """{name: value} of lines 'name = value' in `log`; each name exactly once, each value a number."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            name, text = match.groups()
+            if name in found:
+                raise SpiceError(f"{name} printed twice")
+            if not re.fullmatch(NUMBER, text):
+                raise SpiceError(f"{name} = {text!r} is not a number")
+            found[name] = float(text)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SpiceError(f"not printed: {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
+    return found
+
+
+def wrdata(path: Path, vectors: int, rows: int) -> np.ndarray:
+    """Values of a wrdata file of `vectors` vectors over `rows` points, as an array (rows, vectors).
+
+    wrdata writes the sweep beside each vector, so a line holds 2 x vectors numbers.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != rows:
+        raise SpiceError(f"{path} holds {len(lines)} points, not {rows}")
+    out = np.empty((rows, vectors))
+    for i, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) != 2 * vectors or not all(re.fullmatch(NUMBER, f) for f in fields):
+            raise SpiceError(f"{path}:{i + 1} cannot be read: {line[:80]!r}")
+        out[i] = [float(f) for f in fields[1::2]]
+    if not np.all(np.isfinite(out)):
+        raise SpiceError(f"{path} holds a value that is not finite")
+    return out
+
+
+def run_all(jobs, workers: int):
+    """Runs callables `jobs` {name: fn} on `workers` threads (each fn starts its own ngspice).
+
+    Prints a line per finished job; returns {name: result}. The first failure is raised once all
+    have ended, so that no run is left behind.
+    """
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {pool.submit(fn): name for name, fn in jobs.items()}
+        for k, future in enumerate(as_completed(futures), 1):
+            name = futures[future]
+            try:
+                results[name] = future.result()
+                print(f"[{k}/{len(jobs)}] {name}", flush=True)
+            except Exception as error:
+                failures.append((name, error))
+                print(f"[{k}/{len(jobs)}] {name} FAILED: {error}", flush=True)
+    if failures:
+        name, error = failures[0]
+        raise SpiceError(f"{len(failures)} of {len(jobs)} runs failed, first {name}: {error}")
+    return results
+
+
+def workers(requested=None) -> int:
+    if requested:
+        return int(requested)
+    return int(os.environ.get("SPRYGM_WORKERS", 0)) or os.cpu_count() or 1
