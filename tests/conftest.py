@@ -1,9 +1,10 @@
-"""Shared fixtures: the record, and the cells built from it once per session."""
+"""Shared fixtures: the record, the cells built from it once per session, and a synthetic device table."""
 import copy
 
+import numpy as np
 import pytest
 
-from sprygm import sizing
+from sprygm import sizing, tables
 from sprygm.layout.build import build_all, build_cell
 from sprygm.layout.cells import write_gds
 
@@ -30,3 +31,21 @@ def build(rec, tmp_path):
         write_gds(top, p)
         return p
     return _build
+
+
+UT = 0.05   # V, slope of the synthetic exponential device
+
+
+def synthetic(kind="nfet", process="tt", temp=27):
+    """A device whose logarithms are linear in log L, VGS, VDS and VSB, so interpolation is exact.
+
+    id = 1 uA (1 / L) exp((VGS - 0.5 - 0.1 VSB) / UT) exp(VDS / 10)
+    """
+    axes = {"l_um": np.array([0.5, 1.0, 4.0]), "vgs": np.linspace(0, 1.0, 11),
+            "vds": np.array([0.1, 0.5, 1.0]), "vsb": np.array([0.0, 0.5, 1.0])}
+    grid = np.meshgrid(*(axes[a] for a in tables.AXES), indexing="ij")
+    l_um, vgs, vds, vsb = grid
+    current = 1e-6 / l_um * np.exp((vgs - 0.5 - 0.1 * vsb) / UT) * np.exp(vds / 10)
+    data = {"id": current, "gm": current / UT, "gds": current / 10, "gmbs": 0.1 * current / UT,
+            "vth": 0.5 + 0.1 * vsb, "vdsat": 0.05 + 0 * vgs, "cgg": 1e-15 * l_um}
+    return tables.Table(kind, process, temp, 2.0, axes, data, "synthetic test table")
