@@ -1,6 +1,7 @@
 # Sprygm: sizing, netlists, layout and sign-off of qsmult (SKY130).
-#   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks, signoff)
-#   make test     pytest, then `signoff run signoff/qsmult.toml`, whole
+#   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks,
+#                 device tables and their proof, plots, signoff)
+#   make test     the tables and their proof, pytest, then `signoff run signoff/qsmult.toml`, whole
 # Tools used from the machine: ngspice, magic, netgen, klayout, signoff (see README).
 
 PYTHON   ?= python3
@@ -10,9 +11,9 @@ STAMP    := $(VENV)/.installed
 PACKAGES := numpy scipy matplotlib pytest klayout
 CONFIG   := signoff/qsmult.toml
 
-.PHONY: all venv lock netlist layout check-layout signoff test pending clean
+.PHONY: all venv lock netlist layout check-layout tables check-tables plots signoff test pending clean
 
-all: netlist layout check-layout signoff
+all: netlist layout check-layout tables check-tables plots signoff
 
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +37,22 @@ check-layout: layout
 	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds
 	$(PY) -m sprygm.layout.readback
 
+# Device tables and Pelgrom coefficients, rebuilt when the code that makes them changes.
+TABLES := build/tables/.built
+$(TABLES): $(STAMP) sprygm/characterise.py sprygm/mismatch.py sprygm/tables.py sprygm/spice.py sprygm/kit.py
+	$(PY) -m sprygm.characterise
+	$(PY) -m sprygm.mismatch
+	touch $@
+
+tables: $(TABLES)
+
+# The proof reads the tables as they are and never rebuilds them (a fault's copy runs it too).
+check-tables: $(STAMP)
+	$(PY) -m sprygm.proof
+
+plots: $(TABLES)
+	$(PY) -m sprygm.plots
+
 # signoff and test read the committed cells/*.spice: `make netlist` rewrites them, so CI must not,
 # or the test that holds the committed netlists to the generator could never fail.
 signoff: layout
@@ -45,7 +62,7 @@ pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: layout check-layout
+test: layout check-layout tables check-tables
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 
