@@ -1,6 +1,6 @@
 """The tables against direct ngspice at random bias points: ID, gm and Vdsat within 10 %.
 
-python -m sprygm.proof [--tables build/tables] [--runs build/proof] [-j N]
+python -m sprygm.proof [--tables build/tables] [--runs build/proof] [-j N] [--points N] [--seed S]
 """
 import argparse
 import sys
@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice, tables
-from .characterise import PROCESSES, TEMPS, WIDTH_UM
+from .characterise import BIN_EDGES_UM, PROCESSES, TEMPS, WIDTH_UM
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -114,6 +114,14 @@ def report(rows, tolerance=TOLERANCE) -> str:
                 for q in COMPARED:
                     cells.append(f"{100 * worst(group, q)['error'][q]:12.2f}" if group else f"{'-':>12}")
             out.append(f"{process + ' ' + str(temp):8} " + " ".join(cells))
+    out += ["", "worst |error| per band of the kit's length bins, %",
+            f"{'L um':14} {'points':>6} " + " ".join(f"{q:>7}" for q in COMPARED)]
+    edges = [BOX["l_um"][0], *BIN_EDGES_UM, BOX["l_um"][1]]
+    for lo, hi in zip(edges, edges[1:]):
+        group = [r for r in rows if lo <= r["l_um"] < hi or (hi == edges[-1] and r["l_um"] == hi)]
+        if group:
+            out.append(f"{f'{lo:g} .. {hi:g}':14} {len(group):6d} "
+                       + " ".join(f"{100 * abs(worst(group, q)['error'][q]):7.2f}" for q in COMPARED))
     return "\n".join(out)
 
 
@@ -122,6 +130,8 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(tables.FOLDER))
     parser.add_argument("--runs", default=str(ROOT / "build" / "proof"))
     parser.add_argument("-j", "--workers", type=int, default=None)
+    parser.add_argument("--points", type=int, default=POINTS, help="per device and corner")
+    parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
     runs = Path(args.runs)
     try:
@@ -129,7 +139,7 @@ def main(argv=None):
         for k, kind in enumerate(kit.DEVICES):
             for c, (process, temp) in enumerate((p, t) for p in PROCESSES for t in TEMPS):
                 table = tables.load(kind, process, temp, args.tables)
-                points = draw(table, np.random.default_rng(SEED + 100 * k + c))
+                points = draw(table, np.random.default_rng(args.seed + 100 * k + c), args.points)
                 corners[(kind, process, temp)] = (table, points)
                 jobs[(kind, process, temp)] = (
                     lambda kd=kind, p=process, t=temp, pts=points:
