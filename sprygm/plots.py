@@ -41,9 +41,9 @@ def figure(kind, l_um, corner_tables, path: Path) -> Path:
     for ax in (left, right):
         ax.grid(True, which="both", alpha=0.3)
     right.legend(fontsize=7, ncol=3)
-    bias = "VSD" if kind == "pfet" else "VDS"
+    drain, body = ("VSD", "VBS") if kind == "pfet" else ("VDS", "VSB")
     fig.suptitle(f"{kit.device(kind)}, W = {corner_tables[0].width_um:g} um, L = {l_um:g} um, "
-                 f"{bias} = {VDS:g} V, VSB = {VSB:g} V")
+                 f"{drain} = {VDS:g} V, {body} = {VSB:g} V")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
