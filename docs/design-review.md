@@ -12,12 +12,12 @@ signoff/pending until then.
 | R1 | stacked translinear squarer does not fit in 1.8 V | open: the squarer study (brief:study:squarer) and the sizing headroom test (brief:release1:sizing), issue to come |
 | R2 | Iom at zero where sigma is measured | open: the mapping solver's standing-current constraint (brief:chain:mapping), issue to come |
 | R3 | supply figure counted the bench's sources | open: the supply bench (brief:bench:supply), issue to come; the rule (bench sources on their own rail, idd = I(VDD) + IBIAS) is the locked row's own wording |
-| R4 | sigma budget left out the loop devices | partly: the first hand sizes give each squaring device W L = 64 um2 (design/qsmult.sizing.toml, hand calculation in its header) and `qsq_pair` is drawn common-centroid from a generator that takes more than two devices; the Pelgrom comparison with Monte Carlo is open (brief:release1:tables, issue to come) |
+| R4 | sigma budget left out the loop devices | partly: the Pelgrom coefficients of both devices come from a fixed-seed Monte Carlo of pairs at four areas (`make tables`, `sprygm.mismatch`), and `tests/test_mismatch.py::test_nfet_monte_carlo_matches_the_kit_constant` holds the nfet figure to the kit's own constant (3.356 mV um per device, with the kit's geometry factor) within 25 %. The first hand sizes give each squaring device W L = 64 um2 and `qsq_pair` is drawn common-centroid. The Pelgrom prediction of the block's sigma against its 40-sample Monte Carlo is open (brief:study:squarer, brief:bench:mc) |
 | R5 | doubled-W fault not caught on one device | open: the doubled-W study and the `doubled_square_w` fault, issue to come |
-| R6 | CI time on 2 cores | README, section "Time": `.ci/run` measured on this machine with its core count, and a 2-core estimate |
+| R6 | CI time on 2 cores | README, section "Time": `.ci/run`, `make tables` and `make check-tables` measured on this machine with its core count and pinned to 2 cores. The tables are rebuilt once per CI run, the proof runs one deck per device and corner, and the `swapped_table_axes` fault's command runs the proof on the copied tables without characterising again |
 | R7 | Verilog-A model built from the wrong data | open: brief:view:veriloga, issue to come |
 | R8 | target law's c0, c1, c2 unchecked | open: brief:check:target_law and brief:fault:flipped_y_sign, issue to come |
-| R9 | tables stop at VSB = 0.6 V | open: brief:release1:tables and brief:release1:proof, issue to come |
+| R9 | tables stop at VSB = 0.6 V | the tables sweep VSB from 0 to 1.0 V (`sprygm.characterise`); `tests/test_tables.py::test_box_edges` refuses a lookup just past each axis end (VSB 1.001 V among them); the proof (`make check-tables`) draws VSB over 0 to 1.0 V and prints every point it drew |
 | R10 | locked pending list had no room for the top cell's first layout | signoff/pending holds no `qsmult:drc/lvs/pex/lef` rows while the top cell has no layout (`layout = ""` in signoff/qsmult.toml); `signoff run` lock check PASS in CI |
 
 ## Second review of the plan (cases filed with the issues)
