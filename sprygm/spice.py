@@ -9,7 +9,7 @@ import numpy as np
 
 from . import kit
 
-# ngspice reads .spiceinit from the run folder; the kit's combined models want hsa
+# read from the run folder, hsa for the kit's combined models
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # a line of the log that voids the run

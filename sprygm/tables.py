@@ -119,7 +119,7 @@ class Table:
                           np.clip(vgs, *self.axes["vgs"][[0, -1]]),
                           np.clip(vds, *self.axes["vds"][[0, -1]]),
                           np.clip(vsb, *self.axes["vsb"][[0, -1]])], axis=-1)
-        # clipping only absorbs rounding: check_box has already refused anything further out
+        # clipping only absorbs rounding, since check_box has refused anything further out
         v = self._interpolator(q)(query.reshape(-1, 4)).reshape(l_um.shape)
         return np.exp(v) if q in LOG else v
 
