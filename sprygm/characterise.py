@@ -5,6 +5,7 @@ python -m sprygm.characterise [-j WORKERS] [--out build/tables]
 import argparse
 import datetime
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -129,6 +130,7 @@ def main(argv=None):
                     lambda k=kind, p=process, t=temp, l=l_um: characterise_one(k, p, t, l, runs))
     n = spice.workers(args.workers)
     print(f"characterise: {len(jobs)} decks on {n} workers")
+    start = time.monotonic()
     try:
         results = spice.run_all(jobs, n)
     except spice.SpiceError as error:
@@ -141,6 +143,7 @@ def main(argv=None):
             parts = {l: results[(kind, process, temp, l)] for l in LENGTHS_UM}
             path = assemble(kind, process, temp, parts).save(out)
             print(f"wrote {path}")
+    print(f"characterise: {len(jobs)} decks in {time.monotonic() - start:.0f} s on {n} workers")
     return 0
 
 

@@ -4,6 +4,7 @@ python -m sprygm.proof [--tables build/tables] [--runs build/proof] [-j N] [--po
 """
 import argparse
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -134,6 +135,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
     runs = Path(args.runs)
+    start = time.monotonic()
     try:
         corners, jobs = {}, {}
         for k, kind in enumerate(kit.DEVICES):
@@ -159,6 +161,7 @@ def main(argv=None):
               f"{100 * TOLERANCE:g} %, first {q} of {r['kind']} {r['process']} {r['temp']} C at L = {r['l_um']} um, "
               f"VGS = {r['vgs']} V, VDS = {r['vds']} V, VSB = {r['vsb']} V: {100 * r['error'][q]:+.1f} %")
         return 1
+    print(f"proof: {len(rows)} points in {time.monotonic() - start:.0f} s")
     top = max(((r, q) for r in rows for q in COMPARED), key=lambda rq: abs(rq[0]["error"][rq[1]]))
     print(f"check-tables: PASS: {len(rows)} points, {len(rows) * len(COMPARED)} comparisons within "
           f"{100 * TOLERANCE:g} %; worst {100 * top[0]['error'][top[1]]:+.2f} % ({top[1]} of {top[0]['kind']} "
