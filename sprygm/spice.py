@@ -114,4 +114,5 @@ def run_all(jobs, workers: int):
 def workers(requested=None) -> int:
     if requested:
         return int(requested)
-    return int(os.environ.get("SPRYGM_WORKERS", 0)) or os.cpu_count() or 1
+    # the cores this process may use, which taskset and CI's limits narrow below os.cpu_count()
+    return int(os.environ.get("SPRYGM_WORKERS", 0)) or len(os.sched_getaffinity(0))

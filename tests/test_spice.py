@@ -1,4 +1,6 @@
 """Batch ngspice: strict reading of printed values and wrdata files, and failed runs."""
+import os
+
 import pytest
 
 from sprygm import spice
@@ -68,3 +70,11 @@ def test_run_all_raises_after_every_job_ends():
     with pytest.raises(SpiceError, match="1 of 3 runs failed, first b"):
         spice.run_all(jobs, 1)
     assert sorted(ran) == ["a", "c"]
+
+
+def test_workers_follow_the_cores_allowed(monkeypatch):
+    monkeypatch.delenv("SPRYGM_WORKERS", raising=False)
+    assert spice.workers() == len(os.sched_getaffinity(0))
+    assert spice.workers(3) == 3
+    monkeypatch.setenv("SPRYGM_WORKERS", "2")
+    assert spice.workers() == 2
