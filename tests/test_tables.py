@@ -188,3 +188,13 @@ def test_gm_id_lookup_inverts_the_table(kind):
         assert got["id_w"] >= tables.ID_W_FLOOR and 0 < got["vdsat"] < got["vgs"]
     with pytest.raises(TableError, match="outside"):
         t.by_gm_id(60.0, 8.0, 0.6, 0.4)
+
+
+@pytest.mark.parametrize("vds, share", [(0.9, 2 / 3), (0.05, 1.0)])
+def test_gate_capacitance_against_the_oxide(vds, share):
+    # Cgg of a long nfet at VGS = 1.5 V: 2/3 of Cox W L in saturation and all of it in deep triode,
+    # Cox from the kit's toxe of 4.148 nm; 15 %
+    t = tables.load("nfet", "tt", 27)
+    cox = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12           # F/um2
+    expected = share * cox * t.width_um * 16.0
+    assert float(t.lookup("cgg", 16.0, 1.5, vds, 0.0)) == pytest.approx(expected, rel=0.15)
