@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from sprygm import characterise, tables
+from sprygm import characterise, spice, tables
 from sprygm.tables import Table, TableError
 
 from conftest import UT, synthetic
@@ -198,3 +198,33 @@ def test_gate_capacitance_against_the_oxide(vds, share):
     cox = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12           # F/um2
     expected = share * cox * t.width_um * 16.0
     assert float(t.lookup("cgg", 16.0, 1.5, vds, 0.0)) == pytest.approx(expected, rel=0.15)
+
+
+def write_sweeps(folder, shift=0.0):
+    """wrdata files of a flat nfet as ngspice writes them, VDS outer and VGS inner."""
+    for k in range(len(characterise.VSB)):
+        for part, vds in (("low", characterise.VDS_LOW), ("high", characterise.VDS_HIGH)):
+            vd, vg = np.meshgrid(vds, characterise.VGS, indexing="ij")
+            values = [np.full(vg.size, 1e-6)] * len(characterise.SAVED) + [vg.ravel(), vd.ravel() + shift]
+            columns = [c for v in values for c in (vg.ravel(), v)]
+            np.savetxt(folder / f"{part}{k}.txt", np.column_stack(columns))
+
+
+def test_sweeps_read_back_on_the_grid(tmp_path):
+    write_sweeps(tmp_path)
+    data = characterise.read_sweeps(tmp_path, "nfet")
+    shape = (len(characterise.VGS), len(characterise.VDS), len(characterise.VSB))
+    assert data["id"].shape == shape and np.all(data["id"] == 1e-6)
+
+
+def test_sweeps_off_the_grid_fail(tmp_path):
+    write_sweeps(tmp_path, shift=0.001)
+    with pytest.raises(spice.SpiceError, match="not on the table's grid"):
+        characterise.read_sweeps(tmp_path, "nfet")
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_sweeps(tmp_path)
+    (tmp_path / "high3.txt").unlink()
+    with pytest.raises(spice.SpiceError, match="wrote no"):
+        characterise.read_sweeps(tmp_path, "nfet")
