@@ -13,13 +13,17 @@ pytest) that writes every view of the block from one sizing record, `design/qsmu
 On a fresh machine two commands do all the set-up:
 
     make          # creates the venv in build/, installs numpy, scipy, matplotlib, pytest and klayout
-                  # from PyPI, and runs the main job: netlists, layouts, layout checks, signoff
-    make test     # pytest, then `signoff run signoff/qsmult.toml`, whole
+                  # from PyPI, and runs the main job: netlists, layouts, layout checks, device tables,
+                  # their proof and plots, signoff
+    make test     # device tables and their proof, pytest, then `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
 is the project's own), `make netlist` (writes `cells/*.spice`), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
-device read-back against the sizing record), `make pending` (prints `signoff/pending`).
+device read-back against the sizing record), `make tables` (characterises both devices at nine
+corners into `build/tables/`, with the Pelgrom coefficients), `make check-tables` (the tables against
+direct ngspice at 540 random bias points), `make plots` (gm/ID plots in `build/plots/`),
+`make pending` (prints `signoff/pending`).
 CI runs `.ci/run`, which checks the tools, prints the pending list and calls `make test`.
 
 ## Tools the project needs
@@ -40,6 +44,8 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
 | layout checks and device read-back | `sprygm/layout/checks.py`, `sprygm/layout/readback.py` | in `make check-layout` and pytest |
+| device tables of nfet_01v8 and pfet_01v8 (tt, ss, ff at -40, 27, 85 C; L 0.15 to 16 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (about 180 MB, not committed) |
+| table proof: 540 random bias points against direct ngspice, ID, gm and Vdsat within 10 % | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run` |
 | everything else of the brief | `signoff/pending` | not built yet |
 
 The sizes are a first hand calculation (stated in the sizing record's header); the device tables
@@ -47,17 +53,29 @@ of Release 1 replace them.
 
 ## Time
 
-Measured on 2026-12-22 on a clean clone of main (commit "Test: the mirror's reported centroid offset
-against a hand calculation of the finger pitch")
-(empty HOME, venv installed from PyPI in the run):
+Measured on 2026-12-22 with `.ci/run` on clean clones of main, empty HOME, venv installed from PyPI
+in the run. The 8-core run is of commit 8ea8863 ("Tests: characterisation sweeps read back on the
+grid"). The 2-core run, pinned with `taskset -c 0,1`, is of commit 6a8355a ("Characterisation and
+proof print their wall time"), which still started 8 workers on the 2 cores. Later commits start as
+many workers as the process may use.
 
-| what | this machine, 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
+| what | this machine, 8 cores | pinned to 2 cores |
 |---|---|---|
-| `.ci/run`, whole | 32 s | 34 s |
-| `signoff run signoff/qsmult.toml` (DRC, LVS, PEX of two cells; no bench yet) | 4 s | 4 s |
+| `.ci/run`, whole | 491 s | 1616 s |
+| `make tables`: characterisation, 540 decks | 377 s | 1427 s |
+| `make tables`: Pelgrom Monte Carlo, 2 decks | 17 s (run alone) | not timed alone |
+| `make check-tables`: the proof, 18 decks | 14 s | 40 s |
+| pytest | 26 s | 23 s |
+
+The rest of each run is the venv install, the layouts and `signoff run` (its `swapped_table_axes`
+fault runs the proof twice in copies of the project, 32 s on 8 cores).
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
-2 cores is redesigned (plan section 5). In those runs pytest took 4 s and signoff 4 s; the rest
-is mostly the venv install from PyPI. The estimates in the plan for the later steps (characterisation about 12 min, table proof 2 min,
-signoff with nine corners, 40 samples and three faults about 20 min, on 2 cores) are estimates,
-not measurements, until those steps exist.
+2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run` now takes 27 minutes, and the
+characterisation is 88 % of it. The plan's estimate for signoff with nine corners, 40 samples and
+three faults is about 20 minutes on 2 cores, which would pass 45 minutes. The characterisation's
+load time sets its cost (about 4.6 s of the kit's models per deck, against 0.5 s of sweeps). A deck
+that holds every length of one device and corner as parallel instances on the same sources
+(`studies/tables/one_deck.py`, nfet tt 27 C, one core) took 10.4 s, against 4.7 s for one length in
+the present form, so 30 lengths take 14 times as long as one such deck. It is the redesign to take
+when the later steps need the time.
