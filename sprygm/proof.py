@@ -162,10 +162,11 @@ def main(argv=None):
               f"VGS = {r['vgs']} V, VDS = {r['vds']} V, VSB = {r['vsb']} V: {100 * r['error'][q]:+.1f} %")
         return 1
     print(f"proof: {len(rows)} points in {time.monotonic() - start:.0f} s")
-    top = max(((r, q) for r in rows for q in COMPARED), key=lambda rq: abs(rq[0]["error"][rq[1]]))
+    q = max(COMPARED, key=lambda quantity: abs(worst(rows, quantity)["error"][quantity]))
+    r = worst(rows, q)
     print(f"check-tables: PASS: {len(rows)} points, {len(rows) * len(COMPARED)} comparisons within "
-          f"{100 * TOLERANCE:g} %; worst {100 * top[0]['error'][top[1]]:+.2f} % ({top[1]} of {top[0]['kind']} "
-          f"{top[0]['process']} {top[0]['temp']} C)")
+          f"{100 * TOLERANCE:g} %; worst {100 * r['error'][q]:+.2f} % ({q} of {r['kind']} "
+          f"{r['process']} {r['temp']} C)")
     return 0
 
 

@@ -44,7 +44,7 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
 | layout checks and device read-back | `sprygm/layout/checks.py`, `sprygm/layout/readback.py` | in `make check-layout` and pytest |
-| device tables of nfet_01v8 and pfet_01v8 (tt, ss, ff at -40, 27, 85 C; L 0.15 to 16 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (about 180 MB, not committed) |
+| device tables of nfet_01v8 and pfet_01v8 (tt, ss, ff at -40, 27, 85 C; L 0.15 to 16 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (about 200 MB, not committed) |
 | table proof: 540 random bias points against direct ngspice, ID, gm and Vdsat within 10 % | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run` |
 | everything else of the brief | `signoff/pending` | not built yet |
 

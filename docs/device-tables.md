@@ -1,7 +1,7 @@
 # Device tables
 
 Sprygm sizes by gm/ID from its own characterisation of `sky130_fd_pr__nfet_01v8` and
-`sky130_fd_pr__pfet_01v8`. The tables are rebuilt by `make tables` in every CI run (about 180 MB in
+`sky130_fd_pr__pfet_01v8`. The tables are rebuilt by `make tables` in every CI run (about 200 MB in
 `build/tables/`, too large to commit) and proven against direct ngspice by `make check-tables`.
 Every figure below comes from commit abc3f7c ("Proof: worst error per band of the kit's length
 bins"), run on 2026-12-22 with ngspice 45 and the kit's `libs.tech/combined/sky130.lib.spice`.
