@@ -1,7 +1,9 @@
 # Sprygm: sizing, netlists, layout and sign-off of qsmult (SKY130).
 #   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks,
-#                 device tables and their proof, plots, the gain cell's fit, signoff)
-#   make test     the tables and their proof, pytest, then `signoff run signoff/qsmult.toml`, whole
+#                 device tables and their proof, plots, the gain cell's fit, the mapping solver,
+#                 the target-law check, signoff)
+#   make test     the tables and their proof, the target-law check, pytest, then
+#                 `signoff run signoff/qsmult.toml`, whole
 # Tools used from the machine: ngspice, magic, netgen, klayout, signoff (see README).
 
 PYTHON   ?= python3
@@ -11,9 +13,9 @@ STAMP    := $(VENV)/.installed
 PACKAGES := numpy scipy matplotlib pytest klayout
 CONFIG   := signoff/qsmult.toml
 
-.PHONY: all venv lock size netlist layout check-layout tables check-tables plots fit signoff test pending clean
+.PHONY: all venv lock size netlist layout check-layout tables check-tables plots fit map chain check-law signoff test pending clean
 
-all: netlist layout check-layout tables check-tables plots fit signoff
+all: netlist layout check-layout tables check-tables plots fit map chain check-law signoff
 
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
@@ -57,9 +59,24 @@ check-tables: $(STAMP)
 plots: $(TABLES)
 	$(PY) -m sprygm.plots
 
-# The gain cell over its I1, Ic range at nine corners: product and bilinear fits (build/fit/fit.toml).
+# The gain cell over its I1, Ic range at nine corners: product and bilinear fits, written to
+# design/gaincell.fit.toml (committed: the mapping solver reads it).
 fit: $(STAMP)
 	$(PY) -m sprygm.fit
+
+# The mapping solver: b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik from the fit, written to
+# design/mapping.sizing.toml (committed); the output mirror is sized from the tables as they are
+# (never rebuilt here, since the flipped_y_sign fault runs it in a copy).
+map: $(STAMP)
+	$(PY) -m sprygm.mapping
+
+# The design chain's report, docs/design-chain.md (committed): the alpha6 line and the mapping.
+chain: $(STAMP)
+	$(PY) -m sprygm.chain
+
+# The target-law check at tt (design review R8); it reads the committed mapping and never solves it.
+check-law: $(STAMP)
+	$(PY) -m sprygm.law
 
 # signoff and test read the committed cells/*.spice: `make netlist` rewrites them, so CI must not,
 # or the test that holds the committed netlists to the generator could never fail.
@@ -70,7 +87,7 @@ pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: layout check-layout tables check-tables
+test: layout check-layout tables check-tables check-law
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 

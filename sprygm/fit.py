@@ -1,6 +1,9 @@
 """The gain cell's product form over its I1, Ic range at the nine corners.
 
 python -m sprygm.fit [--record FILE] [--runs DIR] [--out FILE] [-j WORKERS]
+
+The grid covers the checked ranges (the mapping's ranges widened by the record's guard_ua). The
+result, design/gaincell.fit.toml, is committed: the mapping solver reads it.
 """
 import argparse
 import sys
@@ -12,6 +15,7 @@ from . import chain, gaincell, kit, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "fit"
+OUT = ROOT / "design" / "gaincell.fit.toml"
 POINTS = 11
 VOM = 0.9
 
@@ -37,7 +41,8 @@ XG vdd 0 i1 ic ibias om gaincell
 dc II1 {i1_lo}u {i1_hi}u {i1_step}u IIC {ic_lo}u {ic_hi}u {ic_step}u
 let iom = -i(vom)
 let live = {live}
-wrdata iom.txt iom live
+let idd = -i(vdd)
+wrdata iom.txt iom live idd
 .endc
 .end
 """
@@ -63,7 +68,14 @@ def dead_points(live) -> list:
 
 
 def ranges(rec: dict) -> dict:
-    return gaincell.ranges(gaincell.check(rec))
+    """The ranges the grid covers: the checked ranges of the gain cell."""
+    return gaincell.checked_ranges(gaincell.check(rec))
+
+
+def spans(rec: dict) -> tuple:
+    """I1 and Ic spans of the mapping (without the guard), uA."""
+    g = gaincell.check(rec)
+    return g["i1_span_ua"], g["ic_span_ua"]
 
 
 def grid(r: dict, points: int = POINTS):
@@ -84,12 +96,14 @@ def deck(corner: str, r: dict, points: int = POINTS, ib_ua: float = 1.0) -> str:
                        ic_lo=f"{ic_lo:.9g}", ic_hi=f"{ic_hi + ic_step / 2:.9g}", ic_step=f"{ic_step:.9g}")
 
 
-def scale(i1, ic, c3) -> float:
-    """bo: the output mirror gain that takes c3 over the grid's span to the law's 7.408 uA."""
-    return PRODUCT_SPAN / (c3 * (np.max(i1) - np.min(i1)) * (np.max(ic) - np.min(ic)))
+def scale(i1, ic, c3, span=None) -> float:
+    """bo: the output mirror gain that takes c3 over the spans (default: the grid's) to the law's
+    7.408 uA."""
+    s1, sc = span or (np.max(i1) - np.min(i1), np.max(ic) - np.min(ic))
+    return PRODUCT_SPAN / (c3 * s1 * sc)
 
 
-def figures(i1, ic, iom) -> dict:
+def figures(i1, ic, iom, span=None) -> dict:
     """Product form and bilinear fit of one corner; residuals as % of the block's full scale.
 
     bo takes the cell's I1 Ic coefficient to the law's, so it comes from the bilinear c3: the
@@ -97,7 +111,7 @@ def figures(i1, ic, iom) -> dict:
     """
     prod = chain.fit_product(i1, ic, iom)
     bil = chain.fit_bilinear(i1, ic, iom)
-    bo = scale(i1, ic, bil["c3"])
+    bo = scale(i1, ic, bil["c3"], span)
     return {"a": prod["a"], "x": prod["x"], "y": prod["y"], "bo": bo,
             "c0": bil["c0"], "c1": bil["c1"], "c2": bil["c2"], "c3": bil["c3"],
             "x_bilinear": bil["c2"] / bil["c3"], "y_bilinear": bil["c1"] / bil["c3"],
@@ -114,20 +128,23 @@ def write_cells(rec: dict, folder: Path, loop: str = None):
     (folder / "gaincell.spice").write_text(gaincell.spice(rec))
 
 
-def sweep(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None):
-    """(Iom in uA, live state) over the grid, I1 inner."""
+def sweep_all(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None):
+    """(Iom in uA, live state, current into VDD in uA) over the grid, I1 inner."""
     folder = Path(folder)
     write_cells(rec, folder, loop)
     g = gaincell.check(rec)
     spice.run(deck(corner, ranges(rec), points, g["ib_ua"]), folder, "fit")
-    got = spice.wrdata(folder / "iom.txt", 2, points * points)
+    got = spice.wrdata(folder / "iom.txt", 3, points * points)
     (folder / "iom.txt").unlink()
-    return got[:, 0] * 1e6, got[:, 1]
+    return got[:, 0] * 1e6, got[:, 1], got[:, 2] * 1e6
 
 
-def simulate(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None) -> np.ndarray:
-    """Iom in uA over the grid; every point must be in the live state."""
-    iom, live = sweep(rec, corner, folder, points, loop)
+def sweep(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None):
+    """(Iom in uA, live state) over the grid, I1 inner."""
+    return sweep_all(rec, corner, folder, points, loop)[:2]
+
+
+def live_only(corner: str, iom, live, points: int = POINTS):
     dead = dead_points(live)
     if dead:
         raise FitError(f"{corner}: {len(dead)} of {points * points} points settled with the loop off, "
@@ -135,12 +152,27 @@ def simulate(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: s
     return iom
 
 
+def simulate(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None) -> np.ndarray:
+    """Iom in uA over the grid; every point must be in the live state."""
+    iom, live = sweep(rec, corner, folder, points, loop)
+    return live_only(corner, iom, live, points)
+
+
 def fit_all(rec: dict, runs: Path, workers: int, corners=tuple(kit.SIGNOFF_CORNERS)) -> dict:
+    """Figures of every corner, with the cell's largest supply current over the grid (idd_max)."""
     r = ranges(rec)
     i1, ic = grid(r)
-    jobs = {c: (lambda c=c: simulate(rec, c, Path(runs) / c)) for c in corners}
-    got = spice.run_all(jobs, workers)
-    return {c: figures(i1, ic, got[c]) for c in corners}
+
+    def one(c):
+        iom, live, idd = sweep_all(rec, c, Path(runs) / c)
+        return live_only(c, iom, live), idd
+
+    got = spice.run_all({c: (lambda c=c: one(c)) for c in corners}, workers)
+    out = {}
+    for c in corners:
+        out[c] = figures(i1, ic, got[c][0], spans(rec))
+        out[c]["idd_max"] = float(np.max(got[c][1]))
+    return out
 
 
 def table(results: dict) -> str:
@@ -153,9 +185,17 @@ def table(results: dict) -> str:
     return "\n".join(lines)
 
 
-def write(results: dict, path: Path, record: Path):
-    lines = [f"# generated by sprygm.fit from {record.name}; do not edit",
-             "# Iom = a (I1 + x)(Ic + y), a in 1/uA, x and y in uA, residuals in % of 7.778 uA through bo"]
+def write(results: dict, path: Path, record: Path, rec: dict):
+    """The fit's figures, with the record's settings it was made at, so that a reader can refuse a
+    fit made over other ranges."""
+    g = gaincell.check(rec)
+    r = ranges(rec)
+    lines = [f"# generated by `python -m sprygm.fit` from design/{record.name}; do not edit",
+             "# Iom = a (I1 + x)(Ic + y), a in 1/uA, x and y in uA, residuals in % of 7.778 uA through bo;",
+             "# c0..c3 the bilinear fit; idd_max the cell's largest current into VDD over the grid, uA",
+             "", "[made_at]"]
+    lines += [f"{k} = {g[k]:.6g}" for k in gaincell.SETTINGS + (gaincell.OFFSET_KEY, gaincell.GUARD_KEY)]
+    lines += [f"i1_checked = [{r['i1'][0]:.6g}, {r['i1'][1]:.6g}]", f"ic_checked = [{r['ic'][0]:.6g}, {r['ic'][1]:.6g}]"]
     for c, f in results.items():
         lines.append(f"\n[{c}]")
         lines += [f"{k} = {v:.6g}" for k, v in f.items()]
@@ -167,7 +207,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m sprygm.fit")
     p.add_argument("--record", type=Path, default=sizing.RECORD)
     p.add_argument("--runs", type=Path, default=RUNS)
-    p.add_argument("--out", type=Path, default=RUNS / "fit.toml")
+    p.add_argument("--out", type=Path, default=OUT)
     p.add_argument("-j", type=int)
     args = p.parse_args(argv)
     try:
@@ -177,7 +217,7 @@ def main(argv=None):
         print(f"fit: FAIL: {error}", file=sys.stderr)
         return 1
     print(table(results))
-    write(results, args.out, args.record)
+    write(results, args.out, args.record, rec)
     print(f"wrote {args.out}")
     return 0
 

@@ -56,6 +56,7 @@ MIRROR_KEYS = ("kind", "w_finger_um", "fingers", "l_um", "counts")
 SEGMENTED_KEYS = MIRROR_KEYS + ("segments",)
 SETTINGS = ("ib_ua", "i01_ua", "i1_span_ua", "ic_span_ua")
 OFFSET_KEY = "y_ua"
+GUARD_KEY = "guard_ua"
 IO_OFFSET = 0.074 / 0.59264      # uA: the law's Iin term over its Io Iin term, 0.12487
 IO_MAX = 2.5
 
@@ -101,6 +102,8 @@ def check(rec: dict) -> dict:
             raise sizing.SizingError(f"[gaincell] {key} must be a positive number")
     if not _number(g.get(OFFSET_KEY)):
         raise sizing.SizingError(f"[gaincell] {OFFSET_KEY} must be a number")
+    if not _number(g.get(GUARD_KEY)) or g[GUARD_KEY] < 0:
+        raise sizing.SizingError(f"[gaincell] {GUARD_KEY} must be a number, zero or more")
     for name, devices in MIRRORS.items():
         _table(g, name, MIRROR_KEYS, len(devices))
     for name in ("qsq_loop", "qsq_bias"):
@@ -129,6 +132,19 @@ def ranges(g: dict) -> dict:
     if i0c <= 0:
         raise sizing.SizingError(f"[gaincell] y_ua = {y:g} uA puts I0c at {i0c:.4g} uA, not above zero")
     return {"i1": (i01, i01 + s1), "ic": (i0c, i0c + sc)}
+
+
+def checked_ranges(g: dict) -> dict:
+    """The ranges the cell is fitted and checked over: the mapping's ranges widened by guard_ua at
+    each end, so that a mapping whose quantised offsets move a range by less than the guard stays
+    inside what was simulated. The lower ends stay above zero."""
+    r, guard = ranges(g), g[GUARD_KEY]
+    out = {k: (lo - guard, hi + guard) for k, (lo, hi) in r.items()}
+    for k, (lo, _) in out.items():
+        if lo <= 0:
+            raise sizing.SizingError(f"[gaincell] guard_ua = {guard:g} uA takes the checked {k} range "
+                                     f"down to {lo:.4g} uA, not above zero")
+    return out
 
 
 def unit(rec: dict, name: str) -> dict:

@@ -93,8 +93,21 @@ def test_a_positive_y_just_past_the_offset_is_refused():
         gaincell.ranges(g)
 
 
+def test_checked_ranges_add_the_guard_and_refuse_a_range_through_zero():
+    # I1 0.05 .. 1.25 and Ic 0.0715352 .. 1.2715352 (above), widened by 0.03 at each end
+    g = {"i01_ua": 0.05, "i1_span_ua": 1.2, "ic_span_ua": 1.2, "y_ua": -0.0116, "guard_ua": 0.03}
+    r = gaincell.checked_ranges(g)
+    assert r["i1"] == pytest.approx((0.02, 1.28), abs=1e-9)
+    assert r["ic"] == pytest.approx((0.0415352, 1.3015352), abs=1e-7)
+    g["guard_ua"] = 0.0499
+    assert gaincell.checked_ranges(g)["i1"][0] == pytest.approx(0.0001, abs=1e-9)
+    g["guard_ua"] = 0.05
+    with pytest.raises(sizing.SizingError, match="not above zero"):
+        gaincell.checked_ranges(g)
+
+
 @pytest.mark.parametrize("damage", ["no_section", "no_group", "short_counts", "zero_count", "nokit",
-                                    "off_grid", "no_y", "zero_ib", "no_segments", "no_loop", "bias_no_segments",
+                                    "off_grid", "no_y", "no_guard", "negative_guard", "zero_ib", "no_segments", "no_loop", "bias_no_segments",
                                     "text_span", "bool_count"])
 def test_garbled_gaincell_fails(rec, damage):
     r = copy.deepcopy(rec)
@@ -113,6 +126,10 @@ def test_garbled_gaincell_fails(rec, damage):
         g["icp"]["w_finger_um"] = 1.0001
     elif damage == "no_y":
         del g["y_ua"]
+    elif damage == "no_guard":
+        del g["guard_ua"]
+    elif damage == "negative_guard":
+        g["guard_ua"] = -0.01
     elif damage == "zero_ib":
         g["ib_ua"] = 0
     elif damage == "no_segments":
@@ -134,6 +151,7 @@ def test_generated_part_joins_the_record_and_a_key_set_twice_fails(tmp_path):
     part = (ROOT / "design" / "gaincell.sizing.toml").read_text()
     (tmp_path / "qsmult.sizing.toml").write_text(main)
     (tmp_path / "gaincell.sizing.toml").write_text(part)
+    (tmp_path / "mapping.sizing.toml").write_text((ROOT / "design" / "mapping.sizing.toml").read_text())
     joined = sizing.load(tmp_path / "qsmult.sizing.toml")["gaincell"]
     assert "icp" in joined and "flip" in joined
     (tmp_path / "gaincell.sizing.toml").write_text(part + "\n[gaincell]\nib_ua = 2.0\n")

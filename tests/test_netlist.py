@@ -47,7 +47,8 @@ def test_garbled_record_fails(tmp_path):
 def test_bad_pattern_fails(tmp_path, pattern):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text().replace('"DABBAD"', f'"{pattern}"')
     p = tmp_path / "rec.toml"
-    shutil.copy(ROOT / "design" / "gaincell.sizing.toml", tmp_path)
+    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+        shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text)
     with pytest.raises(sizing.SizingError):
         sizing.load(p)

@@ -59,7 +59,7 @@ def main(argv=None):
         if fit.dead_points(got[(None, c)][1]):
             raise fit.FitError(f"the nominal cell left its live state at {c}")
     # the block's mappings are set on the nominal cell, so its bo takes every residual to the output
-    nominal_bo = {c: fit.scale(i1, ic, chain.fit_bilinear(i1, ic, got[(None, c)][0])["c3"])
+    nominal_bo = {c: fit.scale(i1, ic, chain.fit_bilinear(i1, ic, got[(None, c)][0])["c3"], fit.spans(rec))
                   for c in kit.SIGNOFF_CORNERS}
     out = {"run": " ".join(["python studies/squarer/doubled_w.py"] + (argv or sys.argv[1:])), "limit_pct_fs": LIMIT,
            "cases": {}}

@@ -49,9 +49,9 @@ def main(argv=None):
     i1, ic = r["i1"][0], r["ic"][0] + bc * common.IO_SIGMA
 
     # bo from the nominal fit at tt
-    i1s, ics = fit.grid(r)
+    i1s, ics = fit.grid(fit.ranges(rec))
     nominal = fit.simulate(rec, "tt", RUNS / "nominal")
-    bo = fit.scale(i1s, ics, chain.fit_bilinear(i1s, ics, nominal)["c3"])
+    bo = fit.scale(i1s, ics, chain.fit_bilinear(i1s, ics, nominal)["c3"], fit.spans(rec))
 
     def one(seed):
         folder = RUNS / f"seed{seed}"

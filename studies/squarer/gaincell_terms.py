@@ -57,8 +57,8 @@ def main():
     r = gaincell.ranges(g)
     bc = (r["ic"][1] - r["ic"][0]) / common.IO_MAX
     i1, ic = r["i1"][0], r["ic"][0] + bc * common.IO_SIGMA
-    i1s, ics = fit.grid(r)
-    bo = fit.scale(i1s, ics, chain.fit_bilinear(i1s, ics, fit.simulate(rec, "tt", RUNS / "nominal"))["c3"])
+    i1s, ics = fit.grid(fit.ranges(rec))
+    bo = fit.scale(i1s, ics, chain.fit_bilinear(i1s, ics, fit.simulate(rec, "tt", RUNS / "nominal"))["c3"], fit.spans(rec))
     devs = devices(rec)
     lines = ["* gain cell threshold steps at the sigma point", spice.lib_line("tt"), ".temp 27",
              ".include qsq_loop.spice", ".include qsq_bias.spice", ".include gaincell.spice",

@@ -1,0 +1,107 @@
+"""sprygm.law: the target-law check's limits, its grid fit, and the flipped_y_sign fault."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sprygm import law
+
+ROOT = Path(__file__).resolve().parent.parent
+LAW = {"c0": 0.0, "c1": 0.074, "c2": 0.0, "c3": 0.59264}
+ZERO = 0.02 * 7.778
+
+
+def names_failing(c):
+    return [r[0] for r in law.judge(c) if not r[4]]
+
+
+def test_the_law_itself_passes():
+    assert names_failing(LAW) == []
+
+
+@pytest.mark.parametrize("key, edge", [("c3", 0.59264 * 1.15), ("c3", 0.59264 * 0.85),
+                                       ("c1", 0.074 * 1.15), ("c1", 0.074 * 0.85),
+                                       ("c0", ZERO), ("c0", -ZERO), ("c2", ZERO / 2.5), ("c2", -ZERO / 2.5)])
+def test_a_case_just_inside_and_just_past_each_limit(key, edge):
+    centre = LAW[key]
+    inside = centre + (edge - centre) * (1 - 1e-6)
+    past = centre + (edge - centre) * (1 + 1e-6)
+    assert names_failing(dict(LAW, **{key: inside})) == []
+    assert names_failing(dict(LAW, **{key: past})) == [{"c2": "c2 x 2.5 uA"}.get(key, key)]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_margin_is_found_in_either_order(swap):
+    c = dict(LAW, c1=0.074 * 1.30, c0=ZERO * 1.05)       # c1 30 % against 15; c0 2.1 against 2
+    rows = law.judge(c)
+    if swap:
+        rows = rows[::-1]
+    assert law.worst(rows)[0] == "c1"
+    passes, lines = law.verdict(c)
+    assert not passes and lines[-1].startswith("check-law: FAIL (least margin: c1")
+
+
+def test_grid_fit_against_a_hand_bilinear_grid():
+    iin, io = law.grid()
+    assert len(iin) == 121 and iin[1] == 0.5 and io[11] == 0.25
+    iout = 0.01 + 0.07 * iin - 0.02 * io + 0.6 * iin * io
+    c = law.fit_grid(iin, io, iout)
+    assert (c["c0"], c["c1"], c["c2"], c["c3"]) == pytest.approx((0.01, 0.07, -0.02, 0.6), abs=1e-9)
+
+
+def test_ideal_output_mappings_by_hand():
+    # bo (Iom + Ik) - I0o - b11 Io = 2 x 1.1 - 0.3 - 0.5 x 2
+    assert law.iout(1.0, 0.0, 2.0, {"bo": 2.0, "ik": 0.1, "i0o": 0.3, "b11": 0.5}) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "empty"])
+def test_garbled_grid_fails(bad):
+    iin, io = law.grid()
+    iout = 0.6 * iin * io
+    if bad == "nan":
+        iout[7] = np.nan
+    elif bad == "short":
+        iout = iout[:-1]
+    else:
+        iin, io, iout = [], [], []
+    with pytest.raises(law.LawError):
+        law.fit_grid(iin, io, iout)
+
+
+def test_missing_coefficient_fails():
+    with pytest.raises(law.LawError):
+        law.judge({"c0": 0.0, "c1": 0.074, "c3": 0.59264})
+    with pytest.raises(law.LawError):
+        law.judge(dict(LAW, c3=float("nan")))
+
+
+PREDICT = """
+import json, sys
+from sprygm import law, mapping, sizing
+rec = sizing.load()
+result = mapping.solve(rec, mapping.read_fit(mapping.FIT))
+print(json.dumps([r[0] for r in law.judge(result["corners"]["tt"]) if not r[4]]))
+"""
+
+
+def predicted_failures(tree: Path) -> list:
+    env = dict(os.environ, PYTHONPATH=str(tree))
+    done = subprocess.run([sys.executable, "-c", PREDICT], cwd=tree, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return eval(done.stdout.strip())
+
+
+def test_flipped_y_sign_fails_the_law_through_the_solver(tmp_path):
+    # the fault's patch on a copy of the solver: its own predicted block fails c1 (the simulated
+    # check runs in signoff's fault copy and in make check-law)
+    for name in ("sprygm", "design", "docs"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "build").symlink_to(ROOT / "build")
+    assert predicted_failures(tmp_path) == []
+    patch = ROOT / "tests" / "faults" / "flipped_y_sign.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    assert predicted_failures(tmp_path) == ["c1"]

@@ -1,0 +1,220 @@
+"""sprygm.mapping: the mapping solver against a hand solution, its constraints, and its inputs."""
+import copy
+import math
+from fractions import Fraction
+
+import pytest
+
+from sprygm import gaincell, kit, mapping, sizing
+
+
+def record(**mapping_settings):
+    rec = copy.deepcopy(sizing.load())
+    rec["mapping"].update(mapping_settings)
+    return rec
+
+
+def fit_for(rec, c0, c1, c2, c3, idd=15.0, corners=None):
+    """A fit file's content with the same bilinear cell at every corner unless `corners` says."""
+    g = gaincell.check(rec)
+    r = gaincell.checked_ranges(g)
+    made = {k: g[k] for k in gaincell.SETTINGS + (gaincell.OFFSET_KEY, gaincell.GUARD_KEY)}
+    made.update(i1_checked=list(r["i1"]), ic_checked=list(r["ic"]))
+    out = {"made_at": made}
+    for c in kit.SIGNOFF_CORNERS:
+        out[c] = {"c0": c0, "c1": c1, "c2": c2, "c3": c3, "idd_max": idd}
+        out[c].update((corners or {}).get(c, {}))
+    return out
+
+
+# a = 0.5 /uA, x = -0.02 uA, y = -0.01 uA and a constant 0.003 uA beside the product
+A, X, Y, EXTRA = 0.5, -0.02, -0.01, 0.003
+HAND = dict(c0=A * X * Y + EXTRA, c1=A * Y, c2=A * X, c3=A)
+
+
+def test_ratio_nearest_and_up():
+    assert mapping.ratio(0.25, 40) == Fraction(1, 4)
+    assert mapping.ratio(9.19, 60) == Fraction(46, 5)
+    assert mapping.ratio(9.19, 40) == Fraction(37, 4)      # 46 units are past 40
+    assert mapping.ratio(9.19, 10) == Fraction(9, 1)
+    assert mapping.ratio(0.0726, 40) == Fraction(1, 14)
+    assert mapping.ratio(0.0735, 40) == Fraction(2, 27)
+    assert mapping.ratio(0.0726, 40, up=True) == Fraction(2, 27)   # 1/14 lies below
+    assert mapping.ratio(0.0742, 40, up=True) == Fraction(3, 40)
+    assert mapping.ratio(0.0, 40) == 0
+    assert mapping.ratio(0.5, 40) == Fraction(1, 2)      # the fewest units of equal ratios
+
+
+@pytest.mark.parametrize("bad", [-0.1, float("nan"), 41.0, "1"])
+def test_ratio_refuses(bad):
+    with pytest.raises(mapping.MappingError):
+        mapping.ratio(bad, 40)
+
+
+def test_hand_solution_of_the_four_conditions():
+    # By hand, with b1 = 1/4, bc = 1/2, I01 = 1/16 uA, IBIAS = 1 uA, 0.074 / 0.59264 = 0.124865:
+    #   bo  = 0.59264 / (0.5 x 0.25 x 0.5)                     = 9.48224
+    #   I0c = 0.124865 x 0.5 + 0.01                            = 0.0724325 uA
+    #   b11 = 9.48224 x 0.5 x 0.5 x (0.0625 - 0.02)            = 0.1007488
+    #   standing at Iin = 0, Io = 0: 0.5 x 0.0425 x 0.0624325 + 0.003 = 0.0043267 uA (least at Io = 0)
+    #   Ik  = 4 x 0.13 / 9.48224 - 0.0043267                   = 0.0505127 uA
+    #   I0o = 9.48224 x (0.0043267 + 0.0505127)                = 0.52 uA
+    rec = record(max_units=3000)
+    got = mapping.solve(rec, fit_for(rec, **HAND))["values"]
+    for key, hand in (("bo", 9.48224), ("i0c", 0.0724325), ("b11", 0.1007488), ("ik", 0.0505127), ("i0o", 0.52)):
+        assert got[key] == pytest.approx(hand, rel=2e-4), key
+    assert (got["b1"], got["bc"], got["i01"]) == (0.25, 0.5, 0.0625)
+
+
+def test_predicted_coefficients_meet_the_law_and_follow_the_cell():
+    rec = record(max_units=3000)
+    result = mapping.solve(rec, fit_for(rec, **HAND))
+    c = result["corners"]["tt"]
+    assert c["c3"] == pytest.approx(0.59264, rel=1e-4)
+    assert c["c1"] == pytest.approx(0.074, rel=1e-3)
+    assert abs(c["c0"]) < 1e-3 and abs(c["c2"]) < 1e-3
+    # the same formulas by hand for one mapping: C1 = bo b1 (c1 + c3 I0c)
+    m = {"b1": 0.25, "bc": 0.5, "bo": 10.0, "i01": 0.1, "i0c": 0.2, "b11": 0.3, "ik": 0.05, "i0o": 0.4}
+    cell = {"c0": 0.01, "c1": 0.02, "c2": 0.03, "c3": 0.5}
+    got = mapping.coefficients(cell, m)
+    assert got["c3"] == pytest.approx(10 * 0.25 * 0.5 * 0.5)
+    assert got["c1"] == pytest.approx(10 * 0.25 * (0.02 + 0.5 * 0.2))
+    assert got["c2"] == pytest.approx(10 * 0.5 * (0.03 + 0.5 * 0.1) - 0.3)
+    assert got["c0"] == pytest.approx(10 * (0.01 + 0.02 * 0.1 + 0.03 * 0.2 + 0.5 * 0.1 * 0.2 + 0.05) - 0.4)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_standing_leg_covers_the_worst_corner_in_either_order(low_first):
+    # one corner's constant is 0.01 uA lower: Ik must cover that corner, wherever it stands
+    rec = record(max_units=3000)
+    low = "ss_cold" if low_first else "fs_hot"
+    result = mapping.solve(rec, fit_for(rec, **HAND, corners={low: {"c0": HAND["c0"] - 0.01}}))
+    assert result["values"]["ik"] == pytest.approx(0.0505127 + 0.01, rel=2e-4)
+    least = min(result["corners"], key=lambda c: result["corners"][c]["standing_out_ua"])
+    assert least == low
+    assert result["corners"][low]["standing_out_ua"] >= 0.52 * (1 - 1e-9)
+
+
+def test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point():
+    # case S1: with I01 + x > 0 the standing current grows with Io, so Io = 0 binds
+    rec = record(max_units=3000)
+    result = mapping.solve(rec, fit_for(rec, **HAND))
+    m = result["values"]
+    at_zero = result["values"]["bo"] * (mapping.cell_iom(HAND, m["i01"], m["i0c"]) + m["ik"])
+    assert at_zero == pytest.approx(0.52, rel=1e-3)
+    at_sigma_point = m["bo"] * (mapping.cell_iom(HAND, m["i01"], m["i0c"] + m["bc"] * 1.25) + m["ik"])
+    assert at_sigma_point > at_zero
+
+
+def test_no_standing_leg_when_the_cell_already_stands():
+    rec = record(max_units=3000)
+    result = mapping.solve(rec, fit_for(rec, **dict(HAND, c0=HAND["c0"] + 0.1)))
+    assert result["values"]["ik"] == 0
+
+
+def test_supply_budget_just_past_fails():
+    rec = record(max_units=3000)
+    top = max(c["supply_ua"] for c in mapping.solve(rec, fit_for(rec, **HAND))["corners"].values())
+    mapping.solve(record(max_units=3000, supply_budget_ua=top * (1 + 1e-6)), fit_for(rec, **HAND))
+    with pytest.raises(mapping.MappingError, match="supply estimate"):
+        mapping.solve(record(max_units=3000, supply_budget_ua=top * (1 - 1e-6)), fit_for(rec, **HAND))
+
+
+def test_supply_estimate_by_hand():
+    m = {"b1": 0.25, "bc": 0.5, "bo": 10.0, "i01": 0.1, "i0c": 0.2, "b11": 0.3, "ik": 0.05, "i0o": 0.4}
+    cell = {"c0": 0.0, "c1": 0.0, "c2": 0.0, "c3": 0.5, "idd_max": 12.0}
+    rows = mapping.supply(cell, m, 1.0, 4)
+    # Iom at full scale: 0.5 x (0.25 x 5 + 0.1) x (0.5 x 2.5 + 0.2) = 0.97875 uA
+    hand = 12.0 + 1.35 + 1.45 + (0.97875 + 0.05) * 11 + 4 + 1
+    assert sum(rows.values()) == pytest.approx(hand)
+
+
+@pytest.mark.parametrize("end", ["i1", "ic"])
+def test_range_just_past_the_checked_range_fails(end):
+    rec = record()
+    fit = fit_for(rec, **HAND)
+    lo = mapping.solve(rec, fit)["ranges"][end][0]
+    fit["made_at"][f"{end}_checked"][0] = lo
+    mapping.solve(rec, fit)
+    fit["made_at"][f"{end}_checked"][0] = lo + 1e-6
+    with pytest.raises(mapping.MappingError, match="outside the range"):
+        mapping.solve(rec, fit)
+
+
+def test_negative_b11_fails():
+    rec = record()
+    with pytest.raises(mapping.MappingError, match="b11"):
+        mapping.solve(rec, fit_for(rec, **dict(HAND, c2=A * -0.07)))
+
+
+def test_span_that_is_no_unit_ratio_fails():
+    rec = record(max_units=3)
+    with pytest.raises(mapping.MappingError, match="no ratio"):
+        mapping.solve(rec, fit_for(rec, **HAND))
+
+
+def test_stale_fit_fails():
+    rec = record()
+    fit = fit_for(rec, **HAND)
+    fit["made_at"]["y_ua"] += 0.001
+    with pytest.raises(mapping.MappingError, match="make fit"):
+        mapping.solve(rec, fit)
+
+
+@pytest.mark.parametrize("damage", ["no_file", "garbled", "no_corner", "nan", "no_made_at", "negative_c3"])
+def test_missing_or_garbled_fit_fails(tmp_path, damage):
+    rec = record()
+    path = tmp_path / "fit.toml"
+    text = mapping.FIT.read_text()
+    if damage == "garbled":
+        path.write_text(text.replace("[tt]", "[tt"))
+    elif damage == "no_corner":
+        path.write_text(text.replace("[sf_hot]", "[sf_warm]"))
+    elif damage == "nan":
+        path.write_text(text.replace("\nc3 = ", "\nc3 = nan\nc3_was = ", 1))
+    elif damage == "no_made_at":
+        path.write_text(text.replace("[made_at]", "[made]"))
+    elif damage == "negative_c3":
+        path.write_text(text.replace("\nc3 = ", "\nc3 = -", 1))
+    else:
+        path = tmp_path / "none.toml"
+    with pytest.raises(mapping.MappingError):
+        mapping.solve(rec, mapping.read_fit(path))
+
+
+@pytest.mark.parametrize("key", ["max_units", "sigma_out_ua", "supply_budget_ua"])
+def test_missing_setting_fails(key):
+    rec = record()
+    del rec["mapping"][key]
+    with pytest.raises(mapping.MappingError, match=key):
+        mapping.solve(rec, fit_for(rec, **HAND))
+
+
+def test_solved_record_reads_back_and_refuses_garble():
+    rec = sizing.load()
+    m = mapping.solved(rec)
+    assert m["bo"] == pytest.approx(37 / 4) and m["i01"] == pytest.approx(1 / 16)
+    rec["mapping"]["solved"]["bo"] = [37, 0]
+    with pytest.raises(mapping.MappingError, match="bo"):
+        mapping.solved(rec)
+
+
+def test_committed_mapping_and_report_equal_the_generators():
+    # design/mapping.sizing.toml and docs/design-chain.md are generated, committed, and current
+    from sprygm import chain
+    rec = sizing.load()
+    fit = mapping.read_fit(mapping.FIT)
+    result = mapping.solve(rec, fit)
+    text = mapping.record(result, mapping.output_mirror(result, rec), mapping.FIT, sizing.RECORD)
+    assert text == mapping.OUT.read_text()
+    assert chain.report(rec, fit) == (mapping.ROOT / "docs" / "design-chain.md").read_text()
+
+
+def test_output_mirror_is_saturated_at_the_output_pin():
+    rec = sizing.load()
+    result = mapping.solve(rec, mapping.read_fit(mapping.FIT))
+    out = mapping.output_mirror(result, rec)
+    assert out["counts"] == [4, 37]
+    assert out["vdsat_worst_v"] + 0.05 <= 0.9
+    assert math.isclose(out["unit_ua"] * 4, max(c["supply_rows"]["output mirror input Iom + Ik"]
+                                                 for c in result["corners"].values()))

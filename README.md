@@ -14,13 +14,20 @@ On a fresh machine two commands do all the set-up:
 
     make          # creates the venv in build/, installs numpy, scipy, matplotlib, pytest and klayout
                   # from PyPI, and runs the main job: netlists, layouts, layout checks, device tables,
-                  # their proof and plots, signoff
-    make test     # device tables and their proof, pytest, then `signoff run signoff/qsmult.toml`, whole
+                  # their proof and plots, the gain cell's fit, the mapping solver, the design chain's
+                  # report, the target-law check, signoff
+    make test     # device tables and their proof, the target-law check, pytest, then
+                  # `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
 is the project's own), `make size` (sizes the gain cell's mirrors from the tables into
 `design/gaincell.sizing.toml`), `make netlist` (writes `cells/*.spice`), `make fit` (the gain
-cell's product-form and bilinear fits at nine corners, into `build/fit/fit.toml`), `make layout` (builds
+cell's product-form and bilinear fits at nine corners, into the committed `design/gaincell.fit.toml`),
+`make map` (the mapping solver: the block's mirrors and offsets from that fit, into the committed
+`design/mapping.sizing.toml`), `make chain` (the report *Design chain*, `docs/design-chain.md`:
+the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the target-law check:
+the block's c0..c3 at tt held to the whole law; until the block's schematic exists it runs on the
+gain cell with ideal bench mappings), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
 device read-back against the sizing record), `make tables` (characterises both devices at nine
 corners into `build/tables/`, with the Pelgrom coefficients), `make check-tables` (the tables against
@@ -53,6 +60,8 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
 | sizing of mirrors from the tables, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` into the generated `design/gaincell.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
 | gain cell: summer-subtractor, two up-down translinear squarers with bias and read-out, from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners |
+| design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
+| target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the gain cell with ideal bench mappings at tt; the fault is caught in `signoff run` |
 | everything else of the brief | `signoff/pending` | not built yet |
 
 The squaring pair `qsq_pair` and the mirror `pmirror` keep their first hand sizes (stated in the

@@ -10,13 +10,13 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R1 | stacked translinear squarer does not fit in 1.8 V | *Squarer study*: stacked, up-down and PMOS loops and the paper's cell with transistor bias and read-out at nine corners (`studies/squarer/run.sh`), every device's saturation margin at ss, sf and fs -40 C. The chosen up-down loop keeps 0.097 V at the cold corners with its highest loop node at 1.407 V; the stacked loop fits too (0.084 V at fs -40 C, stack top 1.517 V). `tests/test_size.py` refuses a stack whose top plus source Vdsat exceeds VDD (W/L 1/8 at 2 uA) and accepts one 20 mV inside |
-| R2 | Iom at zero where sigma is measured | open: the mapping solver's standing-current constraint (brief:chain:mapping), issue to come |
+| R2 | Iom at zero where sigma is measured | the mapping solver (`sprygm.mapping`, `make map`) sets the standing leg Ik so that bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 uA at Io = 0 and at 2.5 uA, at every corner of the gain cell's fit: `tests/test_mapping.py::test_standing_leg_covers_the_worst_corner_in_either_order` and `::test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point`; the figures per corner are in *Design chain*, section "The mapping" (least 0.525 uA, fs 85 C). Open: the sized netlist's standing current at Iin = 0 (the block's netlist, brief:cell:offset_scaling_mirrors) and the signed mc bench (brief:bench:mc) |
 | R3 | supply figure counted the bench's sources | open: the supply bench (brief:bench:supply), issue to come; the rule (bench sources on their own rail, idd = I(VDD) + IBIAS) is the locked row's own wording |
 | R4 | sigma budget left out the loop devices | the Pelgrom coefficients of both devices come from a fixed-seed Monte Carlo of pairs at four areas (`make tables`, `sprygm.mismatch`), and `tests/test_mismatch.py::test_nfet_monte_carlo_matches_the_kit_constant` holds the nfet figure to the kit's constant within 25 %. The squarer study gives every loop device's term at the output (0.014 to 0.021 uA for the up-down loop) against a 300-sample Monte Carlo of the cell (0.059 against 0.058 uA); all loop devices are one common-centroid group, `qsq_loop`. The block's 40-sample Monte Carlo is open (brief:bench:mc) |
 | R5 | doubled-W fault not caught on one device | *Squarer study*, section "Doubled W" (`studies/squarer/doubled_w.py` on the gain cell at nine corners): doubling any of the up-down loop's seven devices leaves 2.52 to 4.62 % FS at every corner; M1P (at least 4.47 % FS) is named for `doubled_square_w`. On the stacked cell doubling M3P had left 1.09 to 1.25 % FS, the review's case; that cell was set aside. The fault itself is open (brief:fault:doubled_square_w) |
 | R6 | CI time on 2 cores | README, section "Time": `.ci/run`, `make tables` and `make check-tables` measured on this machine with its core count and pinned to 2 cores. The tables are rebuilt once per CI run, the proof runs one deck per device and corner, and the `swapped_table_axes` fault's command runs the proof on the copied tables without characterising again |
 | R7 | Verilog-A model built from the wrong data | open: brief:view:veriloga, issue to come |
-| R8 | target law's c0, c1, c2 unchecked | open: brief:check:target_law and brief:fault:flipped_y_sign, issue to come |
+| R8 | target law's c0, c1, c2 unchecked | `make check-law` (`sprygm.law`) fits c0..c3 over the DC grid at tt and holds c3 and c1 within 15 % and |c0|, |c2| x 2.5 uA within 2 % FS; it runs in `make test` on the gain cell with ideal bench mappings. The planted fault `flipped_y_sign` (`tests/faults/flipped_y_sign.patch`, a [[fault]] of `signoff/qsmult.toml` with build `make map` and command `make check-law`) is caught in `signoff run`: c1 is 32 % off. `tests/test_law.py` holds each limit just inside and just past, and the fault's patch on a copy of the solver fails the law through its predicted c1. Open: the check on the block's schematic and extracted view (brief:check:target_law) |
 | R9 | tables stop at VSB = 0.6 V | the tables sweep VSB from 0 to 1.0 V (`sprygm.characterise`); `tests/test_tables.py::test_box_edges` refuses a lookup just past each axis end (VSB 1.001 V among them); the proof (`make check-tables`) draws VSB over 0 to 1.0 V and prints every point it drew |
 | R10 | locked pending list had no room for the top cell's first layout | signoff/pending holds no `qsmult:drc/lvs/pex/lef` rows while the top cell has no layout (`layout = ""` in signoff/qsmult.toml); `signoff run` lock check PASS in CI |
 
@@ -25,7 +25,7 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R11 | supply budget has no line for reading out and subtracting the squarer sums | *Squarer study*, section "Supply at full scale": the cell's branches from VDD simulated at Iin = 5, Io = 2.5 uA at nine corners, the read-out and unity-gain subtraction among them (3.9 uA for the up-down cell), and the block's other branches estimated from the mapping: 30.7 uA at the worst corner. IB is chosen from this row (the stacked loop at IB = 2 uA gives 41.5 uA). The block's supply bench is open (brief:bench:supply) |
-| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.071 uA by threshold steps against 0.064 uA by Monte Carlo (`studies/squarer/gaincell_terms.py`, `gaincell_mc.py`). The mapping solver's use of the whole estimate is open (brief:chain:mapping) |
+| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.071 uA by threshold steps against 0.064 uA by Monte Carlo (`studies/squarer/gaincell_terms.py`, `gaincell_mc.py`). The mapping solver holds its standing current to 4 x 0.13 uA, the design target (R13), above that whole estimate of the gain cell, since the block's own mirrors have no estimate yet (sizing record, [mapping]); the block's whole estimate is open with its netlist (brief:cell:offset_scaling_mirrors) |
 | R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell, about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
 | R14 | the ac bench cannot see a pole in only one squarer path | open: brief:bench:ac |
 | R15 | project rows cannot gate before the top cell is drawn | the locked rows pin_voltage and deadband stand in signoff/pending as qsmult:spec rows; their benches are open (brief:bench:dcgrid, brief:bench:mc) |
@@ -39,7 +39,7 @@ the description of its pending row until the part lands.
 
 | case | finding | what it sets | covered by |
 |---|---|---|---|
-| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | open: rows brief:chain:mapping (solver constraint) and brief:cell:offset_scaling_mirrors (the constant leg) |
+| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | the solver's constraint: `sprygm.mapping` holds bo (Iom + Ik) at Iin = 0 to 4 x 0.13 uA at Io = 0 and 2.5 uA at every corner (tests named under R2; *Design chain*, section "The mapping": Ik = 1/15 uA, least 0.525 uA at fs 85 C). Open: the constant leg in the block (brief:cell:offset_scaling_mirrors) |
 | S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | open: row brief:bench:dcgrid |
 
 The kit's corner names: the study also found that `fs` gives the slowest NMOS (Vth +27 mV against

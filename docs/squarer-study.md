@@ -328,7 +328,10 @@ the summer-subtractor's sources into G1P (1.404 V at fs 85 C) were looked at onl
 was not kept, so they are not claimed here.
 
 `make fit` fits the paper's product form and the bilinear form at the nine corners
-(`python -m sprygm.fit` at commit 8e89575). Residuals are in % FS through bo:
+(`python -m sprygm.fit` at commit 8e89575, with spans of 1.2 uA and I01 = 0.05 uA). Residuals are in
+% FS through bo. The design chain has since set the spans to 1.25 uA and I01 to 0.0625 uA, and the
+fit now covers the mapping's ranges widened by 0.03 uA at each end; its present figures are in
+*Design chain* and in the committed fit, design/gaincell.fit.toml.
 
 | corner | a (1/uA) | x (uA) | y (uA) | product residual | c3 (1/uA) | c2 / c3 (uA) | c1 / c3 (uA) | c0 (uA) | bilinear residual | bo |
 |---|---|---|---|---|---|---|---|---|---|---|
