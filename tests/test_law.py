@@ -105,3 +105,16 @@ def test_flipped_y_sign_fails_the_law_through_the_solver(tmp_path):
     patch = ROOT / "tests" / "faults" / "flipped_y_sign.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     assert predicted_failures(tmp_path) == ["c1"]
+
+
+def test_simulated_law_agrees_with_the_solvers_prediction(tmp_path):
+    # the second computation of the solver's predicted coefficients: the gain cell in ngspice at tt
+    # with the record's mapping, fitted over the DC grid
+    from sprygm import mapping, sizing
+    rec = sizing.load()
+    predicted = mapping.solve(rec, mapping.read_fit(mapping.FIT))["corners"]["tt"]
+    simulated = law.simulate(rec, tmp_path)
+    assert simulated["c3"] == pytest.approx(predicted["c3"], rel=0.005)
+    assert simulated["c1"] == pytest.approx(predicted["c1"], abs=0.002)
+    assert simulated["c0"] == pytest.approx(predicted["c0"], abs=0.01)
+    assert simulated["c2"] == pytest.approx(predicted["c2"], abs=0.004)
