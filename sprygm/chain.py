@@ -181,8 +181,8 @@ def alpha6_report() -> str:
             f"{100 * (e['slope'] / LINE_SLOPE - 1):+.0f} % from Table 2's 1.4816. They do not agree with Table 2.",
             f"- Table 2's slope needs D = {t['D']:.4f}. At that D, alpha5 = {t['alpha5']:.4f} agrees with "
             f"Table 1's 0.0519, and alpha1 alpha3 = {t['alpha1_alpha3']:.4f} equals Table 1's 0.4 (the table "
-            "as printed gives four labels, alpha2 to alpha5, and three values, so which alpha the 0.4 "
-            f"belongs to is not stated). Table 1's 1.4 is neither alpha4 from equation 8 "
+            "as it reads in the reference text gives four labels, alpha2 to alpha5, and three values, so which "
+            f"alpha the 0.4 belongs to is not stated there). Table 1's 1.4 is neither alpha4 from equation 8 "
             f"({t['alpha4']:.4f} at this D) nor the alpha4 that D = 2 alpha4 - alpha2 alpha3 + 4 needs "
             f"({(t['D'] - 4 + t['alpha2_alpha3']) / 2:.4f}).",
             f"- Table 2's intercept, {LINE_INTERCEPT:g}, is (alpha1 alpha3 - 2 alpha5) / 4 = "

@@ -203,7 +203,8 @@ def solve(rec: dict, fit: dict) -> dict:
          "i01": exact_ratio("I01 / IBIAS", g["i01_ua"] / ibias, units)}
     b1, bc, i01 = float(f["b1"]), float(f["bc"]), float(f["i01"]) * ibias
 
-    # the four conditions, each quantised in turn so that the next one absorbs the last's rounding
+    # the four conditions in turn, each from the values already rounded: b11, Ik and I0o take up the
+    # rounding of bo and I0c where they can; C3 and C1 keep it (the predicted coefficients show it)
     f["bo"] = ratio(K_PRODUCT / (a * b1 * bc), units)
     bo = float(f["bo"])
     f["i0c"] = ratio((IO_OFFSET * bc - y) / ibias, units)

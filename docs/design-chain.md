@@ -45,7 +45,7 @@ With c = 3.5, k = 2700, m0 = 0.1 kg and T = 0.01 s, and with D taken two ways: f
 Where they agree and where they do not:
 
 - Equations 8 and 9 give D = 7.1111 and a slope of 1.7778 per kg, +20 % from Table 2's 1.4816. They do not agree with Table 2.
-- Table 2's slope needs D = 5.9264. At that D, alpha5 = 0.0519 agrees with Table 1's 0.0519, and alpha1 alpha3 = 0.4000 equals Table 1's 0.4 (the table as printed gives four labels, alpha2 to alpha5, and three values, so which alpha the 0.4 belongs to is not stated). Table 1's 1.4 is neither alpha4 from equation 8 (1.2964 at this D) nor the alpha4 that D = 2 alpha4 - alpha2 alpha3 + 4 needs (0.9632).
+- Table 2's slope needs D = 5.9264. At that D, alpha5 = 0.0519 agrees with Table 1's 0.0519, and alpha1 alpha3 = 0.4000 equals Table 1's 0.4 (the table as it reads in the reference text gives four labels, alpha2 to alpha5, and three values, so which alpha the 0.4 belongs to is not stated there). Table 1's 1.4 is neither alpha4 from equation 8 (1.2964 at this D) nor the alpha4 that D = 2 alpha4 - alpha2 alpha3 + 4 needs (0.9632).
 - Table 2's intercept, 0.074, is (alpha1 alpha3 - 2 alpha5) / 4 = 0.0741: equation 5 with m0 left out. With m0 = 0.1 kg every alpha6 would be 0.14816 higher (intercept 0.2222). The two do not agree.
 - The block's law follows Table 2 and equation 10, as the specification states it; the disagreements above change the filter's coefficients, not the multiplier's law.
 
