@@ -35,7 +35,7 @@ OUT = ROOT / "design" / "mapping.sizing.toml"
 
 K_PRODUCT = 0.59264     # /uA, the law's Io Iin coefficient
 K_IIN = 0.074           # the law's Iin coefficient
-IO_OFFSET = K_IIN / K_PRODUCT
+IO_OFFSET = gaincell.IO_OFFSET   # 0.12487 uA: Ic + y = bc (Io + 0.12487)
 IIN_MAX, IO_MAX = 5.0, 2.5
 FULL_SCALE = 7.778
 VOUT = 0.9              # the IOUT pin in every bench
