@@ -138,3 +138,11 @@ wrdata live.txt live
 """
     spice.run(deck, tmp_path, "live")
     assert list(spice.wrdata(tmp_path / "live.txt", 1, 4)[:, 0]) == [0, 0, 1, 1]
+
+
+def test_supply_current_has_the_sense_of_a_current_into_vdd(tmp_path):
+    # the fit deck's own idd line on a 1 Mohm load from a 1.8 V VDD: +1.8 uA, not -1.8
+    line = [l for l in fit.DECK.splitlines() if l.startswith("let idd")][0]
+    deck = f"* idd sense\nVDD vdd 0 1.8\nR1 vdd 0 1meg\n.control\nop\n{line}\nprint idd\n.endc\n.end\n"
+    log = spice.run(deck, tmp_path, "sense")
+    assert spice.printed(log, ["idd"])["idd"] == pytest.approx(1.8e-6, rel=1e-6)

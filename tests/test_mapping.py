@@ -218,3 +218,28 @@ def test_output_mirror_is_saturated_at_the_output_pin():
     assert out["vdsat_worst_v"] + 0.05 <= 0.9
     assert math.isclose(out["unit_ua"] * 4, max(c["supply_rows"]["output mirror input Iom + Ik"]
                                                  for c in result["corners"].values()))
+
+
+def test_output_mirror_input_just_past_zero_fails():
+    # one corner whose Iom falls with I1 (c1 strongly negative) takes the output mirror's input to
+    # zero at Iin = 5 uA, Io = 0 while the standing current at Iin = 0 still holds
+    rec = record(max_units=3000)
+
+    def solve(c1):
+        return mapping.solve(rec, fit_for(rec, **HAND, corners={"ss_cold": {"c1": c1}}))
+
+    def meets(c1):
+        try:
+            solve(c1)
+            return True
+        except mapping.MappingError as error:
+            assert "output mirror's input" in str(error)
+            return False
+
+    lo, hi = -0.2, -0.04          # fails, passes
+    assert not meets(lo) and meets(hi)
+    for _ in range(40):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if meets(mid) else (mid, hi)
+    assert solve(hi + 1e-6)["corners"]["ss_cold"]["least_input_ua"] == pytest.approx(0, abs=1e-5)
+    assert not meets(lo - 1e-6)
