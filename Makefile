@@ -28,6 +28,13 @@ venv: $(STAMP)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# Device tables and Pelgrom coefficients, rebuilt when the code that makes them changes.
+TABLES := build/tables/.built
+$(TABLES): $(STAMP) sprygm/characterise.py sprygm/mismatch.py sprygm/tables.py sprygm/spice.py sprygm/kit.py
+	$(PY) -m sprygm.characterise
+	$(PY) -m sprygm.mismatch
+	touch $@
+
 # The gain cell's mirrors from the tables into the record's generated part; commit the result.
 size: $(TABLES)
 	$(PY) -m sprygm.size design/gaincell.request.toml --prefix gaincell --out design/gaincell.sizing.toml
@@ -43,12 +50,6 @@ check-layout: layout
 	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds
 	$(PY) -m sprygm.layout.readback
 
-# Device tables and Pelgrom coefficients, rebuilt when the code that makes them changes.
-TABLES := build/tables/.built
-$(TABLES): $(STAMP) sprygm/characterise.py sprygm/mismatch.py sprygm/tables.py sprygm/spice.py sprygm/kit.py
-	$(PY) -m sprygm.characterise
-	$(PY) -m sprygm.mismatch
-	touch $@
 
 tables: $(TABLES)
 

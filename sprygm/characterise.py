@@ -1,4 +1,4 @@
-"""Device sweeps of nfet_01v8 and pfet_01v8 at nine corners, assembled into table files.
+"""Device sweeps of nfet_01v8 and pfet_01v8 at every tabled corner and finger width, one deck each.
 
 python -m sprygm.characterise [-j WORKERS] [--out build/tables]
 """
@@ -14,8 +14,7 @@ from . import kit, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PROCESSES = ("tt", "ss", "ff")
-TEMPS = (-40, 27, 85)
+CORNERS = tables.CORNERS
 # The kit's models are binned in L, and below 1 um they jump at the bin edges (pfet_01v8 ID by up to
 # 22 % at 0.18 um), so each short bin is closed by a length just under its upper edge and no
 # interpolation crosses an edge. Above 1 um the jumps are under 0.3 %.
@@ -25,21 +24,17 @@ LENGTHS_UM = (0.15, 0.158, 0.165, 0.172, 0.17995,
               0.25, 0.275, 0.3, 0.35, 0.42, 0.49995,
               0.5, 0.55, 0.6, 0.7, 0.85,
               1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 20.0)
-WIDTH_UM = 2.0
 VGS = np.round(np.arange(0, 73) * 0.025, 4)
 VDS_LOW = np.round(0.025 + np.arange(8) * 0.025, 4)       # 0.025 .. 0.2
 VDS_HIGH = np.round(0.25 + np.arange(32) * 0.05, 4)       # 0.25 .. 1.8
 VDS = np.concatenate([VDS_LOW, VDS_HIGH])
 VSB = np.round(np.arange(6) * 0.2, 4)                     # 0 .. 1.0
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg")
+PARTS = (("low", VDS_LOW), ("high", VDS_HIGH))
 
 
-def corners():
-    return [(p, t) for p in PROCESSES for t in TEMPS]
-
-
-def instance(kind: str) -> str:
-    return f"@m.xm.m{kit.device(kind)}"
+def instance(kind: str, i: int) -> str:
+    return f"@m.xm{i}.m{kit.device(kind)}"
 
 
 def sweep(vds, sign):
@@ -49,69 +44,89 @@ def sweep(vds, sign):
             f"vd {sign * vds[0]:g} {sign * vds[-1]:g} {sign * step:g}")
 
 
-def deck(kind: str, process: str, temp: float, l_um: float) -> str:
-    """One deck: the device at one length, VGS x VDS swept at each VSB, sources at their signs.
+def probes(kind: str) -> list:
+    """The saved vectors of a deck: each length's quantities in SAVED order, then v(g) and v(d)."""
+    return [f"{instance(kind, i)}[{q}]" for i in range(len(LENGTHS_UM)) for q in SAVED] + ["v(g)", "v(d)"]
 
-    A pfet is swept with its source at 0 and gate and drain below it, so every bias is a magnitude.
+
+def deck(kind: str, process: str, temp: float, w_um: float) -> str:
+    """One deck: a finger of every tabled length on the same sources, VGS x VDS swept at each VSB.
+
+    The model load costs more than the sweeps, so the lengths share it, and each sweep is written as
+    a binary raw file, since reading text of this size took as long as the simulation. A pfet is swept
+    with its source at 0 and gate and drain below it, so every bias is a magnitude.
     """
     sign = 1 if kind == "nfet" else -1
-    probes = " ".join(f"{instance(kind)}[{q}]" for q in SAVED)
-    lines = [f"* characterisation of {kit.device(kind)} W={WIDTH_UM:g} L={l_um:g} at {process} {temp} C",
+    model = kit.device(kind)
+    saved = " ".join(probes(kind))
+    lines = [f"* characterisation of {model} W={w_um:g} at {len(LENGTHS_UM)} lengths, {process} {temp} C",
              spice.lib_line(process),
-             f".temp {temp}",
-             f"XM d g 0 b {kit.device(kind)} W={WIDTH_UM:g} L={l_um:g} nf=1",
-             "Vd d 0 0", "Vg g 0 0", "Vb b 0 0",
-             ".control",
-             f"save {probes} v(g) v(d)"]
+             f".temp {temp}"]
+    lines += [f"XM{i} d g 0 b {model} W={w_um:g} L={l_um:g} nf=1" for i, l_um in enumerate(LENGTHS_UM)]
+    lines += ["Vd d 0 0", "Vg g 0 0", "Vb b 0 0", ".control", "set filetype=binary", f"save {saved}"]
     for k, vsb in enumerate(VSB):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
-        for part, vds in (("low", VDS_LOW), ("high", VDS_HIGH)):
-            lines += [sweep(vds, sign), f"wrdata {part}{k}.txt {probes} v(g) v(d)"]
+        for part, vds in PARTS:
+            lines += [sweep(vds, sign), f"write {part}{k}.raw {saved}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_sweeps(folder: Path, kind: str) -> dict:
-    """{quantity: array (VGS, VDS, VSB)} from one deck's wrdata files, bias columns checked."""
+def read_sweeps(folder: Path, kind: str) -> list:
+    """[{quantity: array (VGS, VDS, VSB)}] per length from a deck's raw files, bias vectors checked."""
     sign = 1 if kind == "nfet" else -1
-    nq = len(SAVED)
-    out = {q: np.empty((len(VGS), len(VDS), len(VSB))) for q in SAVED}
+    names = probes(kind)
+    nq, nl = len(SAVED), len(LENGTHS_UM)
+    out = [{q: np.empty((len(VGS), len(VDS), len(VSB))) for q in SAVED} for _ in range(nl)]
     for k in range(len(VSB)):
         blocks = []
-        for part, vds in (("low", VDS_LOW), ("high", VDS_HIGH)):
-            data = spice.wrdata(folder / f"{part}{k}.txt", nq + 2, len(VGS) * len(vds))
-            data = data.reshape(len(vds), len(VGS), nq + 2)       # VDS outer, VGS inner
-            vg, vd = sign * data[..., nq], sign * data[..., nq + 1]
+        for part, vds in PARTS:
+            data = spice.raw(folder / f"{part}{k}.raw", names, len(VGS) * len(vds))
+            data = data.reshape(len(vds), len(VGS), len(names))    # VDS outer, VGS inner
+            vg, vd = sign * data[..., -2], sign * data[..., -1]
             if np.abs(vg - VGS[None, :]).max() > 1e-6 or np.abs(vd - vds[:, None]).max() > 1e-6:
-                raise spice.SpiceError(f"{folder}/{part}{k}.txt: the sweep is not on the table's grid")
-            blocks.append(data[..., :nq])
-        data = np.concatenate(blocks, axis=0).transpose(1, 0, 2)  # (VGS, VDS, quantity)
-        for i, q in enumerate(SAVED):
-            out[q][:, :, k] = data[..., i]
+                raise spice.SpiceError(f"{folder}/{part}{k}.raw: the sweep is not on the table's grid")
+            blocks.append(data[..., :-2])
+        data = np.concatenate(blocks, axis=0).transpose(1, 0, 2)   # (VGS, VDS, length x quantity)
+        for i in range(nl):
+            for j, q in enumerate(SAVED):
+                out[i][q][:, :, k] = data[..., i * nq + j]
     # magnitudes: a pfet's current, threshold and saturation voltage come out negative
-    for q in ("id", "vth", "vdsat"):
-        out[q] = np.abs(out[q])
+    for part in out:
+        for q in ("id", "vth", "vdsat"):
+            part[q] = np.abs(part[q])
     return out
 
 
-def characterise_one(kind, process, temp, l_um, run_root: Path) -> dict:
-    folder = run_root / f"{kind}_{process}_{temp}_L{l_um:g}"
-    spice.run(deck(kind, process, temp, l_um), folder, "sweep")
-    data = read_sweeps(folder, kind)
-    # the sweeps fill a gigabyte over all decks; the deck and its log stay
-    for path in folder.glob("*.txt"):
-        path.unlink()
-    return data
-
-
-def assemble(kind, process, temp, parts) -> tables.Table:
-    data = {q: np.stack([parts[l][q] for l in LENGTHS_UM]) for q in SAVED}
+def assemble(kind, process, temp, w_um, parts) -> tables.Table:
+    data = {q: np.stack([parts[i][q] for i in range(len(LENGTHS_UM))]) for q in SAVED}
     axes = {"l_um": np.array(LENGTHS_UM), "vgs": VGS, "vds": VDS, "vsb": VSB}
     stamp = datetime.date.today().isoformat()
     header = (f"generated by sprygm.characterise on {stamp} from {kit.model_lib()} section {process}; "
-              f"do not edit. {kit.device(kind)}, W = {WIDTH_UM:g} um, nf = 1, {temp} C; "
+              f"do not edit. {kit.device(kind)}, W = {w_um:g} um, nf = 1, {temp} C; "
               f"biases are magnitudes, source at 0.")
-    return tables.Table(kind, process, temp, WIDTH_UM, axes, data, header)
+    return tables.Table(kind, process, temp, w_um, axes, data, header)
+
+
+def characterise_one(kind, process, temp, w_um, run_root: Path, out: Path) -> Path:
+    """Runs one deck and writes its table; the sweeps are deleted and the deck and log stay."""
+    folder = run_root / tables.file_stem(kind, process, temp, w_um)
+    spice.run(deck(kind, process, temp, w_um), folder, "sweep")
+    path = assemble(kind, process, temp, w_um, read_sweeps(folder, kind)).save(out)
+    for sweep_file in folder.glob("*.raw"):
+        sweep_file.unlink()
+    return path
+
+
+def jobs(run_root: Path, out: Path) -> dict:
+    found = {}
+    for kind in kit.DEVICES:
+        for process, temp in CORNERS:
+            for w_um in tables.widths(kind):
+                name = f"{kind} {process} {temp} C W={w_um:g}"
+                found[name] = (lambda k=kind, p=process, t=temp, w=w_um:
+                               characterise_one(k, p, t, w, run_root, out))
+    return found
 
 
 def main(argv=None):
@@ -121,29 +136,22 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "characterise"))
     args = parser.parse_args(argv)
     out, runs = Path(args.out), Path(args.runs)
+    out.mkdir(parents=True, exist_ok=True)
+    for old in out.glob("*.npz"):
+        old.unlink()
 
-    jobs = {}
-    for kind in kit.DEVICES:
-        for process, temp in corners():
-            for l_um in LENGTHS_UM:
-                jobs[(kind, process, temp, l_um)] = (
-                    lambda k=kind, p=process, t=temp, l=l_um: characterise_one(k, p, t, l, runs))
+    todo = jobs(runs, out)
     n = spice.workers(args.workers)
-    print(f"characterise: {len(jobs)} decks on {n} workers")
+    print(f"characterise: {len(todo)} decks on {n} workers")
     start = time.monotonic()
     try:
-        results = spice.run_all(jobs, n)
+        spice.run_all(todo, n)
     except spice.SpiceError as error:
         print(f"characterise: FAIL: {error}", file=sys.stderr)
         return 1
-
-    out.mkdir(parents=True, exist_ok=True)
-    for kind in kit.DEVICES:
-        for process, temp in corners():
-            parts = {l: results[(kind, process, temp, l)] for l in LENGTHS_UM}
-            path = assemble(kind, process, temp, parts).save(out)
-            print(f"wrote {path}")
-    print(f"characterise: {len(jobs)} decks in {time.monotonic() - start:.0f} s on {n} workers")
+    size = sum(p.stat().st_size for p in out.glob("*.npz"))
+    print(f"characterise: {len(todo)} decks in {time.monotonic() - start:.0f} s on {n} workers, "
+          f"{size / 1e6:.0f} MB of tables in {out}")
     return 0
 
 

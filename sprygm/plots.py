@@ -1,4 +1,4 @@
-"""gm/ID against ID/W and against Vdsat at the nine corners, a figure per device and length.
+"""gm/ID against ID/W and against Vdsat at every tabled corner, a figure per device, width and length.
 
 python -m sprygm.plots [--tables build/tables] [--out build/plots]
 """
@@ -9,12 +9,12 @@ from pathlib import Path
 from matplotlib.figure import Figure
 
 from . import kit, tables
-from .characterise import BIN_EDGES_UM, LENGTHS_UM, PROCESSES, TEMPS
+from .characterise import BIN_EDGES_UM, CORNERS, LENGTHS_UM
 
 ROOT = Path(__file__).resolve().parent.parent
 VDS = 0.9
 VSB = 0.0
-STYLES = {"tt": "-", "ss": "--", "ff": ":"}
+STYLES = {"tt": "-", "ss": "--", "ff": ":", "sf": "-.", "fs": (0, (1, 3))}
 COLOURS = {-40: "tab:blue", 27: "tab:green", 85: "tab:red"}
 
 
@@ -57,10 +57,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         for kind in kit.DEVICES:
-            corner_tables = [tables.load(kind, p, t, args.tables) for p in PROCESSES for t in TEMPS]
-            for l_um in plotted_lengths():
-                path = figure(kind, l_um, corner_tables, Path(args.out) / f"{kind}_L{l_um:g}.png")
-                print(f"wrote {path}")
+            for w_um in tables.widths(kind):
+                corner_tables = [tables.load(kind, p, t, w_um, args.tables) for p, t in CORNERS]
+                for l_um in plotted_lengths():
+                    path = figure(kind, l_um, corner_tables, Path(args.out) / f"{kind}_W{w_um:g}_L{l_um:g}.png")
+                    print(f"wrote {path}")
     except tables.TableError as error:
         print(f"plots: FAIL: {error}", file=sys.stderr)
         return 1

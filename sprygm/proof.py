@@ -10,11 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, spice, tables
-from .characterise import BIN_EDGES_UM, PROCESSES, TEMPS, WIDTH_UM
+from .characterise import BIN_EDGES_UM, CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 
-POINTS = 30               # per device and corner
+POINTS = 20               # per device, corner and width
 SEED = 20261222
 TOLERANCE = 0.10
 DRAWS = 100               # candidates per point at most
@@ -47,12 +47,13 @@ def draw(table, rng, points=POINTS, box=BOX, floor=ID_W_FLOOR) -> list:
 
 
 def deck(kind, process, temp, points) -> str:
+    """One instance per point, each a finger of the point's width `w_um`."""
     sign = 1 if kind == "nfet" else -1
     model = kit.device(kind)
-    lines = [f"* table proof: {model} W={WIDTH_UM:g} at {len(points)} bias points, {process} {temp} C",
+    lines = [f"* table proof: {model} at {len(points)} bias points, {process} {temp} C",
              spice.lib_line(process), f".temp {temp}"]
     for i, p in enumerate(points):
-        lines += [f"X{i} d{i} g{i} 0 b{i} {model} W={WIDTH_UM:g} L={p['l_um']:g} nf=1",
+        lines += [f"X{i} d{i} g{i} 0 b{i} {model} W={p['w_um']:g} L={p['l_um']:g} nf=1",
                   f"Vg{i} g{i} 0 {sign * p['vgs']:g}",
                   f"Vd{i} d{i} 0 {sign * p['vds']:g}",
                   f"Vb{i} b{i} 0 {-sign * p['vsb']:g}"]
@@ -77,11 +78,15 @@ def compare(table, points, simulated) -> list:
     """One row per point: the point, the simulated values and the table's relative errors."""
     rows = []
     for p, sim in zip(points, simulated):
-        row = dict(p, kind=table.kind, process=table.process, temp=table.temp, sim=sim, error={})
+        if abs(p.get("w_um", table.width_um) - table.width_um) > 1e-6:
+            raise ProofError(f"{table.name}: a point at W = {p['w_um']:g} um cannot be judged by this table")
+        bias = {a: p[a] for a in tables.AXES}
+        row = dict(bias, w_um=table.width_um, kind=table.kind, process=table.process, temp=table.temp,
+                   sim=sim, error={})
         for q in COMPARED:
             if not sim[q] > 0:
-                raise ProofError(f"{table.name} at {p}: ngspice gave {q} = {sim[q]:g}")
-            row["error"][q] = float(table.lookup(q, **p)) / sim[q] - 1
+                raise ProofError(f"{table.name} at {bias}: ngspice gave {q} = {sim[q]:g}")
+            row["error"][q] = float(table.lookup(q, **bias)) / sim[q] - 1
         rows.append(row)
     return rows
 
@@ -97,24 +102,33 @@ def misses(rows, tolerance=TOLERANCE):
     return [(r, q) for r in rows for q in COMPARED if not abs(r["error"][q]) <= tolerance]
 
 
+def worst_table(rows, title, groups) -> list:
+    """Lines of the signed worst error of each quantity and device, a line per group (label, test)."""
+    out = ["", title, f"{'':10} " + " ".join(f"{k + ' ' + q:>12}" for k in kit.DEVICES for q in COMPARED)]
+    for label, test in groups:
+        cells = []
+        for k in kit.DEVICES:
+            group = [r for r in rows if r["kind"] == k and test(r)]
+            for q in COMPARED:
+                cells.append(f"{100 * worst(group, q)['error'][q]:12.2f}" if group else f"{'-':>12}")
+        out.append(f"{label:10} " + " ".join(cells))
+    return out
+
+
 def report(rows, tolerance=TOLERANCE) -> str:
     out = ["drawn points (errors are table / ngspice - 1, in %)",
-           f"{'device':6} {'corner':8} {'L um':>7} {'VGS':>7} {'VDS':>7} {'VSB':>7} {'ID A':>10} "
+           f"{'device':6} {'corner':8} {'W um':>5} {'L um':>7} {'VGS':>7} {'VDS':>7} {'VSB':>7} {'ID A':>10} "
            + " ".join(f"{q:>7}" for q in COMPARED)]
     for r in rows:
-        out.append(f"{r['kind']:6} {r['process'] + ' ' + str(r['temp']):8} {r['l_um']:7.3f} {r['vgs']:7.4f} "
-                   f"{r['vds']:7.4f} {r['vsb']:7.4f} {r['sim']['id']:10.3e} "
+        out.append(f"{r['kind']:6} {r['process'] + ' ' + str(r['temp']):8} {r['w_um']:5g} {r['l_um']:7.3f} "
+                   f"{r['vgs']:7.4f} {r['vds']:7.4f} {r['vsb']:7.4f} {r['sim']['id']:10.3e} "
                    + " ".join(f"{100 * r['error'][q]:7.2f}" for q in COMPARED))
-    out += ["", f"worst error per corner, % (limit {100 * tolerance:g} %)",
-            f"{'corner':8} " + " ".join(f"{k + ' ' + q:>12}" for k in kit.DEVICES for q in COMPARED)]
-    for process in PROCESSES:
-        for temp in TEMPS:
-            cells = []
-            for k in kit.DEVICES:
-                group = [r for r in rows if (r["kind"], r["process"], r["temp"]) == (k, process, temp)]
-                for q in COMPARED:
-                    cells.append(f"{100 * worst(group, q)['error'][q]:12.2f}" if group else f"{'-':>12}")
-            out.append(f"{process + ' ' + str(temp):8} " + " ".join(cells))
+    out += worst_table(rows, f"worst error per corner, % (limit {100 * tolerance:g} %)",
+                       [(f"{p} {t}", lambda r, p=p, t=t: (r["process"], r["temp"]) == (p, t))
+                        for p, t in CORNERS])
+    widths = sorted({r["w_um"] for r in rows})
+    out += worst_table(rows, "worst error per finger width, %",
+                       [(f"W {w:g}", lambda r, w=w: r["w_um"] == w) for w in widths])
     out += ["", "worst |error| per band of the kit's length bins, %",
             f"{'L um':14} {'points':>6} " + " ".join(f"{q:>7}" for q in COMPARED)]
     edges = [BOX["l_um"][0], *BIN_EDGES_UM, BOX["l_um"][1]]
@@ -131,7 +145,7 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(tables.FOLDER))
     parser.add_argument("--runs", default=str(ROOT / "build" / "proof"))
     parser.add_argument("-j", "--workers", type=int, default=None)
-    parser.add_argument("--points", type=int, default=POINTS, help="per device and corner")
+    parser.add_argument("--points", type=int, default=POINTS, help="per device, corner and width")
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
     runs = Path(args.runs)
@@ -139,17 +153,23 @@ def main(argv=None):
     try:
         corners, jobs = {}, {}
         for k, kind in enumerate(kit.DEVICES):
-            for c, (process, temp) in enumerate((p, t) for p in PROCESSES for t in TEMPS):
-                table = tables.load(kind, process, temp, args.tables)
-                points = draw(table, np.random.default_rng(args.seed + 100 * k + c), args.points)
-                corners[(kind, process, temp)] = (table, points)
-                jobs[(kind, process, temp)] = (
+            for c, (process, temp) in enumerate(CORNERS):
+                drawn = []
+                for j, w_um in enumerate(tables.widths(kind)):
+                    table = tables.load(kind, process, temp, w_um, args.tables)
+                    rng = np.random.default_rng(args.seed + 10000 * k + 100 * c + j)
+                    drawn.append((table, [dict(p, w_um=w_um) for p in draw(table, rng, args.points)]))
+                corners[(kind, process, temp)] = drawn
+                points = [p for _, group in drawn for p in group]
+                jobs[f"{kind} {process} {temp} C"] = (
                     lambda kd=kind, p=process, t=temp, pts=points:
                     simulate(kd, p, t, pts, runs / f"{kd}_{p}_{t}"))
         simulated = spice.run_all(jobs, spice.workers(args.workers))
         rows = []
-        for key, (table, points) in corners.items():
-            rows += compare(table, points, simulated[key])
+        for (kind, process, temp), drawn in corners.items():
+            results = iter(simulated[f"{kind} {process} {temp} C"])
+            for table, group in drawn:
+                rows += compare(table, group, [next(results) for _ in group])
     except (tables.TableError, spice.SpiceError, ProofError) as error:
         print(f"check-tables: FAIL: {error}")
         return 1
@@ -158,7 +178,8 @@ def main(argv=None):
     if missed:
         r, q = missed[0]
         print(f"check-tables: FAIL: {len(missed)} of {len(rows) * len(COMPARED)} comparisons past "
-              f"{100 * TOLERANCE:g} %, first {q} of {r['kind']} {r['process']} {r['temp']} C at L = {r['l_um']} um, "
+              f"{100 * TOLERANCE:g} %, first {q} of {r['kind']} {r['process']} {r['temp']} C at W = {r['w_um']:g} um, "
+              f"L = {r['l_um']} um, "
               f"VGS = {r['vgs']} V, VDS = {r['vds']} V, VSB = {r['vsb']} V: {100 * r['error'][q]:+.1f} %")
         return 1
     print(f"proof: {len(rows)} points in {time.monotonic() - start:.0f} s")
@@ -166,7 +187,7 @@ def main(argv=None):
     r = worst(rows, q)
     print(f"check-tables: PASS: {len(rows)} points, {len(rows) * len(COMPARED)} comparisons within "
           f"{100 * TOLERANCE:g} %; worst {100 * r['error'][q]:+.2f} % ({q} of {r['kind']} "
-          f"{r['process']} {r['temp']} C)")
+          f"{r['process']} {r['temp']} C, W = {r['w_um']:g} um)")
     return 0
 
 

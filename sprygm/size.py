@@ -8,26 +8,29 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, mismatch
+from . import kit, mismatch, tables as device_tables
 from .layout import rules
+from .layout.devices import sd_extension
 from .sizing import SizingError, nm
 from .tables import TableError, load
 
 GM_ID = 6.0                 # 1/V, strong inversion for matching
 GM_GDS_MIN = 10.0           # at the output's least VDS
 MIN_L_UM = 0.5              # the kit's length bins jump below this
-MAX_FINGER_UM = 8.0
 HEADROOM_MARGIN_V = 0.05
 VGS_STEP = 0.0025
 BISECTIONS = 24
 SEARCHES = 20
 
+# W/L of a unit in listed fingers, against the continuous solution's, that still counts as the
+# requested inversion level
+RATIO_BAND = (0.8, 1.25)
+
 # Every tabled corner, not only the cold ones: at a fixed current Vdsat is largest hot, and a
-# stack at high current density is tallest hot. The tables hold no fs or sf, although this kit's
-# slowest nfet is fs and its slowest pfet sf, so the tops and Vdsat here are a little low.
-CORNERS = tuple((process, temp) for process in ("tt", "ss", "ff") for temp in (-40, 27, 85))
+# stack at high current density is tallest hot. sf and fs are tabled at -40 and 85 C only.
+CORNERS = device_tables.CORNERS
 NOMINAL = ("tt", 27)
-SLOW_COLD = ("ss", -40)
+COLD = -40
 
 REQUIRED = ("kind", "unit_ua", "counts", "sigma_pct", "vds_min_v")
 OPTIONAL = {"gm_id": GM_ID, "gm_gds_min": GM_GDS_MIN}
@@ -35,8 +38,8 @@ GRID_STEPS = 50
 
 
 @functools.lru_cache(maxsize=None)
-def table(kind, process, temp):
-    return load(kind, process, temp)
+def table(kind, process, temp, width_um):
+    return load(kind, process, temp, width_um)
 
 
 def corner_name(process, temp):
@@ -55,12 +58,6 @@ def on_grid(um: float) -> float:
     """`um` rounded up to the 5 nm grid."""
     steps = math.ceil(round(um * 1000 / rules.GRID, 6))
     return nm(steps * rules.GRID / 1000) / 1000
-
-
-def split(w_um: float):
-    """(w_finger_um, fingers) of a device `w_um` wide, no finger wider than 8 um."""
-    fingers = max(1, math.ceil(round(w_um / MAX_FINGER_UM, 9)))
-    return on_grid(w_um / fingers), fingers
 
 
 def ratio_sigma_pct(gm_id, avt_mv_um, area_um2, n_in, n_out):
@@ -126,32 +123,34 @@ def check_counts(what, counts):
             raise SizingError(f"{what}: count {n!r} in {list(counts)} is not a whole number of units >= 1")
 
 
+def worst_process(values: dict) -> dict:
+    """{temp: (corner, value)}: the corner of the largest value among the processes at each
+    temperature, from values keyed by corner names "process_temp"."""
+    if not values:
+        raise SizingError("nothing to pick the worst of")
+    by_temp = {}
+    for corner, value in values.items():
+        process, _, temp = corner.rpartition("_")
+        if not process or not temp.lstrip("-").isdigit():
+            raise SizingError(f"{corner!r} is not a corner name process_temp")
+        by_temp.setdefault(int(temp), {})[corner] = value
+    return {temp: worst(group) for temp, group in sorted(by_temp.items())}
+
+
 def headroom(what, vdsat_v: dict, vds_min_v):
-    """The corner of the largest Vdsat; refused if it plus the margin exceeds vds_min_v."""
-    corner, vdsat = worst(vdsat_v)
+    """The worst process at each temperature, and the corner of the largest Vdsat of those; refused if
+    it plus the margin exceeds vds_min_v."""
+    corner, vdsat = worst(dict(worst_process(vdsat_v).values()))
     if vdsat + HEADROOM_MARGIN_V > vds_min_v:
         raise SizingError(f"{what}: Vdsat {vdsat:.3f} V at {corner} plus {HEADROOM_MARGIN_V:g} V "
                           f"exceeds vds_min_v = {vds_min_v:g} V")
     return corner, vdsat
 
 
-def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=GM_GDS_MIN,
-           tables=table, pelgrom=None, name="mirror") -> dict:
-    """The unit device of a mirror of whole unit counts, input first, as a record."""
-    what = f"mirror {name}"
-    check_kind(kind, what)
-    check_positive(what, unit_ua=unit_ua, sigma_pct=sigma_pct, vds_min_v=vds_min_v, gm_id=gm_id,
-                   gm_gds_min=gm_gds_min)
-    check_counts(what, counts)
-    if vds_min_v >= kit.VDD:
-        raise SizingError(f"{what}: vds_min_v = {vds_min_v:g} V leaves nothing of VDD = {kit.VDD:g} V")
-    nominal = tables(kind, *NOMINAL)
-    current = unit_ua * 1e-6
-    n_in, outputs = counts[0], list(counts[1:])
-    a_vt = avt(kind, pelgrom)
+def continuous(nominal, current, n_in, outputs, sigma_pct, gm_id, gm_gds_min, vds_min_v, a_vt, what):
+    """(W, L, predicted) of the least-area unit at the requested gm/ID with W not yet in fingers:
+    the shortest L with the output resistance, then W and L grown together until sigma is met."""
     l_max = float(nominal.axes["l_um"][-1])
-
-    # shortest length with the output resistance
     for l0 in (float(l) for l in nominal.axes["l_um"] if l >= MIN_L_UM):
         start = at_gm_id(nominal, gm_id, l0, vds_min_v, 0.0)
         if start["gm_gds"] >= gm_gds_min:
@@ -161,13 +160,6 @@ def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=
                           f"VDS = {vds_min_v:g} V up to L = {l_max:g} um")
     w0 = current / start["id_w"]
 
-    def scaled(k):
-        # W/L held while the area grows. Past the longest tabled L only W grows, so the unit leaves
-        # the requested inversion level (gm_id_tt shows where it lands).
-        if k * l0 <= l_max:
-            return k * w0, k * l0
-        return k * k * w0 * l0 / l_max, l_max
-
     def predicted(w, l):
         vgs = vgs_for(nominal, current / w, l)
         ratio = float(nominal.lookup("gm_id", l, vgs, vgs, 0.0))
@@ -175,11 +167,17 @@ def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=
                   for i, n in enumerate(outputs)}
         return worst(sigmas)[1], ratio, vgs
 
+    def scaled(k):
+        # W/L held while the area grows. Past the longest tabled L only W grows, so the unit leaves
+        # the requested inversion level (gm_id_tt shows where it lands).
+        if k * l0 <= l_max:
+            return k * w0, k * l0
+        return k * k * w0 * l0 / l_max, l_max
+
     def meets(k):
         w, l = scaled(k)
-        return w >= rules.MOS_W_MIN / 1000 and predicted(w, l)[0] <= sigma_pct
+        return predicted(w, l)[0] <= sigma_pct
 
-    # least area, first from the requested gm/ID, then with the device's own
     need = max(ratio_sigma_pct(gm_id, a_vt, 1.0, n_in, n) for n in outputs) ** 2 / sigma_pct ** 2
     low = max(1.0, math.sqrt(need / (w0 * l0)))
     if not meets(low):
@@ -195,41 +193,123 @@ def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=
             mid = (low + high) / 2
             low, high = (low, mid) if meets(mid) else (mid, high)
         low = high
-    # the grid moves gm/ID a little, so the area grows in small steps until it still meets sigma
-    for _ in range(GRID_STEPS):
-        w, l = scaled(low)
-        w_finger, fingers = split(w)
-        l = min(on_grid(l), l_max)
-        w = w_finger * fingers
-        sigma, ratio, vgs = predicted(w, l)
-        if sigma <= sigma_pct:
-            break
-        low *= 1.002
-    else:
-        raise SizingError(f"{what}: {sigma:.4f} % on the grid, past {sigma_pct:g} %")
+    w, l = scaled(low)
+    return w, l, predicted
 
-    # headroom at every corner
-    vdsat = {}
+
+def in_fingers(wf, w, l, l_max, sigma_pct, predicted):
+    """Candidates of `w` in whole fingers of `wf`: for the counts either side of w / wf, the least
+    L on the grid, no shorter than holds the continuous W/L, that meets sigma."""
+    out = []
+    for n in sorted({max(1, math.floor(w / wf)), max(1, math.ceil(w / wf))}):
+        width = n * wf
+        lo = min(on_grid(width * l / w), l_max)
+        try:
+            if lo < MIN_L_UM or predicted(width, l_max)[0] > sigma_pct:
+                continue
+        except SizingError:
+            # the current density lies outside the tables at this count
+            continue
+        if predicted(width, lo)[0] > sigma_pct:
+            hi = l_max
+            for _ in range(BISECTIONS):
+                mid = (lo + hi) / 2
+                lo, hi = (lo, mid) if predicted(width, mid)[0] <= sigma_pct else (mid, hi)
+            lo = hi
+        length = min(on_grid(lo), l_max)
+        for _ in range(GRID_STEPS):
+            sigma, ratio, vgs = predicted(width, length)
+            if sigma <= sigma_pct or length >= l_max:
+                break
+            length = min(on_grid(length + rules.GRID / 1000), l_max)
+        if sigma <= sigma_pct:
+            out.append({"w_finger_um": wf, "fingers": n, "l_um": length, "sigma": sigma, "gm_id": ratio,
+                        "vgs": vgs, "ratio": (width / length) / (w / l), "area": width * length})
+    return out
+
+
+def drawn_area(c) -> float:
+    """Estimated layout area of a unit in um2: each finger a diffusion island of its own, its gate
+    and contacts along x with the island spacing, and its poly end caps along y."""
+    pitch = c["l_um"] + (2 * sd_extension() + rules.DIFFTAP_SPACE) / 1000
+    return c["fingers"] * pitch * (c["w_finger_um"] + 2 * rules.POLY_ENDCAP / 1000)
+
+
+def choose(candidates):
+    """The least drawn area among candidates that hold W/L within RATIO_BAND of the continuous
+    solution's; failing that, the candidate of the nearest W/L."""
+    def rank(c):
+        if RATIO_BAND[0] <= c["ratio"] <= RATIO_BAND[1]:
+            return (0, drawn_area(c), -c["w_finger_um"])
+        return (1, round(abs(math.log(c["ratio"])), 9), drawn_area(c), -c["w_finger_um"])
+    if not candidates:
+        raise SizingError("no whole number of listed fingers meets sigma")
+    return min(candidates, key=rank)
+
+
+def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=GM_GDS_MIN,
+           tables=table, pelgrom=None, name="mirror", widths=None) -> dict:
+    """The unit device of a mirror of whole unit counts, input first, as a record. Its finger width
+    is one of the tabled widths (or `widths`), and every figure is read from that width's tables."""
+    what = f"mirror {name}"
+    check_kind(kind, what)
+    check_positive(what, unit_ua=unit_ua, sigma_pct=sigma_pct, vds_min_v=vds_min_v, gm_id=gm_id,
+                   gm_gds_min=gm_gds_min)
+    check_counts(what, counts)
+    if vds_min_v >= kit.VDD:
+        raise SizingError(f"{what}: vds_min_v = {vds_min_v:g} V leaves nothing of VDD = {kit.VDD:g} V")
+    current = unit_ua * 1e-6
+    n_in, outputs = counts[0], list(counts[1:])
+    a_vt = avt(kind, pelgrom)
+    listed = device_tables.widths(kind) if widths is None else tuple(widths)
+
+    candidates, refusals = [], []
+    for wf in listed:
+        nominal = tables(kind, *NOMINAL, wf)
+        l_max = float(nominal.axes["l_um"][-1])
+        try:
+            w, l, predicted = continuous(nominal, current, n_in, outputs, sigma_pct, gm_id, gm_gds_min,
+                                         vds_min_v, a_vt, what)
+            found = in_fingers(wf, w, l, l_max, sigma_pct, predicted)
+        except SizingError as error:
+            refusals.append(f"W = {wf:g} um: {error}")
+            continue
+        for c in found:
+            c["gm_gds"] = float(nominal.lookup("gm_gds", c["l_um"], c["vgs"], vds_min_v, 0.0))
+            if c["gm_gds"] >= gm_gds_min:
+                candidates.append(c)
+    if not candidates:
+        reason = refusals[0] if refusals else (f"no whole number of fingers meets sigma {sigma_pct:g} % "
+                                               f"with gm/gds {gm_gds_min:g}")
+        raise SizingError(f"{what}: no listed finger width ({', '.join(f'{v:g}' for v in listed)} um) "
+                          f"serves; {reason}")
+    best = choose(candidates)
+    wf, fingers, l = best["w_finger_um"], best["fingers"], best["l_um"]
+    w = wf * fingers
+
+    # headroom at every corner, the worst process at each temperature
+    vdsat, vgs_at = {}, {}
     for process, temp in CORNERS:
-        t = tables(kind, process, temp)
+        t = tables(kind, process, temp, wf)
         v = vgs_for(t, current / w, l)
-        vdsat[corner_name(process, temp)] = float(t.lookup("vdsat", l, v, vds_min_v, 0.0))
-        if (process, temp) == SLOW_COLD:
-            vgs_cold = v
+        corner = corner_name(process, temp)
+        vgs_at[corner] = v
+        vdsat[corner] = float(t.lookup("vdsat", l, v, vds_min_v, 0.0))
     corner, vdsat_worst = headroom(what, vdsat, vds_min_v)
+    cold_corner, vgs_cold = worst_process(vgs_at)[COLD]
 
     return {"kind": kind, "unit_ua": float(unit_ua), "counts": list(counts),
-            "w_finger_um": w_finger, "fingers": fingers, "l_um": l, "area_um2": w * l,
-            "gm_id": float(gm_id), "gm_id_tt": ratio,
-            "gm_gds_tt": float(nominal.lookup("gm_gds", l, vgs, vds_min_v, 0.0)),
-            "vgs_tt_v": vgs, "vdsat_tt_v": vdsat[corner_name(*NOMINAL)],
-            "vgs_ss_cold_v": vgs_cold, "vdsat_ss_cold_v": vdsat[corner_name(*SLOW_COLD)],
+            "w_finger_um": wf, "fingers": fingers, "l_um": l, "area_um2": w * l,
+            "gm_id": float(gm_id), "gm_id_tt": best["gm_id"], "gm_gds_tt": best["gm_gds"],
+            "vgs_tt_v": best["vgs"], "vdsat_tt_v": vdsat[corner_name(*NOMINAL)],
+            "vgs_cold_v": vgs_cold, "cold_corner": cold_corner, "vdsat_cold_v": vdsat[cold_corner],
             "vdsat_worst_v": vdsat_worst, "worst_corner": corner, "vds_min_v": float(vds_min_v),
-            "sigma_pct": sigma, "sigma_limit_pct": float(sigma_pct)}
+            "sigma_pct": best["sigma"], "sigma_limit_pct": float(sigma_pct)}
 
 
 def stack(kind, ib_ua, w_um, l_um, source_vdsat_v, tables=table, corners=CORNERS) -> dict:
-    """Top of two diodes in series carrying ib_ua, the upper one's source on the lower one's gate."""
+    """Top of two diodes in series carrying ib_ua, the upper one's source on the lower one's gate.
+    Each diode is one finger of a tabled width w_um."""
     what = f"stack of {kind} W/L = {w_um:g}/{l_um:g} at {ib_ua:g} uA"
     check_kind(kind, what)
     check_positive(what, ib_ua=ib_ua, w_um=w_um, l_um=l_um)
@@ -237,7 +317,7 @@ def stack(kind, ib_ua, w_um, l_um, source_vdsat_v, tables=table, corners=CORNERS
     id_w = ib_ua * 1e-6 / w_um
     lows, tops = {}, {}
     for process, temp in corners:
-        t = tables(kind, process, temp)
+        t = tables(kind, process, temp, w_um)
         corner = corner_name(process, temp)
         low = vgs_for(t, id_w, l_um)
         vsb_max = float(t.axes["vsb"][-1])

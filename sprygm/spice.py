@@ -88,6 +88,57 @@ def wrdata(path: Path, vectors: int, rows: int) -> np.ndarray:
     return out
 
 
+def _unwrapped(name: str) -> str:
+    """A raw file's vector name less the i( ) or v( ) that ngspice puts around some names."""
+    match = re.fullmatch(r"[iv]\((.*)\)", name)
+    return match.group(1) if match else name
+
+
+def raw(path: Path, names, points: int) -> np.ndarray:
+    """Values of a binary raw file (`set filetype=binary`, `write FILE names`) of real vectors, as an
+    array (points, names). The file's scale comes first and is left out; every name must follow in
+    the order given, over exactly `points` points."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    listed = []
+    for line in header:
+        if line.startswith("\t"):
+            parts = line.split()
+            if len(parts) < 2 or not parts[0].isdigit() or int(parts[0]) != len(listed):
+                raise SpiceError(f"{path}: variable line cannot be read: {line.strip()!r}")
+            listed.append(parts[1])
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count, rows = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: no variable or point count in its header") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: flags {fields.get('Flags')!r}, only real vectors are read")
+    if count != len(listed) or count != len(names) + 1:
+        raise SpiceError(f"{path} holds {count} variables, not the scale and {len(names)}")
+    for got, want in zip(listed[1:], names):
+        if _unwrapped(got).lower() != _unwrapped(want).lower():
+            raise SpiceError(f"{path}: vector {got!r} where {want!r} was written")
+    if rows != points:
+        raise SpiceError(f"{path} holds {rows} points, not {points}")
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * rows:
+        raise SpiceError(f"{path}: {len(body)} bytes of values, {count} x {rows} need {8 * count * rows}")
+    out = np.frombuffer(body, dtype="<f8").reshape(rows, count)[:, 1:]
+    if not np.all(np.isfinite(out)):
+        raise SpiceError(f"{path} holds a value that is not finite")
+    return out
+
+
 def run_all(jobs, workers: int):
     """Runs callables `jobs` {name: fn} on `workers` threads (each fn starts its own ngspice).
 

@@ -1,6 +1,7 @@
 """Device tables: files, interpolation over (L, VGS, VDS, VSB) and gm/ID-indexed lookups.
 
-Biases are magnitudes (a pfet's VSG, VSD and VBS), currents per device of the table's width.
+Biases are magnitudes (a pfet's VSG, VSD and VBS), currents per finger of the table's width. There is
+a table per device, corner and finger width, and only the listed widths are tabled.
 """
 from pathlib import Path
 
@@ -9,6 +10,15 @@ from scipy.interpolate import RegularGridInterpolator
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "tables"
+
+# The kit bins both devices in finger width at 0.42, 0.55, 1, 3, 5 and 7 um, and ID is not
+# proportional to W from one bin to the next, so a table holds one finger width and a lookup is
+# never scaled to another. One width per bin that the design uses.
+WIDTHS_UM = {"nfet": (2.0, 4.0, 6.0, 10.0), "pfet": (0.5, 1.5, 6.0, 10.0)}
+
+# tt, ss and ff at three temperatures, and sf and fs at both ends for the headroom checks
+CORNERS = (("tt", -40), ("tt", 27), ("tt", 85), ("ss", -40), ("ss", 27), ("ss", 85),
+           ("ff", -40), ("ff", 27), ("ff", 85), ("sf", -40), ("sf", 85), ("fs", -40), ("fs", 85))
 
 AXES = ("l_um", "vgs", "vds", "vsb")
 UNITS = {"l_um": "um", "vgs": "V", "vds": "V", "vsb": "V"}
@@ -21,7 +31,7 @@ LOG = ("id", "gm", "gds", "cgg")
 # a gm/ID lookup uses the part of a VGS sweep above this current density
 ID_W_FLOOR = 1e-9          # A/um
 VGS_STEP = 0.0025          # V, the gm/ID lookup's own sweep
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(ValueError):
@@ -32,6 +42,8 @@ class Table:
     def __init__(self, kind, process, temp, width_um, axes, data, header):
         self.kind, self.process, self.temp = kind, process, int(temp)
         self.width_um = float(width_um)
+        if not (np.isfinite(self.width_um) and self.width_um > 0):
+            raise TableError(f"{kind}_{process}_{temp}: finger width {width_um!r} is not a width")
         self.header = header
         if tuple(axes) != AXES:
             raise TableError(f"{self.name}: axes {tuple(axes)} are not {AXES}")
@@ -58,7 +70,7 @@ class Table:
 
     @property
     def name(self):
-        return f"{self.kind}_{self.process}_{self.temp}"
+        return file_stem(self.kind, self.process, self.temp, self.width_um)
 
     # files
 
@@ -168,8 +180,34 @@ class Table:
                 "vdsat": float(self._raw("vdsat", at))}
 
 
-def load(kind, process, temp, folder=FOLDER) -> Table:
-    t = Table.load(Path(folder) / f"{kind}_{process}_{int(temp)}.npz")
-    if (t.kind, t.process, t.temp) != (kind, process, int(temp)):
-        raise TableError(f"{folder}/{kind}_{process}_{int(temp)}.npz holds {t.name}")
+def file_stem(kind, process, temp, width_um) -> str:
+    return f"{kind}_{process}_{int(temp)}_w{float(width_um):g}"
+
+
+def widths(kind) -> tuple:
+    if kind not in WIDTHS_UM:
+        raise TableError(f"no tables of device kind {kind!r}: {sorted(WIDTHS_UM)}")
+    return WIDTHS_UM[kind]
+
+
+def check_width(kind, width_um) -> float:
+    """`width_um` as a tabled finger width of `kind`; any other width is refused, never scaled."""
+    listed = widths(kind)
+    try:
+        w = float(width_um)
+    except (TypeError, ValueError):
+        raise TableError(f"{kind}: finger width {width_um!r} is not a number") from None
+    for tabled in listed:
+        if abs(w - tabled) < 1e-6:
+            return tabled
+    raise TableError(f"{kind}: W = {w:g} um is not a tabled finger width "
+                     f"({', '.join(f'{v:g}' for v in listed)} um)")
+
+
+def load(kind, process, temp, width_um, folder=FOLDER) -> Table:
+    width = check_width(kind, width_um)
+    path = Path(folder) / f"{file_stem(kind, process, temp, width)}.npz"
+    t = Table.load(path)
+    if (t.kind, t.process, t.temp) != (kind, process, int(temp)) or abs(t.width_um - width) > 1e-6:
+        raise TableError(f"{path} holds {t.name}")
     return t

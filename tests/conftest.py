@@ -36,7 +36,7 @@ def build(rec, tmp_path):
 UT = 0.05   # V, slope of the synthetic exponential device
 
 
-def synthetic(kind="nfet", process="tt", temp=27):
+def synthetic(kind="nfet", process="tt", temp=27, width=None):
     """A device whose logarithms are linear in log L, VGS, VDS and VSB, so interpolation is exact.
 
     id = 1 uA (1 / L) exp((VGS - 0.5 - 0.1 VSB) / UT) exp(VDS / 10)
@@ -48,4 +48,5 @@ def synthetic(kind="nfet", process="tt", temp=27):
     current = 1e-6 / l_um * np.exp((vgs - 0.5 - 0.1 * vsb) / UT) * np.exp(vds / 10)
     data = {"id": current, "gm": current / UT, "gds": current / 10, "gmbs": 0.1 * current / UT,
             "vth": 0.5 + 0.1 * vsb, "vdsat": 0.05 + 0 * vgs, "cgg": 1e-15 * l_um}
-    return tables.Table(kind, process, temp, 2.0, axes, data, "synthetic test table")
+    width = tables.WIDTHS_UM[kind][1 if kind == "pfet" else 0] if width is None else width
+    return tables.Table(kind, process, temp, width, axes, data, "synthetic test table")

@@ -59,26 +59,36 @@ def test_ratio_sigma_by_hand():
 # mirrors
 
 def test_mirror_length_and_width_by_hand():
-    t = size.table("nfet", "tt", 27)
+    t = size.table("nfet", "tt", 27, 4.0)
     r = size.mirror("nfet", 20.0, [1, 1], 8.0, 0.4, gm_id=6.0, gm_gds_min=35.0)
-    # gm/gds at gm/ID = 6 and VDS = 0.4 V is 30.0 at L = 1.4 um and 39.7 at 2 um
+    # gm/gds at gm/ID = 6 and VDS = 0.4 V lies under 35 at L = 1.4 um and over it at 2 um
     assert strong_side_by_hand(t, 6.0, 1.4, 0.4)[2] < 35.0
     vgs, id_w, gm_gds = strong_side_by_hand(t, 6.0, 2.0, 0.4)
     assert gm_gds >= 35.0
-    assert r["l_um"] == 2.0
-    # 20 uA over about 5.57 uA/um, no area needed past W L for 8 %
-    assert r["w_finger_um"] * r["fingers"] == pytest.approx(20e-6 / id_w, abs=0.006)
-    assert r["fingers"] == 1
+    # 20 uA over about 5.6 uA/um is 3.6 um at L = 2 um, with no area needed for 8 %; one 4 um finger
+    # holds that W/L at L = 4 um x 2 um / 3.6 um
+    width = 20e-6 / id_w
+    assert 3.2 < width < 4.0
+    assert (r["w_finger_um"], r["fingers"]) == (4.0, 1)
+    assert r["l_um"] == pytest.approx(4.0 * 2.0 / width, abs=0.006)
     assert r["sigma_pct"] == pytest.approx(
         size.ratio_sigma_pct(r["gm_id_tt"], mismatch.load()["nfet"]["avt_mv_um"], r["area_um2"], 1, 1))
 
 
 def test_mirror_area_is_the_least_that_meets_sigma():
     r = size.mirror("pfet", 1.0, [1, 2], 0.5, 0.3, gm_id=8.0)
-    assert r["l_um"] < 16.0
+    assert r["l_um"] < 20.0
     assert 0.49 < r["sigma_pct"] <= 0.5
     assert r["area_um2"] == pytest.approx(r["w_finger_um"] * r["fingers"] * r["l_um"])
-    assert r["w_finger_um"] <= 8.0 and r["fingers"] == 2
+    assert r["w_finger_um"] in tables.WIDTHS_UM["pfet"]
+    # one grid step shorter misses sigma
+    t = size.table("pfet", "tt", 27, r["w_finger_um"])
+    shorter = r["l_um"] - 0.005
+    w = r["w_finger_um"] * r["fingers"]
+    vgs = size.vgs_for(t, 1e-6 / w, shorter)
+    sigma = size.ratio_sigma_pct(float(t.lookup("gm_id", shorter, vgs, vgs, 0.0)),
+                                 mismatch.load()["pfet"]["avt_mv_um"], w * shorter, 1, 2)
+    assert sigma > 0.5
 
 
 def test_mirror_sized_by_its_worst_output_in_both_orders():
@@ -91,8 +101,8 @@ def test_mirror_sized_by_its_worst_output_in_both_orders():
 
 def test_mirror_past_the_longest_length_grows_in_width():
     r = size.mirror("nfet", 1.0, [1, 1], 0.5, 0.3)
-    assert r["l_um"] == float(size.table("nfet", "tt", 27).axes["l_um"][-1])
-    assert r["fingers"] > 1 and r["w_finger_um"] <= 8.0
+    assert r["l_um"] == float(size.table("nfet", "tt", 27, 2.0).axes["l_um"][-1])
+    assert r["fingers"] > 1 and r["w_finger_um"] in tables.WIDTHS_UM["nfet"]
     assert r["sigma_pct"] <= 0.5
     assert r["gm_id_tt"] > r["gm_id"]
 
@@ -104,18 +114,89 @@ def test_headroom_just_inside_and_past_in_both_orders():
             size.headroom("m", vdsat, 0.299)
 
 
+COLD_CORNERS = [("tt_-40", 0.20), ("ss_-40", 0.23), ("fs_-40", 0.22), ("sf_-40", 0.26)]
+
+
+@pytest.mark.parametrize("order", [COLD_CORNERS, COLD_CORNERS[::-1], COLD_CORNERS[-1:] + COLD_CORNERS[:-1]])
+def test_headroom_takes_the_worst_process_at_each_temperature(order):
+    vdsat = dict(order + [("tt_85", 0.24), ("ss_85", 0.25)])
+    assert size.worst_process(vdsat) == {-40: ("sf_-40", 0.26), 85: ("ss_85", 0.25)}
+    assert size.headroom("m", vdsat, 0.311) == ("sf_-40", 0.26)
+    with pytest.raises(SizingError, match="Vdsat 0.260 V at sf_-40"):
+        size.headroom("m", vdsat, 0.309)
+
+
+@pytest.mark.parametrize("values", [{}, {"tt": 0.2}, {"tt_cold": 0.2}])
+def test_worst_process_refuses_what_is_no_corner(values):
+    with pytest.raises(SizingError):
+        size.worst_process(values)
+
+
+def test_mirror_headroom_covers_sf_and_fs():
+    # the slowest nfet at -40 C is the kit's fs and the slowest pfet its sf
+    n = size.mirror("nfet", 1.25, [1, 1], 1.0, 0.5)
+    p = size.mirror("pfet", 1.25, [1, 1], 1.0, 0.35, gm_id=8.0)
+    assert (n["cold_corner"], p["cold_corner"]) == ("fs_-40", "sf_-40")
+    for r in (n, p):
+        t = size.table(r["kind"], *r["cold_corner"].split("_"), r["w_finger_um"])
+        ss = size.table(r["kind"], "ss", -40, r["w_finger_um"])
+        density = r["unit_ua"] * 1e-6 / (r["w_finger_um"] * r["fingers"])
+        assert r["vgs_cold_v"] == pytest.approx(size.vgs_for(t, density, r["l_um"]), abs=1e-6)
+        assert r["vgs_cold_v"] > size.vgs_for(ss, density, r["l_um"])
+
+
+def test_mirror_refuses_an_untabled_width():
+    with pytest.raises(tables.TableError, match="W = 2.28 um is not a tabled finger width"):
+        size.mirror("nfet", 1.25, [1, 1], 1.0, 0.5, widths=(2.28,))
+
+
+def test_mirror_takes_listed_widths_only():
+    for kind in ("nfet", "pfet"):
+        r = size.mirror(kind, 1.0, [1, 1], 1.0, 0.4)
+        assert r["w_finger_um"] in tables.WIDTHS_UM[kind]
+
+
+@pytest.mark.parametrize("ratio, held", [(0.799, False), (0.801, True), (1.249, True), (1.251, False)])
+def test_choice_holds_the_inversion_level_just_inside_and_past(ratio, held):
+    narrow = {"w_finger_um": 2.0, "fingers": 4, "l_um": 10.0, "ratio": 1.0}
+    wide = {"w_finger_um": 10.0, "fingers": 1, "l_um": 8.0, "ratio": ratio}
+    for order in ([narrow, wide], [wide, narrow]):
+        assert size.choose(order) is (wide if held else narrow)
+
+
+def test_choice_of_the_least_drawn_area_in_both_orders():
+    # 8 fingers of 0.5 um have the smaller gate but the larger drawn area
+    narrow = {"w_finger_um": 0.5, "fingers": 8, "l_um": 5.0, "ratio": 1.0}
+    wide = {"w_finger_um": 6.0, "fingers": 1, "l_um": 4.0, "ratio": 1.0}
+    assert 8 * 0.5 * 5.0 < 6.0 * 4.0
+    assert size.drawn_area(narrow) == pytest.approx(8 * 5.84 * 0.76)
+    assert size.drawn_area(narrow) > size.drawn_area(wide)
+    for order in ([narrow, wide], [wide, narrow]):
+        assert size.choose(order) is wide
+
+
+def test_choice_without_a_held_candidate_takes_the_nearest_ratio():
+    far = {"w_finger_um": 2.0, "fingers": 1, "l_um": 20.0, "ratio": 0.5}
+    near = {"w_finger_um": 6.0, "fingers": 3, "l_um": 20.0, "ratio": 1.6}
+    for order in ([far, near], [near, far]):
+        assert size.choose(order) is near
+    with pytest.raises(SizingError):
+        size.choose([])
+
+
 def test_mirror_without_headroom_is_refused():
     with pytest.raises(SizingError, match=r"mirror tight: Vdsat 0\.\d+ V at \w+ .* vds_min_v = 0.3 V"):
         size.mirror("nfet", 20.0, [1, 1], 8.0, 0.3, name="tight")
 
 
 def test_mirror_just_inside_its_headroom_passes():
+    # gm/gds of 1 holds the shortest length whatever vds_min_v, so the device stays the same
     vds_min = 0.4
     for _ in range(3):
-        vds_min = size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min)["vdsat_worst_v"] + 0.05
-    assert size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min + 0.005)
+        vds_min = size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min, gm_gds_min=1.0)["vdsat_worst_v"] + 0.05
+    assert size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min + 0.005, gm_gds_min=1.0)
     with pytest.raises(SizingError, match="exceeds vds_min_v"):
-        size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min - 0.005)
+        size.mirror("nfet", 20.0, [1, 1], 8.0, vds_min - 0.005, gm_gds_min=1.0)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -140,7 +221,7 @@ def test_stack_top_by_hand_and_its_worst_corner_in_both_orders():
     # W = 2 um, L = 1 um at 1 uA: VGS of the lower diode is vt, of the upper one vt + 0.1 vt
     corners = {("tt", 27): exponential(0.5), ("ss", -40): exponential(0.6)}
     for order in (list(corners), list(corners)[::-1]):
-        r = size.stack("nfet", 1.0, 2.0, 1.0, 0.1, tables=lambda k, p, t: corners[(p, t)], corners=order)
+        r = size.stack("nfet", 1.0, 2.0, 1.0, 0.1, tables=lambda k, p, t, w: corners[(p, t)], corners=order)
         assert r["tops_v"]["tt_27"] == pytest.approx(1.05, abs=1e-6)
         assert r["worst_corner"] == "ss_-40"
         assert r["top_v"] == pytest.approx(1.26, abs=1e-6)
@@ -149,14 +230,19 @@ def test_stack_top_by_hand_and_its_worst_corner_in_both_orders():
 def test_stack_past_the_tables_vsb_fails():
     low_vsb = exponential(0.5, vsb=(0.0, 0.2, 0.4))
     with pytest.raises(SizingError, match="cannot be found"):
-        size.stack("nfet", 1.0, 2.0, 1.0, 0.1, tables=lambda k, p, t: low_vsb, corners=[("tt", 27)])
+        size.stack("nfet", 1.0, 2.0, 1.0, 0.1, tables=lambda k, p, t, w: low_vsb, corners=[("tt", 27)])
     with pytest.raises(SizingError, match="top at least 1.040 V"):
-        size.stack("nfet", 1.0, 2.0, 1.0, 0.8, tables=lambda k, p, t: low_vsb, corners=[("tt", 27)])
+        size.stack("nfet", 1.0, 2.0, 1.0, 0.8, tables=lambda k, p, t, w: low_vsb, corners=[("tt", 27)])
 
 
 def test_stack_of_the_first_hand_sizes_is_refused():
-    # W/L = 1/8 at 2 uA, found at 1.96 to 2.15 V in the design review
-    with pytest.raises(SizingError, match=r"top 2\.\d+ V at \w+ plus source Vdsat 0.1 V exceeds VDD"):
+    # W/L = 1/8 at 2 uA, found at 1.96 to 2.15 V in the design review, here as 2/16 at 4 uA
+    with pytest.raises(SizingError, match=r"top (at least )?2\.\d+ V at \S+ plus source Vdsat 0.1 V exceeds VDD"):
+        size.stack("nfet", 4.0, 2.0, 16.0, 0.1)
+
+
+def test_stack_of_an_untabled_width_is_refused():
+    with pytest.raises(tables.TableError, match="not a tabled finger width"):
         size.stack("nfet", 2.0, 1.0, 8.0, 0.1)
 
 
@@ -169,7 +255,7 @@ def test_stack_just_inside_and_past_vdd():
 
 
 def test_stack_top_against_ngspice(tmp_path):
-    # at the tables' own width, since wider devices of the kit sit some 10 mV lower per VGS
+    # at a tabled width, one finger each
     r = size.stack("nfet", 1.0, 2.0, 4.0, 0.1)
     text = "\n".join([
         "* stacked diodes, nfet W/L = 2/4 at 1 uA, ss -40 C", spice.lib_line("ss"), ".temp -40",
@@ -183,9 +269,9 @@ def test_stack_top_against_ngspice(tmp_path):
 
 def test_stack_covers_the_cold_corners():
     r = size.stack("nfet", 2.0, 4.0, 4.0, 0.1)
-    for corner in ("ss_-40", "tt_-40", "ff_-40"):
+    for corner in ("ss_-40", "tt_-40", "ff_-40", "sf_-40", "fs_-40"):
         assert r["tops_v"][corner] <= r["top_v"]
-    assert r["tops_v"]["ss_-40"] > r["tops_v"]["tt_-40"] > r["tops_v"]["ff_-40"]
+    assert r["tops_v"]["fs_-40"] > r["tops_v"]["tt_-40"] > r["tops_v"]["sf_-40"]
 
 
 # loop devices
@@ -249,7 +335,7 @@ def deck(records: dict, section: str, instances: int, seed=None) -> tuple:
             for j, count in enumerate(r["counts"]):
                 drain = gate if j == 0 else f"o{k}_{i}_{j}"
                 lines += [f"xm{k}_{i}_{j}_{u} {drain} {gate} {rail} {rail} {model} "
-                          f"W={r['w_finger_um'] * r['fingers']:g} L={r['l_um']:g} nf={r['fingers']}"
+                          f"W={r['w_finger_um']:g} L={r['l_um']:g} nf=1 {kit.multiplier(r['fingers'])}"
                           for u in range(count)]
                 if j:
                     lines.append(f"v{k}_{i}_{j} {drain} 0 {hold:.4f}")

@@ -1,6 +1,8 @@
 """Batch ngspice: strict reading of printed values and wrdata files, and failed runs."""
 import os
 
+import numpy as np
+
 import pytest
 
 from sprygm import spice
@@ -78,3 +80,49 @@ def test_workers_follow_the_cores_allowed(monkeypatch):
     assert spice.workers(3) == 3
     monkeypatch.setenv("SPRYGM_WORKERS", "2")
     assert spice.workers() == 2
+
+
+def raw_file(tmp_path, names=("v(v-sweep)", "i(@m.x0[id])", "v(g)"), values=((0, 1e-6, 0.5), (0.1, 2e-6, 0.6)),
+             flags="real", points=None, cut=0):
+    head = ["Title: * raw", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+            f"No. Variables: {len(names)}", f"No. Points: {len(values) if points is None else points}",
+            "Variables:"] + [f"\t{i}\t{n}\tvoltage" for i, n in enumerate(names)]
+    body = np.asarray(values, "<f8").tobytes()
+    path = tmp_path / "sweep.raw"
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return path
+
+
+def test_raw_reads_the_named_vectors_without_the_scale(tmp_path):
+    values = spice.raw(raw_file(tmp_path), ["@m.x0[id]", "v(g)"], 2)
+    assert values.tolist() == [[1e-6, 0.5], [2e-6, 0.6]]
+
+
+@pytest.mark.parametrize("changes, names, match", [
+    ({}, ["@m.x0[gm]", "v(g)"], "where '@m.x0\\[gm\\]' was written"),
+    ({}, ["v(g)"], "not the scale and 1"),
+    ({"points": 3}, ["@m.x0[id]", "v(g)"], "holds 3 points, not 2"),
+    ({"cut": 8}, ["@m.x0[id]", "v(g)"], "bytes of values"),
+    ({"flags": "complex"}, ["@m.x0[id]", "v(g)"], "only real"),
+    ({"values": ((0, 1e-6, 0.5), (0.1, float("nan"), 0.6))}, ["@m.x0[id]", "v(g)"], "not finite")])
+def test_raw_refuses(tmp_path, changes, names, match):
+    with pytest.raises(SpiceError, match=match):
+        spice.raw(raw_file(tmp_path, **changes), names, 2)
+
+
+def test_raw_refuses_a_text_file_and_a_missing_one(tmp_path):
+    path = tmp_path / "text.raw"
+    path.write_text("Title: x\nValues:\n 0 1\n")
+    with pytest.raises(SpiceError, match="not a binary raw file"):
+        spice.raw(path, ["a"], 1)
+    with pytest.raises(SpiceError, match="wrote no"):
+        spice.raw(tmp_path / "none.raw", ["a"], 1)
+
+
+def test_raw_of_a_real_sweep_against_its_print(tmp_path):
+    deck = "\n".join(["* divider swept", "V1 a 0 0", "R1 a b 1k", "R2 b 0 3k", ".control", "set filetype=binary",
+                      "dc v1 0 1 0.5", "write sweep.raw v(b) i(v1)", "print v(b)", ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path)
+    values = spice.raw(tmp_path / "sweep.raw", ["v(b)", "i(v1)"], 3)
+    assert values[:, 0] == pytest.approx([0, 0.375, 0.75])
+    assert values[:, 1] == pytest.approx([0, -0.125e-3, -0.25e-3])

@@ -279,9 +279,9 @@ def check_branches(branches, total, where, tolerance=1e-3):
 
 
 def gm_id_at(kind, process, temp, w, l, current_ua):
-    """gm/ID of a device of W/L = w/l at `current_ua`, read from the tables at L = 16 um, the
-    longest tabled length, scaled to the same W/L (VDS 0.6 V, VSB 0)."""
-    table = tables.load(kind, process, temp)
+    """gm/ID of a device of W/L = w/l at `current_ua`, read from the tables of its finger width w at
+    L = 16 um and scaled in L to the same W/L (VDS 0.6 V, VSB 0)."""
+    table = tables.load(kind, process, temp, w)
     vgs = np.arange(0.2, 1.8, 0.0025)
     density = table.lookup("id_w", 16.0, vgs, 0.6, 0.0) * table.width_um / (16.0 * w / l)
     if not density[0] < current_ua * 1e-6 < density[-1]:
