@@ -50,7 +50,6 @@ check-layout: layout
 	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds
 	$(PY) -m sprygm.layout.readback
 
-
 tables: $(TABLES)
 
 # The proof reads the tables as they are and never rebuilds them (a fault's copy runs it too).
