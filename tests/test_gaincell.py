@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sprygm import gaincell, kit, netlist, sizing
+from sprygm import gaincell, kit, netlist, sizing, tables
 
 from test_netlist import ROOT
 
@@ -165,3 +165,14 @@ def test_generated_part_joins_the_record_and_a_key_set_twice_fails(tmp_path):
 def test_netlist_step_writes_the_gain_cell(rec, tmp_path):
     written = netlist.write_all(rec, tmp_path)
     assert tmp_path / "gaincell.spice" in written
+
+
+def test_every_device_of_the_block_has_a_tabled_finger_width(rec):
+    # the gain cell's own devices, its drawn groups, and the output mirror that the mapping sized
+    devices = [(name, kind, w) for name, (_, kind, w, _, _) in gaincell.instances(rec).items()]
+    devices += [(group, rec[group]["kind"], rec[group]["w_finger_um"]) for group in ("qsq_loop", "qsq_bias")]
+    out = rec["mapping"]["output_mirror"]
+    devices.append(("output mirror", out["kind"], out["w_finger_um"]))
+    assert len(devices) > 30
+    untabled = [(name, kind, w) for name, kind, w in devices if w not in tables.WIDTHS_UM[kind]]
+    assert not untabled

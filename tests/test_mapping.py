@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import pytest
 
-from sprygm import gaincell, kit, mapping, sizing
+from sprygm import gaincell, kit, mapping, sizing, tables
 
 
 def record(**mapping_settings):
@@ -193,7 +193,7 @@ def test_missing_setting_fails(key):
 def test_solved_record_reads_back_and_refuses_garble():
     rec = sizing.load()
     m = mapping.solved(rec)
-    assert m["bo"] == pytest.approx(37 / 4) and m["i01"] == pytest.approx(1 / 16)
+    assert m["bo"] == pytest.approx(9) and m["i01"] == pytest.approx(1 / 16)
     rec["mapping"]["solved"]["bo"] = [37, 0]
     with pytest.raises(mapping.MappingError, match="bo"):
         mapping.solved(rec)
@@ -214,10 +214,12 @@ def test_output_mirror_is_saturated_at_the_output_pin():
     rec = sizing.load()
     result = mapping.solve(rec, mapping.read_fit(mapping.FIT))
     out = mapping.output_mirror(result, rec)
-    assert out["counts"] == [4, 37]
+    bo = result["ratios"]["bo"]
+    assert out["counts"] == [bo.denominator, bo.numerator]
     assert out["vdsat_worst_v"] + 0.05 <= 0.9
-    assert math.isclose(out["unit_ua"] * 4, max(c["supply_rows"]["output mirror input Iom + Ik"]
-                                                 for c in result["corners"].values()))
+    assert out["w_finger_um"] in tables.WIDTHS_UM["pfet"]
+    assert math.isclose(out["unit_ua"] * bo.denominator, max(c["supply_rows"]["output mirror input Iom + Ik"]
+                                                             for c in result["corners"].values()))
 
 
 def test_output_mirror_input_just_past_zero_fails():
