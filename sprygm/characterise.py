@@ -17,10 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = tables.CORNERS
 # The kit's models are binned in L, and below 1 um they jump at the bin edges (pfet_01v8 ID by up to
 # 22 % at 0.18 um), so each short bin is closed by a length just under its upper edge and no
-# interpolation crosses an edge. Above 1 um the jumps are under 0.3 %.
+# interpolation crosses an edge. Above 1 um the jumps are under 0.3 %. Inside the two short bins ID
+# is not monotonic in L (nfet W = 6 um at ff dips 11 % between 0.18 and 0.19 um), hence 0.185 and
+# 0.21 um.
 BIN_EDGES_UM = (0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 LENGTHS_UM = (0.15, 0.158, 0.165, 0.172, 0.17995,
-              0.18, 0.19, 0.2, 0.225, 0.24995,
+              0.18, 0.185, 0.19, 0.2, 0.21, 0.225, 0.24995,
               0.25, 0.275, 0.3, 0.35, 0.42, 0.49995,
               0.5, 0.55, 0.6, 0.7, 0.85,
               1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 20.0)

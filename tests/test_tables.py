@@ -282,7 +282,7 @@ def test_sweeps_read_back_on_the_grid(tmp_path, kind):
     data = characterise.read_sweeps(tmp_path, kind)
     shape = (len(characterise.VGS), len(characterise.VDS), len(characterise.VSB))
     assert len(data) == len(characterise.LENGTHS_UM)
-    assert data[0]["id"].shape == shape and np.all(data[0]["id"] == 1e-9) and np.all(data[-1]["id"] == 31e-9)
+    assert data[0]["id"].shape == shape and np.all(data[0]["id"] == 1e-9) and np.all(data[-1]["id"] == len(data) * 1e-9)
     assert np.all(data[4]["gm"] == 1e-6)
 
 
