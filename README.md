@@ -29,9 +29,10 @@ the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the
 the block's c0..c3 at tt held to the whole law; until the block's schematic exists it runs on the
 gain cell with ideal bench mappings), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
-device read-back against the sizing record), `make tables` (characterises both devices at nine
-corners into `build/tables/`, with the Pelgrom coefficients), `make check-tables` (the tables against
-direct ngspice at 540 random bias points), `make plots` (gm/ID plots in `build/plots/`),
+device read-back against the sizing record), `make tables` (characterises both devices at 13
+corners and every listed finger width into `build/tables/`, with the Pelgrom coefficients),
+`make check-tables` (the tables against direct ngspice at 2,080 random bias points),
+`make plots` (gm/ID plots in `build/plots/`),
 `make pending` (prints `signoff/pending`).
 CI runs `.ci/run`, which checks the tools, prints the pending list and calls `make test`.
 
@@ -55,10 +56,10 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | `qsq_loop`: the up-down squarers' nine loop devices (nfet, three segments of 6/16 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `qsq_bias`: the squarers' pfet bias sources (PB0, P2P, P2M) on a 3 x 3 common-centroid grid, n+ ring | same, `cells/qsq_bias.spice` | DRC, LVS, PEX pass in `signoff run` |
 | layout checks and device read-back | `sprygm/layout/checks.py`, `sprygm/layout/readback.py` | in `make check-layout` and pytest |
-| device tables of nfet_01v8 and pfet_01v8 (tt, ss, ff at -40, 27, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (about 200 MB, not committed) |
-| table proof: 540 random bias points against direct ngspice, ID, gm and Vdsat within 10 % | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run` |
+| device tables of nfet_01v8 and pfet_01v8 per finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um) at 13 corners (tt, ss, ff at -40, 27, 85 C; sf, fs at -40, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (104 tables, 1,326 MB on disk, not committed) |
+| table proof: 20 random bias points per device, corner and width (2,080) against direct ngspice, ID, gm and Vdsat within 10 %, worst error per width | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run`. The tenfold run outside CI misses at 2 of 62,400 comparisons under L = 0.158 um (miss:tables_shortest_l) |
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
-| sizing of mirrors from the tables, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` into the generated `design/gaincell.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
+| sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` into the generated `design/gaincell.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
 | gain cell: summer-subtractor, two up-down translinear squarers with bias and read-out, from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners |
 | design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
 | target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the gain cell with ideal bench mappings at tt; the fault is caught in `signoff run` |

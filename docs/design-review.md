@@ -1,6 +1,6 @@
 # Design review table
 
-Each finding of the plan's design review (*Design review of the Sprygm plan*, 2026-12-22, both
+Each finding of the plan's design review (*Design review of the Sprygm plan*, 2026-12-22 and 23, all
 rounds) and of the second review of the plan (the cases filed with the project's issues), with the
 test or run that covers it here. "open" names the part of the brief that will cover it; the matching row stands in
 signoff/pending until then.
@@ -29,6 +29,18 @@ signoff/pending until then.
 | R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell, about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
 | R14 | the ac bench cannot see a pole in only one squarer path | open: brief:bench:ac |
 | R15 | project rows cannot gate before the top cell is drawn | the locked rows pin_voltage and deadband stand in signoff/pending as qsmult:spec rows; their benches are open (brief:bench:dcgrid, brief:bench:mc) |
+
+## Third round of the design review (after Release 1)
+
+| id | finding | covered by |
+|---|---|---|
+| R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | open: the read-out repair (both squarer sums read out alike), issue to come before the block |
+| R17 | tables at one width mispredict the other widths that the sizing uses | *Device tables*, sections "Finger widths" and "Proof": a table per device, corner and finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um, one per kit width bin in use); a lookup at any other width is refused (`tests/test_tables.py::test_untabled_width_is_refused`, `::test_file_of_another_width_fails`), as are a mirror and a stack at an untabled width (`tests/test_size.py::test_mirror_refuses_an_untabled_width`, `::test_stack_of_an_untabled_width_is_refused`); `sprygm.size` takes listed fingers only, and `tests/test_gaincell.py::test_every_device_of_the_block_has_a_tabled_finger_width` holds the gain cell, its drawn groups and the output mirror to the list. The proof draws W from the list with L, VGS, VDS and VSB (20 points per device, corner and width, 2,080 in CI, worst +3.91 %) and prints the worst error per width; the tenfold run (`studies/tables/proof_tenfold.sh`) misses at 2 of 62,400 comparisons under L = 0.158 um, listed as miss:tables_shortest_l |
+| R18 | at the drawn groups' density the block does not fit its area row | open: the area row (qsmult:spec:area) after the block's layout |
+| R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | open: the read-out repair, issue to come before the block |
+| R20 | interpolation across a length bin edge | *Device tables*, section "Length bins": each short bin is closed just under its edge (`tests/test_tables.py::test_no_length_interval_straddles_a_short_bin_edge`), and the tables hold 0.185 and 0.21 um because ID dips inside the short bins (nfet W = 6 um at ff, 11 % between 0.18 and 0.19 um), found by the tenfold proof; the proof reports the worst error per length bin (CI: at most 3.91 % in every bin) |
+| R21 | the tables hold no sf or fs devices, so table-based headroom is optimistic | sf and fs are tabled at -40 and 85 C (*Device tables*, section "Corners": the slowest nfet at -40 C is fs, 12.0 mV above ss, the slowest pfet sf, 28.5 mV above ss) and proven like the rest; every headroom check of `sprygm.size` takes the worst process at each temperature (`tests/test_size.py::test_headroom_takes_the_worst_process_at_each_temperature`, with the worst placed first, last and in between; `::test_mirror_headroom_covers_sf_and_fs` finds fs and sf as the cold corners of a sized nfet and pfet) |
+| R22 | the new mirror's follower sink runs out of headroom at a larger pfet overdrive | open: the read-out repair, issue to come before the block |
 
 ## Second review of the plan (cases filed with the issues)
 
