@@ -224,7 +224,7 @@ def in_fingers(wf, w, l, l_max, sigma_pct, predicted):
             length = min(on_grid(length + rules.GRID / 1000), l_max)
         if sigma <= sigma_pct:
             out.append({"w_finger_um": wf, "fingers": n, "l_um": length, "sigma": sigma, "gm_id": ratio,
-                        "vgs": vgs, "ratio": (width / length) / (w / l), "area": width * length})
+                        "vgs": vgs, "ratio": (width / length) / (w / l)})
     return out
 
 
@@ -272,7 +272,7 @@ def mirror(kind, unit_ua, counts, sigma_pct, vds_min_v, gm_id=GM_ID, gm_gds_min=
                                          vds_min_v, a_vt, what)
             found = in_fingers(wf, w, l, l_max, sigma_pct, predicted)
         except SizingError as error:
-            refusals.append(f"W = {wf:g} um: {error}")
+            refusals.append(f"W = {wf:g} um: {str(error).removeprefix(what + ': ')}")
             continue
         for c in found:
             c["gm_gds"] = float(nominal.lookup("gm_gds", c["l_um"], c["vgs"], vds_min_v, 0.0))

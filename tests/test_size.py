@@ -392,3 +392,9 @@ def test_sized_mirrors_meet_their_predicted_sigma(simulated):
         measured = 100 * np.std(ratio, ddof=1)
         assert 0.7 <= measured / records[name]["sigma_pct"] <= 1.4, (name, measured)
         assert math.isfinite(measured) and len(ratio) == INSTANCES
+
+
+def test_mirror_that_no_listed_width_serves_is_refused():
+    with pytest.raises(SizingError, match=r"no listed finger width \(2, 4, 6, 10 um\) serves; W = 2 um: gm/gds "
+                                          r"stays below 1e\+06"):
+        size.mirror("nfet", 1.0, [1, 1], 1.0, 0.4, gm_gds_min=1e6)

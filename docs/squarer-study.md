@@ -322,7 +322,10 @@ and the squarers' bias sources are the drawn groups `qsq_loop` (nine three-segme
 rows, 12,701 um2) and `qsq_bias` (PB0 with P2P and P2M on a 3 x 3 grid, 4,803 um2), both common
 centroid and DRC, LVS and PEX clean in `signoff run` (areas and checks from the `.ci/run` of commit
 f16157f). The up-down devices' sizes are the study's; `sprygm.size` sizes the mirrors only, and no
-table-based headroom check covers the up-down loop (the study's ngspice margins do). `make fit` does not check saturation
+table-based headroom check covers the up-down loop (the study's ngspice margins do). Since commit
+ea76c99 every finger width is a tabled one: the mirrors were re-sized, and the flips, the followers'
+sinks and the tail follower are drawn in 10 um fingers at the study's W/L (*Device tables*, section
+"Devices re-sized or re-checked"). `make fit` does not check saturation
 margins; the study cell's margins (section "The up-down loop") hold for the loop, and the margins of
 the summer-subtractor's sources into G1P (1.404 V at fs 85 C) were looked at only by a script that
 was not kept, so they are not claimed here.
@@ -404,12 +407,11 @@ risk, for the ac bench and the bandwidth row.
 
 - Block supply rows other than the cell's are estimates (section "How the candidates are judged").
   The block's own supply bench replaces them.
-- The tables hold tt, ss and ff only. The sizing's headroom checks use them, and the study's
-  ngspice runs cover sf and fs.
-- The tables are characterised at W = 2 um. Wide devices differ (pfet VSG 28 to 34 mV above the
-  table at W = 4.9 to 7.5 um, nfet VGS 10 mV below at 6.2 um), so the sized devices' VGS and Vdsat
-  in the record are approximate, the pfet's on the unsafe side. The study's margins come from
-  ngspice, not from the tables.
+- The study was run when the tables held tt, ss and ff at W = 2 um only, and wide devices differed
+  from them (pfet VSG 28 to 34 mV above the table at W = 4.9 to 7.5 um, nfet VGS 10 mV below at
+  6.2 um). The study's margins come from ngspice, not from the tables, and its runs cover sf and
+  fs. The tables now hold every listed finger width at 13 corners (*Device tables*), and the gain
+  cell's mirrors were re-sized from them; the study's runs were not repeated.
 - A single A_VT per device kind is used. The kit adds mismatch to narrow devices (up to 1.46 times
   at W = 0.5 um), which the Pelgrom terms of narrow devices miss.
 - `make fit` reads no saturation margins of the gain cell; the block's dcgrid bench prints pin
