@@ -71,26 +71,24 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 ## Time
 
 Measured on 2026-12-23 with `.ci/run` on clean clones of main, empty HOME, venv installed from PyPI
-in the run, at commit ffcdd4c ("Squarer study report: the up-down loop chosen on its figures"):
-once on this machine's 8 cores and once pinned to 2 cores with `taskset -c 0,1`.
+in the run: at commit 5620f48 on this machine's 8 cores, and at commit 6c82f82 (one test and
+wording since) pinned to 2 cores with `taskset -c 0,1`. The figures before the width-keyed tables
+are those of commit ffcdd4c, measured the same way.
 
-| what | this machine, 8 cores | pinned to 2 cores |
-|---|---|---|
-| `.ci/run`, whole | 462 s | 1530 s |
-| `make tables`: characterisation, 558 decks | 334 s | 1318 s |
-| `make check-tables`: the proof, 18 decks | 13 s | 34 s |
-| pytest, 340 tests | 46 s | 49 s |
-| `signoff run`: its `swapped_table_axes` fault | 31 s | 87 s |
+| what | 8 cores | pinned to 2 cores | 2 cores at ffcdd4c |
+|---|---|---|---|
+| `.ci/run`, whole | 371 s | 856 s | 1530 s |
+| `make tables`: characterisation, 104 decks (558 at ffcdd4c) | 129 s | 490 s | 1318 s |
+| `make check-tables`: the proof, 26 decks, 2,080 points | 28 s | 64 s | 34 s (540 points) |
+| pytest, 476 tests (340 at ffcdd4c) | 94 s | 98 s | 49 s |
+| `signoff run`: its two faults | 68 s | 150 s | 87 s (one fault) |
 
 The rest of each run is the venv install, the layouts, the Pelgrom Monte Carlo and the rest of
-`signoff run` (DRC, LVS and PEX of the four drawn cells).
+`signoff run` (DRC, LVS and PEX of the four drawn cells). The tables take 1,326 MB on disk in
+`build/tables/` (104 files of 12.0 to 13.2 MB), and signoff's fault runs copy them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 26 minutes, and the characterisation is 86 % of it. The plan's estimate for signoff with
-nine corners, 40 samples and three faults is about 20 minutes on 2 cores, which would pass
-45 minutes. The characterisation's load time sets its cost (about 4.6 s of the kit's models per
-deck, against 0.5 s of sweeps). A deck that holds every length of one device and corner as parallel
-instances on the same sources (`studies/tables/one_deck.py`, nfet tt 27 C, one core) took 10.4 s,
-against 4.7 s for one length in the present form, so 30 lengths take 14 times as long as one such
-deck. It is the redesign to take when the later steps need the time.
+now takes 14 minutes, of which the characterisation is 8. The plan's estimate for signoff with
+nine corners, 40 samples and three faults is about 20 minutes on 2 cores, which would bring
+`.ci/run` to about 34 minutes.
