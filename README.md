@@ -80,7 +80,7 @@ are those of commit ffcdd4c, measured the same way.
 | `.ci/run`, whole | 371 s | 856 s | 1530 s |
 | `make tables`: characterisation, 104 decks (558 at ffcdd4c) | 129 s | 490 s | 1318 s |
 | `make check-tables`: the proof, 26 decks, 2,080 points | 28 s | 64 s | 34 s (540 points) |
-| pytest, 476 tests (340 at ffcdd4c) | 94 s | 98 s | 49 s |
+| pytest: 475 tests at 5620f48, 476 at 6c82f82 (340 at ffcdd4c) | 94 s | 98 s | 49 s |
 | `signoff run`: its two faults | 68 s | 150 s | 87 s (one fault) |
 
 The rest of each run is the venv install, the layouts, the Pelgrom Monte Carlo and the rest of
