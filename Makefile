@@ -1,8 +1,8 @@
 # Sprygm: sizing, netlists, layout and sign-off of qsmult (SKY130).
 #   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks,
 #                 device tables and their proof, plots, the gain cell's fit, the mapping solver,
-#                 the target-law check, signoff)
-#   make test     the tables and their proof, the target-law check, pytest, then
+#                 the target-law check, the read-out probe and margins, signoff)
+#   make test     the tables and their proof, the target-law check, the read-out checks, pytest, then
 #                 `signoff run signoff/qsmult.toml`, whole
 # Tools used from the machine: ngspice, magic, netgen, klayout, signoff (see README).
 
@@ -13,9 +13,9 @@ STAMP    := $(VENV)/.installed
 PACKAGES := numpy scipy matplotlib pytest klayout
 CONFIG   := signoff/qsmult.toml
 
-.PHONY: all venv lock size netlist layout check-layout tables check-tables plots fit map chain check-law signoff test pending clean
+.PHONY: all venv lock size netlist layout check-layout tables check-tables plots fit map chain check-law check-readout signoff test pending clean
 
-all: netlist layout check-layout tables check-tables plots fit map chain check-law signoff
+all: netlist layout check-layout tables check-tables plots fit map chain check-law check-readout signoff
 
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
@@ -47,7 +47,8 @@ layout: $(STAMP)
 
 # The project's own layout checks (guard rings, centroids, end dummies) and the device read-back.
 check-layout: layout
-	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds
+	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds \
+		build/gds/qsq_read.gds build/gds/qsq_reg.gds
 	$(PY) -m sprygm.layout.readback
 
 tables: $(TABLES)
@@ -78,6 +79,12 @@ chain: $(STAMP)
 check-law: $(STAMP)
 	$(PY) -m sprygm.law
 
+# The gain cell's read-out at nine corners: the first exit of |H/H0| from -3..+3 dB at Iin = 2.5 uA and
+# three Io points, the read-out mirror's own peak, and every saturation margin over the grid.
+check-readout: $(STAMP)
+	$(PY) -m sprygm.probe
+	$(PY) -m sprygm.margins
+
 # signoff and test read the committed cells/*.spice: `make netlist` rewrites them, so CI must not,
 # or the test that holds the committed netlists to the generator could never fail.
 signoff: layout
@@ -87,7 +94,7 @@ pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: layout check-layout tables check-tables check-law
+test: layout check-layout tables check-tables check-law check-readout
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 

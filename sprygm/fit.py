@@ -2,8 +2,12 @@
 
 python -m sprygm.fit [--record FILE] [--runs DIR] [--out FILE] [-j WORKERS]
 
-The grid covers the checked ranges (the mapping's ranges widened by the record's guard_ua). The
-result, design/gaincell.fit.toml, is committed: the mapping solver reads it.
+The grid covers the checked ranges (the mapping's ranges widened by the record's guard_ua). OM is
+loaded as in the block: the output mirror's input device (the record's output mirror unit, drain
+on OM, gate on OG) with the standing leg Ik sunk from OG, and Iom is the current into the cell's OM.
+Each corner is then fitted again with OM held at the lowest and at the highest voltage it took, so
+that a read-out that depends on V(OM) shows as a change of c3 and of the residual. The result,
+design/gaincell.fit.toml, is committed: the mapping solver reads it.
 """
 import argparse
 import sys
@@ -11,13 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, gaincell, kit, netlist, sizing, spice
+from . import chain, gaincell, kit, mapping, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "fit"
 OUT = ROOT / "design" / "gaincell.fit.toml"
 POINTS = 11
-VOM = 0.9
 
 # the law's Io Iin part and full scale, uA: a cell residual r reaches the block's output as bo r
 PRODUCT_SPAN = 0.59264 * 5.0 * 2.5
@@ -29,23 +32,42 @@ DECK = """\
 .temp {temp}
 .include qsq_loop.spice
 .include qsq_bias.spice
+.include qsq_read.spice
+.include qsq_reg.spice
 .include gaincell.spice
 VDD vdd 0 1.8
 VSRC vsrc 0 1.8
 II1 vsrc i1 {i1_lo}u
 IIC vsrc ic {ic_lo}u
 IBIAS vsrc ibias {ib}u
-VOM om 0 {vom}
-XG vdd 0 i1 ic ibias om gaincell
+XG vdd 0 i1 ic ibias om og gaincell
+{load}
 .control
 dc II1 {i1_lo}u {i1_hi}u {i1_step}u IIC {ic_lo}u {ic_hi}u {ic_step}u
-let iom = -i(vom)
+let iom = {iom}
 let live = {live}
 let idd = -i(vdd)
-wrdata iom.txt iom live idd
+let vom = v(om)
+wrdata iom.txt iom live idd vom
 .endc
 .end
 """
+VECTORS = 4
+
+# OM on the output mirror's input device (own rail, so that idd is the cell's), Ik sunk from OG;
+# Ik enters at OM and leaves at OG, so Iom is the current into OM less Ik
+MIRROR_LOAD = """\
+VDDO vddo 0 1.8
+VIOM omx om 0
+{devices}
+IK og 0 {ik}u"""
+MIRROR_IOM = "i(viom) - {ik}u"
+
+# OM held by a source and OG tied to it, so that the regulator carries nothing
+FIXED_LOAD = """\
+VOM om 0 {vom}
+VOG og om 0"""
+FIXED_IOM = "-i(vom)"
 
 
 class FitError(RuntimeError):
@@ -85,13 +107,39 @@ def grid(r: dict, points: int = POINTS):
     return np.tile(i1, points), np.repeat(ic, points)
 
 
-def deck(corner: str, r: dict, points: int = POINTS, ib_ua: float = 1.0) -> str:
+def load(rec: dict) -> dict:
+    """The block's load on OM: the output mirror's unit and the standing leg, from the record's
+    mapping (the mapping solver sizes both from an earlier fit, as y_ua is carried)."""
+    try:
+        unit = rec["mapping"]["output_mirror"]
+        ik = mapping.solved(rec)["ik"]
+        return {"kind": unit["kind"], "w_finger_um": unit["w_finger_um"], "fingers": unit["fingers"],
+                "l_um": unit["l_um"], "ik_ua": ik}
+    except (KeyError, TypeError, mapping.MappingError) as error:
+        raise FitError(f"the record has no output mirror or standing leg to load OM with: {error}") from None
+
+
+def mirror_input(m: dict, drain: str = "omx") -> str:
+    """The output mirror's input device: one unit, source and body on their own rail."""
+    return (f"XPO0 {drain} og vddo vddo {kit.device(m['kind'])} W={m['w_finger_um']:g} L={m['l_um']:g} nf=1 "
+            f"{kit.multiplier(m['fingers'])}")
+
+
+def deck(corner: str, r: dict, points: int = POINTS, ib_ua: float = 1.0, om: dict = None, vom: float = None) -> str:
+    """The grid's sweep with OM on the output mirror's input (om, from load()), or held at vom."""
+    if om is None and vom is None:
+        raise FitError("the deck needs the output mirror's load or a voltage for OM")
     process, temp = kit.SIGNOFF_CORNERS[corner]
     (i1_lo, i1_hi), (ic_lo, ic_hi) = r["i1"], r["ic"]
     i1_step, ic_step = (i1_hi - i1_lo) / (points - 1), (ic_hi - ic_lo) / (points - 1)
+    if vom is None:
+        ik = f"{om['ik_ua']:.9g}"
+        text, iom = MIRROR_LOAD.format(devices=mirror_input(om), ik=ik), MIRROR_IOM.format(ik=ik)
+    else:
+        text, iom = FIXED_LOAD.format(vom=f"{vom:.6g}"), FIXED_IOM
     # each sweep stops half a step past its last point, so that rounding neither drops nor adds one
-    return DECK.format(corner=corner, lib=spice.lib_line(process), temp=temp, vom=VOM, ib=f"{ib_ua:g}",
-                       live=live_expression(),
+    return DECK.format(corner=corner, lib=spice.lib_line(process), temp=temp, ib=f"{ib_ua:g}",
+                       load=text, iom=iom, live=live_expression(),
                        i1_lo=f"{i1_lo:.9g}", i1_hi=f"{i1_hi + i1_step / 2:.9g}", i1_step=f"{i1_step:.9g}",
                        ic_lo=f"{ic_lo:.9g}", ic_hi=f"{ic_hi + ic_step / 2:.9g}", ic_step=f"{ic_step:.9g}")
 
@@ -124,19 +172,22 @@ def write_cells(rec: dict, folder: Path, loop: str = None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "qsq_loop.spice").write_text(loop or netlist.cell_spice("qsq_loop", rec))
-    (folder / "qsq_bias.spice").write_text(netlist.cell_spice("qsq_bias", rec))
+    for cell in sizing.LOOP_GROUPS[1:]:
+        (folder / f"{cell}.spice").write_text(netlist.cell_spice(cell, rec))
     (folder / "gaincell.spice").write_text(gaincell.spice(rec))
 
 
-def sweep_all(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None):
-    """(Iom in uA, live state, current into VDD in uA) over the grid, I1 inner."""
+def sweep_all(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None, vom: float = None,
+              r: dict = None):
+    """(Iom in uA, live state, current into VDD in uA, V(OM)) over the grid, I1 inner; OM on the
+    output mirror's input, or held at vom."""
     folder = Path(folder)
     write_cells(rec, folder, loop)
     g = gaincell.check(rec)
-    spice.run(deck(corner, ranges(rec), points, g["ib_ua"]), folder, "fit")
-    got = spice.wrdata(folder / "iom.txt", 3, points * points)
+    spice.run(deck(corner, r or ranges(rec), points, g["ib_ua"], om=load(rec), vom=vom), folder, "fit")
+    got = spice.wrdata(folder / "iom.txt", VECTORS, points * points)
     (folder / "iom.txt").unlink()
-    return got[:, 0] * 1e6, got[:, 1], got[:, 2] * 1e6
+    return got[:, 0] * 1e6, got[:, 1], got[:, 2] * 1e6, got[:, 3]
 
 
 def sweep(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: str = None):
@@ -159,19 +210,34 @@ def simulate(rec: dict, corner: str, folder: Path, points: int = POINTS, loop: s
 
 
 def fit_all(rec: dict, runs: Path, workers: int, corners=tuple(kit.SIGNOFF_CORNERS)) -> dict:
-    """Figures of every corner, with the cell's largest supply current over the grid (idd_max)."""
+    """Figures of every corner, with the cell's largest supply current over the grid (idd_max), the
+    range of V(OM) (vom_lo, vom_hi) and the bilinear c3 and residual with OM held at either end."""
     r = ranges(rec)
     i1, ic = grid(r)
 
-    def one(c):
-        iom, live, idd = sweep_all(rec, c, Path(runs) / c)
-        return live_only(c, iom, live), idd
+    def loaded(c):
+        iom, live, idd, vom = sweep_all(rec, c, Path(runs) / c)
+        return live_only(c, iom, live), idd, vom
 
-    got = spice.run_all({c: (lambda c=c: one(c)) for c in corners}, workers)
+    got = spice.run_all({c: (lambda c=c: loaded(c)) for c in corners}, workers)
+    ends = {(c, end): float(f(got[c][2])) for c in corners for end, f in (("lo", np.min), ("hi", np.max))}
+
+    def held(c, end):
+        iom, live, _, _ = sweep_all(rec, c, Path(runs) / f"{c}_om_{end}", vom=ends[(c, end)])
+        return live_only(f"{c} with OM at {ends[(c, end)]:.4f} V", iom, live)
+
+    fixed = spice.run_all({key: (lambda key=key: held(*key)) for key in ends}, workers)
     out = {}
     for c in corners:
         out[c] = figures(i1, ic, got[c][0], spans(rec))
         out[c]["idd_max"] = float(np.max(got[c][1]))
+        for end in ("lo", "hi"):
+            b = figures(i1, ic, fixed[(c, end)], spans(rec))
+            out[c][f"vom_{end}"] = ends[(c, end)]
+            out[c][f"c3_om_{end}"] = b["c3"]
+            out[c][f"bilinear_pct_fs_om_{end}"] = b["bilinear_pct_fs"]
+        out[c]["c3_om_change_pct"] = 100 * (out[c]["c3_om_hi"] / out[c]["c3_om_lo"] - 1)
+        out[c]["residual_om_change_pct_fs"] = out[c]["bilinear_pct_fs_om_hi"] - out[c]["bilinear_pct_fs_om_lo"]
     return out
 
 
@@ -182,6 +248,13 @@ def table(results: dict) -> str:
     for c, f in results.items():
         lines.append(f"{c:9} {f['a']:9.4f} {f['x']:8.4f} {f['y']:8.4f} {f['product_pct_fs']:6.2f} | {f['c3']:9.4f} "
                      f"{f['x_bilinear']:8.4f} {f['y_bilinear']:8.4f} {f['c0']:8.4f} {f['bilinear_pct_fs']:6.2f} {f['bo']:6.2f}")
+    lines += ["", "OM held at the lowest and highest voltage it takes on the output mirror's input",
+              f"{'corner':9} {'OM low':>7} {'OM high':>7} {'c3 low':>8} {'c3 high':>8} {'change':>7} "
+              f"{'% FS low':>8} {'% FS high':>9}"]
+    for c, f in results.items():
+        if "vom_lo" in f:
+            lines.append(f"{c:9} {f['vom_lo']:7.4f} {f['vom_hi']:7.4f} {f['c3_om_lo']:8.5f} {f['c3_om_hi']:8.5f} "
+                         f"{f['c3_om_change_pct']:+6.3f}% {f['bilinear_pct_fs_om_lo']:8.3f} {f['bilinear_pct_fs_om_hi']:9.3f}")
     return "\n".join(lines)
 
 
@@ -213,7 +286,7 @@ def main(argv=None):
     try:
         rec = sizing.load(args.record)
         results = fit_all(rec, args.runs, spice.workers(args.j))
-    except (FitError, spice.SpiceError, sizing.SizingError, chain.ChainError) as error:
+    except (FitError, spice.SpiceError, sizing.SizingError, chain.ChainError, mapping.MappingError) as error:
         print(f"fit: FAIL: {error}", file=sys.stderr)
         return 1
     print(table(results))

@@ -28,8 +28,8 @@ K_PRODUCT, K_IIN = mapping.K_PRODUCT, mapping.K_IIN
 RELATIVE = 0.15               # c3 and c1, fraction of the law's
 ZERO_PCT_FS = 2.0             # |c0| and |c2| x 2.5 uA, % of 7.778 uA
 FULL_SCALE, IO_MAX = mapping.FULL_SCALE, mapping.IO_MAX
-WHAT = "the gain cell at tt with ideal bench mappings (I1, Ic fed by ideal sources; the output mappings formed " \
-       "from the simulated Iom): the block has no schematic yet"
+WHAT = "the gain cell at tt with ideal bench mappings (I1, Ic fed by ideal sources, OM on the output mirror's " \
+       "input device; the output mappings formed from the simulated Iom): the block has no schematic yet"
 
 
 class LawError(ValueError):
@@ -103,8 +103,8 @@ def simulate(rec: dict, runs: Path) -> dict:
     r = {"i1": (m["i01"], m["i01"] + m["b1"] * mapping.IIN_MAX), "ic": (m["i0c"], m["i0c"] + m["bc"] * IO_MAX)}
     folder = Path(runs) / CORNER
     fit.write_cells(rec, folder)
-    spice.run(fit.deck(CORNER, r, IIN_STEPS, g["ib_ua"]), folder, "law")
-    got = spice.wrdata(folder / "iom.txt", 3, IIN_STEPS * IO_STEPS)
+    spice.run(fit.deck(CORNER, r, IIN_STEPS, g["ib_ua"], om=fit.load(rec)), folder, "law")
+    got = spice.wrdata(folder / "iom.txt", fit.VECTORS, IIN_STEPS * IO_STEPS)
     iom = fit.live_only(CORNER, got[:, 0] * 1e6, got[:, 1], IIN_STEPS)
     iin, io = grid()
     return fit_grid(iin, io, iout(iom, iin, io, m))

@@ -4,6 +4,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "qsmult.sizing.toml"
+# drawn groups whose devices each have their own nets (check_loop): the squarers' loops with their
+# read-out copies, the squarers' bias, the m sum's read-out mirror and the output mirror's regulator
+LOOP_GROUPS = ("qsq_loop", "qsq_bias", "qsq_read", "qsq_reg")
 
 
 class SizingError(ValueError):
@@ -36,8 +39,8 @@ def load(path=RECORD) -> dict:
     rec = read(path)
     for name in rec.pop("parts", []):
         merge(rec, read(path.parent / name), path.stem)
-    for name, check in (("qsq_pair", check_group), ("pmirror", check_group), ("qsq_loop", check_loop),
-                        ("qsq_bias", check_loop)):
+    for name, check in (("qsq_pair", check_group), ("pmirror", check_group),
+                        *((g, check_loop) for g in LOOP_GROUPS)):
         if name not in rec:
             raise SizingError(f"sizing record {path} has no [{name}]")
         check(name, rec[name])

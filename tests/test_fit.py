@@ -146,3 +146,61 @@ def test_supply_current_has_the_sense_of_a_current_into_vdd(tmp_path):
     deck = f"* idd sense\nVDD vdd 0 1.8\nR1 vdd 0 1meg\n.control\nop\n{line}\nprint idd\n.endc\n.end\n"
     log = spice.run(deck, tmp_path, "sense")
     assert spice.printed(log, ["idd"])["idd"] == pytest.approx(1.8e-6, rel=1e-6)
+
+
+STUB = """.subckt gaincell VDD VSS I1 IC IBIAS OM OG
+ISINK OM VSS 0.3u
+RPASS OM OG 1k
+.ends gaincell
+"""
+
+
+def stub_deck(load, iom):
+    return (f"* iom sense\n{spice.lib_line('tt')}\n{STUB}VDD vdd 0 1.8\nXG vdd 0 i1 ic ibias om og gaincell\n{load}\n"
+            f".control\nop\nlet iom = {iom}\nprint iom\n.endc\n.end\n")
+
+
+def test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg(tmp_path):
+    # a cell that sinks 0.3 uA and passes OM on to OG: the input device carries 0.3 + 0.054 uA
+    unit = {"kind": "pfet", "w_finger_um": 0.5, "fingers": 4, "l_um": 7.25}
+    load = fit.MIRROR_LOAD.format(devices=fit.mirror_input(unit), ik="0.054")
+    log = spice.run(stub_deck(load, fit.MIRROR_IOM.format(ik="0.054")), tmp_path, "mirror")
+    assert spice.printed(log, ["iom"])["iom"] == pytest.approx(0.3e-6, rel=1e-6)
+
+
+def test_iom_with_om_held_counts_what_the_cell_sinks(tmp_path):
+    load = fit.FIXED_LOAD.format(vom="1.2")
+    log = spice.run(stub_deck(load, fit.FIXED_IOM), tmp_path, "fixed")
+    assert spice.printed(log, ["iom"])["iom"] == pytest.approx(0.3e-6, rel=1e-6)
+
+
+def test_a_deck_without_a_load_is_refused():
+    with pytest.raises(fit.FitError, match="load"):
+        fit.deck("tt", {"i1": (0.1, 1.0), "ic": (0.1, 1.0)})
+
+
+def test_the_load_comes_from_the_record_and_a_missing_one_fails():
+    from sprygm import sizing
+    om = fit.load(sizing.load())
+    assert om["kind"] == "pfet" and om["ik_ua"] > 0
+    with pytest.raises(fit.FitError, match="output mirror"):
+        fit.load({"gaincell": {}, "mapping": {}})
+
+
+def test_held_om_figures_name_the_change_between_the_ends(monkeypatch, tmp_path):
+    # Iom a pure product on the loaded sweep; held low it is 1 % smaller, held high exact
+    from sprygm import sizing
+    rec = sizing.load()
+    r = fit.ranges(rec)
+    i1, ic = fit.grid(r)
+    product = 0.52 * i1 * ic
+
+    def sweep(rec, corner, folder, points=fit.POINTS, loop=None, vom=None, r=None):
+        iom = product if vom is None or vom > 1.0 else 0.99 * product
+        vom_values = np.linspace(0.9, 1.1, points * points)
+        return iom, np.ones(points * points), np.full(points * points, 17.0), vom_values
+    monkeypatch.setattr(fit, "sweep_all", sweep)
+    out = fit.fit_all(rec, tmp_path, 1, corners=("tt",))["tt"]
+    assert (out["vom_lo"], out["vom_hi"]) == pytest.approx((0.9, 1.1))
+    assert out["c3_om_change_pct"] == pytest.approx(100 / 0.99 - 100, rel=1e-6)
+    assert out["c3"] == pytest.approx(0.52, rel=1e-9)

@@ -25,12 +25,15 @@ def test_committed_gaincell_equals_generated(rec):
 def test_no_m_on_our_subcircuits(rec):
     text = gaincell.spice(rec)
     ours = [line for line in text.splitlines() if line.startswith("X") and "sky130_fd_pr" not in line]
-    assert ours == ["XLOOP G1P D2P SP OM XP G1M D2M SM XM G3 T VSS qsq_loop",
-                    "XBIAS VPB D2P D2M VDD qsq_bias"]
+    assert ours == ["XLOOP G1P D2P SP OM XP G1M D2M SM XM G3 T XR VSS qsq_loop",
+                    "XBIAS VPB D2P D2M VDD qsq_bias",
+                    "XREAD PGR XR OM VDD qsq_read",
+                    "XREG OG T OM VDD qsq_reg"]
 
 
 def test_drawn_groups_ports_match_their_netlists(rec):
-    for cell, ports in (("qsq_loop", gaincell.LOOP_PORTS), ("qsq_bias", gaincell.BIAS_PORTS)):
+    for cell, ports in (("qsq_loop", gaincell.LOOP_PORTS), ("qsq_bias", gaincell.BIAS_PORTS),
+                        ("qsq_read", gaincell.READ_PORTS), ("qsq_reg", gaincell.REG_PORTS)):
         head = [line for line in netlist.cell_spice(cell, rec).splitlines() if line.startswith(".subckt")]
         assert len(head) == 1 and len(head[0].split()) - 2 == len(ports), cell
 
@@ -64,12 +67,52 @@ def test_a_unit_is_its_segments_in_series(rec):
 def test_summer_subtractor_nets(rec):
     text = gaincell.spice(rec)
     nets = {line.split()[0]: line.split()[1:4] for line in kit_lines(text)}
-    # Ic + I1 into G1P, Ic - I1 into G1M and into OM
+    # Ic + I1 into G1P, Ic - I1 into G1M
     assert nets["XMPCP"] == ["G1P", "PC", "VDD"] and nets["XMP1P"] == ["G1P", "P1", "VDD"]
     assert nets["XMPCM"] == ["G1M", "PC", "VDD"] and nets["XMI1M"] == ["G1M", "I1", "VSS"]
-    assert nets["XMPCO"] == ["OM", "PC", "VDD"] and nets["XMI1O"] == ["OM", "I1", "VSS"]
     assert nets["XMI1"] == ["I1", "I1", "VSS"] and nets["XMIC"] == ["IC", "IC", "VSS"]
-    assert "pfet" in [line for line in kit_lines(text) if line.startswith("XMPCO ")][0]
+
+
+def devices_on(rec, net):
+    """(cell, instance) of every kit device with its drain or source on `net` of the gain cell."""
+    found = []
+    for line in kit_lines(gaincell.spice(rec)):
+        w = line.split()
+        if net in (w[1], w[3]):
+            found.append(("gaincell", w[0]))
+    for line in gaincell.spice(rec).splitlines():
+        w = line.split()
+        if not w or not w[0].startswith("X") or "sky130_fd_pr" in line:
+            continue
+        cell, outer = w[-1], w[1:-1]
+        inner = netlist.ports(cell, rec)
+        if net not in outer:
+            continue
+        port = inner[outer.index(net)]
+        for kline in kit_lines(netlist.cell_spice(cell, rec)):
+            k = kline.split()
+            if port in (k[1], k[3]):
+                found.append((cell, k[0]))
+    return found
+
+
+def test_only_the_squarers_read_out_reaches_om(rec):
+    # the p sum's sinks, the m sum's mirror output and the regulator; no copy of an input
+    on = devices_on(rec, "OM")
+    assert sorted({(cell, re.sub(r"(_\d+)+$", "", inst)) for cell, inst in on}) == [
+        ("qsq_loop", "XM1CP"), ("qsq_loop", "XM3P"), ("qsq_read", "XPRO"), ("qsq_reg", "XMOR")]
+
+
+def test_the_m_sum_is_read_by_copies_of_m1m_and_m3m(rec):
+    loop = {d["name"]: d for d in rec["qsq_loop"]["devices"]}
+    assert (loop["M1CM"]["g"], loop["M1CM"]["s"]) == (loop["M1M"]["g"], loop["M1M"]["s"])
+    assert (loop["M3CM"]["g"], loop["M3CM"]["s"]) == (loop["M3M"]["g"], loop["M3M"]["s"])
+    assert loop["M1CM"]["d"] == loop["M3CM"]["d"] == "XR"
+    read = {d["name"]: d for d in rec["qsq_read"]["devices"]}
+    assert read["PRI"]["d"] == "XR" and read["PRO"]["d"] == "OM"
+    assert read["PRI"].get("units", 1) == read["PRO"].get("units", 1)
+    assert [line.split()[1:4] for line in kit_lines(gaincell.spice(rec)) if line.startswith("XNFR ")] == \
+        [["VDD", "XR", "PGR"]]
 
 
 def test_ranges_hand_calculation():
@@ -170,7 +213,7 @@ def test_netlist_step_writes_the_gain_cell(rec, tmp_path):
 def test_every_device_of_the_block_has_a_tabled_finger_width(rec):
     # the gain cell's own devices, its drawn groups, and the output mirror that the mapping sized
     devices = [(name, kind, w) for name, (_, kind, w, _, _) in gaincell.instances(rec).items()]
-    devices += [(group, rec[group]["kind"], rec[group]["w_finger_um"]) for group in ("qsq_loop", "qsq_bias")]
+    devices += [(group, rec[group]["kind"], rec[group]["w_finger_um"]) for group in sizing.LOOP_GROUPS]
     out = rec["mapping"]["output_mirror"]
     devices.append(("output mirror", out["kind"], out["w_finger_um"]))
     assert len(devices) > 30

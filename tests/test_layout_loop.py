@@ -1,5 +1,5 @@
-"""qsq_loop: the up-down squarers' loop devices, each one unit of three series segments, drawn as
-one common-centroid group over three rows and read back from the GDS."""
+"""qsq_loop: the up-down squarers' loop devices and their read-out copies, each one unit of three
+series segments, drawn as one common-centroid group over three rows and read back from the GDS."""
 import copy
 import shutil
 from pathlib import Path
@@ -39,7 +39,7 @@ def test_loop_reads_back_as_the_record(gds, rec):
 
 def test_loop_devices_sizes_and_nets(gds, rec):
     ex = C.read(gds["qsq_loop"])
-    assert len(ex.devices) == len(sizing.letters(rec["qsq_loop"])) == 33
+    assert len(ex.devices) == len(sizing.letters(rec["qsq_loop"])) == 39
     assert all(d.kind == "nfet" and round(d.w) == 6000 and round(d.l) == 16000 for d in ex.devices)
     assert all(d.nets["b"] == "VSS" for d in ex.devices)
     fingers = C.matched(ex, netlist.group_nets("qsq_loop", rec), C.series("qsq_loop", rec))
@@ -51,6 +51,14 @@ def test_loop_devices_sizes_and_nets(gds, rec):
     assert sum(C.is_dummy(d) for d in ex.devices) == 6
 
 
+def test_read_out_copies_share_their_drain(gds, rec):
+    ex = C.read(gds["qsq_loop"])
+    fingers = C.matched(ex, netlist.group_nets("qsq_loop", rec), C.series("qsq_loop", rec))
+    for letter, gate, source in (("K", "G1M", "T"), ("L", "G3", "SM")):
+        assert {d.nets["g"] for d in fingers[letter]} == {gate}
+        assert sorted(n for d in fingers[letter] for n in d.sd() if not n.startswith("$")) == sorted(["XR", source])
+
+
 def test_inner_nodes_are_unlabelled_diffusion_of_two_segments(gds, rec):
     ex = C.read(gds["qsq_loop"])
     inner = {}
@@ -58,7 +66,7 @@ def test_inner_nodes_are_unlabelled_diffusion_of_two_segments(gds, rec):
         for n in d.sd():
             if n not in netlist.ports("qsq_loop", rec):
                 inner.setdefault(n, []).append(d)
-    assert len(inner) == 18 and all(len(ds) == 2 for ds in inner.values())
+    assert len(inner) == 22 and all(len(ds) == 2 for ds in inner.values())
 
 
 def test_loop_passes_every_check(gds, rec):
@@ -69,7 +77,7 @@ def test_loop_centroids_coincide_with_one_segment_in_each_row(gds, rec):
     ex = C.read(gds["qsq_loop"])
     nets = netlist.group_nets("qsq_loop", rec)
     series = C.series("qsq_loop", rec)
-    assert len(C.centroids(ex, nets, series)) == 9 and C.centroid_offset(ex, nets, series) < 1
+    assert len(C.centroids(ex, nets, series)) == 11 and C.centroid_offset(ex, nets, series) < 1
     for fingers in C.matched(ex, nets, series).values():
         assert len({d.rows for d in fingers}) == 3
 
@@ -79,6 +87,13 @@ def test_rows_stand_at_one_pitch(gds):
     assert abs((y1 - y0) - (y2 - y1)) < 1
 
 
+def test_three_rows_of_thirteen_end_in_dummies(gds):
+    ex = C.read(gds["qsq_loop"])
+    for y in rows(ex):
+        fingers = sorted((d for d in ex.devices if round(d.y) == y), key=lambda d: d.x)
+        assert len(fingers) == 13 and C.is_dummy(fingers[0]) and C.is_dummy(fingers[-1])
+
+
 def test_every_diffusion_within_latch_up_distance_of_a_tap(gds):
     # Magic's LU.2: n-diff within 15 um of a p-tap; the bars between the rows keep the rows in reach.
     regions = C.read(gds["qsq_loop"]).regions
@@ -86,8 +101,8 @@ def test_every_diffusion_within_latch_up_distance_of_a_tap(gds):
 
 
 @pytest.mark.parametrize("pattern", [
-    ["DGACFBIHEJD", "DEIHGJABCFD", "DJFBCHEIAGD"],     # neighbours swapped in the lower row
-    ["DEGCFBIHEJD", "DAIHGJABCFD", "DJFBCHEIAGD"],     # A and E swapped across rows: x holds, y moves
+    ["DAJFGCKEBHILD", "DILKGHJBAFECD", "DECBHLFIAKGJD"],     # neighbours swapped in the lower row
+    ["DIAFGCKEBHILD", "DJLKGHJBAFECD", "DECBHLFIAKGJD"],     # J and I swapped across rows: x holds, y moves
 ], ids=["swapped_in_row", "swapped_across_rows"])
 def test_one_segment_out_of_place_fails_centroid(build, rec, pattern):
     p = build("qsq_loop", pattern=pattern)
@@ -216,14 +231,22 @@ def test_finger_nets_that_do_not_fit_the_pattern_refused(rec):
 # sizing record
 
 def test_record_loop_section_passes(rec):
-    assert sizing.check_loop("qsq_loop", loop(rec)) == list("ABCEFGHIJ")
+    assert sizing.check_loop("qsq_loop", loop(rec)) == list("ABCEFGHIJKL")
 
 
-def test_record_loop_is_the_studys_t4(rec):
+def test_record_loop_is_the_studys_t4_with_the_m_copies(rec):
     g = rec["qsq_loop"]
     assert (g["w_finger_um"], g["l_um"], g["segments"]) == (6.0, 16.0, 3)
-    assert [dev["name"] for dev in g["devices"]] == ["M1P", "M2P", "M3P", "M3CP", "M1CP", "M1M", "M2M", "M3M", "M4"]
+    assert [dev["name"] for dev in g["devices"]] == ["M1P", "M2P", "M3P", "M3CP", "M1CP", "M1M", "M2M", "M3M", "M4",
+                                                     "M1CM", "M3CM"]
     assert all("units" not in dev for dev in g["devices"])
+
+
+def test_record_loop_twins_are_point_mirrors(rec):
+    twin = dict(zip("ABCEFJD", "GHILKJD"))
+    twin |= {v: k for k, v in twin.items()}
+    pattern = rec["qsq_loop"]["pattern"]
+    assert ["".join(twin[k] for k in row) for row in pattern] == [row[::-1] for row in pattern[::-1]]
 
 
 @pytest.mark.parametrize("key", sizing.LOOP_KEYS)
@@ -243,11 +266,13 @@ def test_device_missing_key_fails(rec, key):
 
 
 @pytest.mark.parametrize("change,message", [
-    (lambda g: g.update(pattern=["DAGCFBIHEJD", "DEIHGJABCFD", "DJFBCHEIAG"]), "must end in dummies"),
-    (lambda g: g.update(pattern=["DAGCFBIHEJD", "DEIHGJABCFD", "DJFBCHEIAAGD"]), "gives device A 4 fingers, not 3"),
-    (lambda g: g.update(pattern=["DAGCFBIHEJD", "DEIHGJABCFD", "DJFBCHEIGD"]), "gives device A 2 fingers, not 3"),
-    (lambda g: g.update(pattern=["DAGCFBIHEJD", "DEIHGJABCFD", "DJFBCHEIXGD"]), "letters of no device: X"),
-    (lambda g: g.update(pattern=["DAGCFBIHEJD", "", "DJFBCHEIAGD"]), "row of letters or a list of rows"),
+    (lambda g: g.update(pattern=["DJAFGCKEBHILD", "DILKGHJBAFECD", "DECBHLFIAKGJ"]), "must end in dummies"),
+    (lambda g: g.update(pattern=["DJAFGCKEBHILD", "DILKGHJBAFECD", "DECBHLFIAAKGJD"]),
+     "gives device A 4 fingers, not 3"),
+    (lambda g: g.update(pattern=["DJAFGCKEBHILD", "DILKGHJBAFECD", "DECBHLFIKGJD"]), "gives device A 2 fingers, not 3"),
+    (lambda g: g.update(pattern=["DJAFGCKEBHILD", "DILKGHJBAFECD", "DECBHLFIXKGJD"]), "letters of no device: X"),
+    (lambda g: g.update(pattern=["DJAFGCKEBHILD", "", "DECBHLFIAKGJD"]), "row of letters or a list of rows"),
+    (lambda g: g.update(pattern=["DJAFGCEBHILD", "DILGHJBAFECD", "DECBHLFIAGJD"]), "gives device K 0 fingers, not 3"),
     (lambda g: g.update(pattern=42), "row of letters or a list of rows"),
     (lambda g: g.update(segments=3.0), "no count"),
     (lambda g: g.update(segments=0), "no count"),
@@ -266,7 +291,8 @@ def test_device_missing_key_fails(rec, key):
     (lambda g: g.update(devices=[]), "list of tables"),
     (lambda g: g.update(ports=g["ports"][:-1]), "are not the devices' nets"),
     (lambda g: g.update(ports=g["ports"] + ["G1P"]), "distinct net names"),
-], ids=["row_without_end_dummy", "four_segments", "two_segments", "stray_letter", "empty_row", "pattern_number",
+], ids=["row_without_end_dummy", "four_segments", "two_segments", "stray_letter", "empty_row", "copy_undrawn",
+        "pattern_number",
         "segments_float", "segments_zero", "segments_fewer", "fingers_key", "length_text", "w_off_grid",
         "unknown_kind", "letter_d", "letter_twice", "name_twice", "units_zero", "units_more", "device_unknown_key",
         "device_not_table", "no_devices", "port_missing", "port_twice"])

@@ -69,7 +69,7 @@ def test_loop_ports_are_the_records_and_the_signoff_configs():
     rec = sizing.load()
     config = tomllib.loads((ROOT / "signoff" / "qsmult.toml").read_text())
     ports = next(c["ports"] for c in config["cell"] if c["name"] == "qsq_loop")
-    assert netlist.ports("qsq_loop", rec) == ports.split() == "G1P D2P SP OUT XP G1M D2M SM XM G3 T VSS".split()
+    assert netlist.ports("qsq_loop", rec) == ports.split() == "G1P D2P SP OUT XP G1M D2M SM XM G3 T XR VSS".split()
     assert "qsq_loop" in config["library"]["cells"]
 
 
@@ -81,10 +81,12 @@ def test_loop_every_segment_is_its_own_kit_instance():
                  "XM2P_2 M2P_2 G1P SP VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1",
                  "XM4_0 G3 G3 M4_1 VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1",
                  "XM4_2 M4_2 G3 T VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1",
+                 "XM1CM_0 XR G1M M1CM_1 VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1",
+                 "XM3CM_2 M3CM_2 G3 SM VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1",
                  "XMDUM_5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1"):
         assert line + "\n" in text
     devices = [l for l in text.splitlines() if l.startswith("X")]
-    assert len(devices) == 27 + 6
+    assert len(devices) == 33 + 6
     # no m= at all: each segment and each dummy is repeated
     assert all(l.split()[5] == "sky130_fd_pr__nfet_01v8" and " m=" not in l and "mult" not in l for l in devices)
 
@@ -103,7 +105,7 @@ def test_loop_netlist_follows_the_record():
 def test_finger_nets_take_segments_in_reading_order():
     rec = sizing.load()
     nets = netlist.finger_nets("qsq_loop", rec)
-    assert [len(r) for r in nets] == [11, 11, 11] and nets[0][0] is None and nets[2][-1] is None
+    assert [len(r) for r in nets] == [13, 13, 13] and nets[0][0] is None and nets[2][-1] is None
     a = [n for r in nets for n in r if n and n["g"] == "G1P" and n["d"] in ("G1P", "M1P_1", "M1P_2")]
     assert a == [{"d": "G1P", "g": "G1P", "s": "M1P_1"}, {"d": "M1P_1", "g": "G1P", "s": "M1P_2"},
                  {"d": "M1P_2", "g": "G1P", "s": "T"}]
@@ -112,7 +114,13 @@ def test_finger_nets_take_segments_in_reading_order():
 def test_write_all_writes_the_loop(tmp_path):
     written = netlist.write_all(sizing.load(), tmp_path)
     assert [p.name for p in written] == ["qsq_pair.spice", "pmirror.spice", "qsq_loop.spice", "qsq_bias.spice",
-                                         "gaincell.spice"]
+                                         "qsq_read.spice", "qsq_reg.spice", "gaincell.spice"]
+
+
+def test_committed_read_and_reg_netlists_equal_generated():
+    rec = sizing.load()
+    for cell in ("qsq_read", "qsq_reg"):
+        assert (ROOT / "cells" / f"{cell}.spice").read_text() == netlist.cell_spice(cell, rec), cell
 
 
 def test_kit_multiplier_matches_m_so_mismatch_sees_every_copy():

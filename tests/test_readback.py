@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from sprygm.layout.build import CELLS
+from sprygm.layout.checks import MATCHING
 from sprygm.layout.readback import readback
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,16 @@ def test_clean_cell_reads_back_as_the_record(gds, rec, cell):
 def test_cli_passes_clean_cells(gds):
     r = cli("--gds", gds["qsq_pair"].parent)
     assert r.returncode == 0 and r.stdout.count("PASS") == len(CELLS), r.stdout
+
+
+def test_every_drawn_cell_has_a_matching_style():
+    assert set(MATCHING) == set(CELLS)
+
+
+def test_check_layout_checks_every_drawn_cell():
+    make = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(l for l in make.splitlines() if "sprygm.layout.checks" in l)
+    assert sorted(w for w in line.split() if w.endswith(".gds")) == sorted(f"build/gds/{c}.gds" for c in CELLS)
 
 
 def test_planted_wrong_finger_w_fails(tmp_path):

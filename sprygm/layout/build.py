@@ -6,7 +6,7 @@ import klayout.db as db
 from .. import netlist, sizing
 from .cells import matched_group, write_gds
 
-CELLS = ("qsq_pair", "pmirror", "qsq_loop", "qsq_bias")
+CELLS = netlist.CELLS
 
 
 def build_cell(cell: str, rec: dict) -> tuple:

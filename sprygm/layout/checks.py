@@ -3,9 +3,9 @@
 - guard ring: every transistor's diffusion island lies in the hole of a closed tap ring of the
   right kind (NMOS: p+ tap outside any n-well; PMOS: n+ tap inside the n-well), and its bulk
   reaches the supply through the tap;
-- matching: the named devices of a common-centroid group (the pair, the squarer loops and their
-  bias sources) share one gate-area centroid, or the mirror's named devices alternate along their
-  row (interdigitated);
+- matching: the named devices of a common-centroid group (the pair, the squarer loops, their bias
+  sources, the read-out mirror and the regulator) share one gate-area centroid, or the mirror's
+  named devices alternate along their row (interdigitated);
 - dummies: each row of fingers ends at both ends in a finger with gate, source and drain on the
   supply (VSS for NMOS, VDD for PMOS).
 
@@ -28,9 +28,11 @@ from . import rules as R
 # L = 0.15 um plus the 0.6 um gap) over 64 fingers is 20 nm. 10 nm lies between the two.
 CENTROID_TOL_NM = 10
 
-# How each cell's named devices must be matched (plan 3.6): the squaring pair, the squarer loops and
-# their bias sources are common centroid, the 1:1 mirror is interdigitated.
-MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "centroid", "qsq_bias": "centroid"}
+# How each cell's named devices must be matched (plan 3.6): the squaring pair, the squarer loops,
+# their bias sources, the read-out mirror and the regulator are common centroid (the regulator's one
+# device trivially), the 1:1 mirror is interdigitated.
+MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "centroid", "qsq_bias": "centroid",
+            "qsq_read": "centroid", "qsq_reg": "centroid"}
 
 KIND = {"NMOS": "nfet", "PMOS": "pfet"}
 SUPPLY = {"nfet": "VSS", "pfet": "VDD"}

@@ -51,48 +51,48 @@ Where they agree and where they do not:
 
 ## The mapping
 
-The gain cell's bilinear fit at tt gives a = c3 = 0.52208 /uA, x = c2 / c3 = -0.00590 uA and y = c1 / c3 = -0.00943 uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o are solved from the four conditions and the standing-current constraint, each rounded to a ratio of at most 40 units (offsets as ratios of IBIAS = 1 uA) before the next is solved.
+The gain cell's bilinear fit at tt gives a = c3 = 0.52245 /uA, x = c2 / c3 = 0.00397 uA and y = c1 / c3 = -0.01107 uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o are solved from the four conditions and the standing-current constraint, each rounded to a ratio of at most 40 units (offsets as ratios of IBIAS = 1 uA) before the next is solved.
 
 | quantity | ratio (units out / in) | value |
 |---|---|---|
 | b1, Iin to I1 | 1 / 4 | 0.25 |
 | bc, Io to Ic | 1 / 2 | 0.5 |
 | bo, Iom + Ik to IOUT | 9 / 1 | 9 |
-| b11, Io removed at IOUT | 2 / 15 | 0.13333 |
+| b11, Io removed at IOUT | 5 / 32 | 0.15625 |
 | I01 (uA) | 1 / 16 | 0.0625 |
-| I0c (uA) | 1 / 14 | 0.071429 |
-| Ik, the standing leg (uA) | 1 / 15 | 0.066667 |
-| I0o (uA) | 11 / 20 | 0.55 |
+| I0c (uA) | 2 / 27 | 0.074074 |
+| Ik, the standing leg (uA) | 1 / 18 | 0.055556 |
+| I0o (uA) | 11 / 18 | 0.61111 |
 
 Constraints:
 
-- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0714 .. 1.3214 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0418 .. 1.3518 uA).
-- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5231 uA at fs_hot.
-- Supply: the estimate below is at most 34.38 uA (ff_cold) against a budget of 36 uA.
-- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.25 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.326 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
+- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0741 .. 1.3241 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0434 .. 1.3534 uA).
+- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5331 uA at fs_hot.
+- Supply: the estimate below is at most 35.94 uA (sf_cold) against a budget of 36 uA.
+- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.17 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.328 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
 
 Predicted block coefficients (exact for a bilinear cell; each corner's own cell fit with the tt mapping): c3 and c1 against the law's 0.59264 /uA and 0.074, c0 and c2 x 2.5 uA in % of 7.778 uA.
 
 | corner | c3 (1/uA) | c3 error | c1 | c1 error | c0 (% FS) | c2 x 2.5 uA (% FS) | standing out (uA) | supply estimate (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.58734 | -0.89 % | 0.07282 | -1.59 % | 0.000 | 0.011 | 0.5500 | 34.16 |
-| ss_cold | 0.59880 | +1.04 % | 0.07270 | -1.76 % | 0.013 | 0.255 | 0.5510 | 34.29 |
-| ss_hot | 0.57906 | -2.29 % | 0.06973 | -5.77 % | 0.169 | 0.240 | 0.5368 | 34.00 |
-| ff_cold | 0.59994 | +1.23 % | 0.07671 | +3.66 % | 0.176 | 0.324 | 0.5637 | 34.38 |
-| ff_hot | 0.58158 | -1.87 % | 0.07351 | -0.66 % | 0.046 | 0.151 | 0.5464 | 34.11 |
-| sf_cold | 0.60050 | +1.33 % | 0.07516 | +1.57 % | 0.409 | 0.268 | 0.5818 | 34.36 |
-| sf_hot | 0.58182 | -1.83 % | 0.07289 | -1.51 % | 0.129 | 0.199 | 0.5600 | 34.10 |
-| fs_cold | 0.59834 | +0.96 % | 0.07429 | +0.39 % | 0.222 | 0.317 | 0.5328 | 34.30 |
-| fs_hot | 0.57880 | -2.34 % | 0.07058 | -4.62 % | 0.346 | 0.190 | 0.5231 | 34.01 |
+| tt | 0.58776 | -0.82 % | 0.07406 | +0.08 % | 0.002 | 0.001 | 0.6112 | 35.68 |
+| ss_cold | 0.59863 | +1.01 % | 0.07461 | +0.83 % | 0.776 | 0.290 | 0.6715 | 35.85 |
+| ss_hot | 0.58061 | -2.03 % | 0.07225 | -2.36 % | 0.389 | 0.149 | 0.5808 | 35.54 |
+| ff_cold | 0.60004 | +1.25 % | 0.07695 | +3.98 % | 0.626 | 0.310 | 0.6598 | 35.91 |
+| ff_hot | 0.58317 | -1.60 % | 0.07465 | +0.88 % | 0.528 | 0.131 | 0.5700 | 35.61 |
+| sf_cold | 0.59980 | +1.21 % | 0.07497 | +1.31 % | 1.478 | 0.394 | 0.7261 | 35.94 |
+| sf_hot | 0.58315 | -1.60 % | 0.07312 | -1.18 % | 0.097 | 0.072 | 0.6186 | 35.63 |
+| fs_cold | 0.59870 | +1.02 % | 0.07701 | +4.07 % | 0.021 | 0.232 | 0.6095 | 35.82 |
+| fs_hot | 0.58054 | -2.04 % | 0.07386 | -0.19 % | 1.003 | 0.193 | 0.5331 | 35.51 |
 
-Supply estimate at ff_cold, branch by branch (full scale; the cell's figure is simulated, the rest estimated until the block's supply bench exists):
+Supply estimate at sf_cold, branch by branch (full scale; the cell's figure is simulated, the rest estimated until the block's supply bench exists):
 
 | branch | uA |
 |---|---|
-| cell, largest over the grid (simulated) | 16.959 |
+| cell, largest over the grid (simulated) | 18.281 |
 | I1 = b1 Iin + I01 at Iin = 5 uA | 1.312 |
-| Ic = bc Io + I0c at Io = 2.5 uA | 1.321 |
-| output mirror input Iom + Ik | 0.978 |
-| output mirror output bo (Iom + Ik) | 8.805 |
+| Ic = bc Io + I0c at Io = 2.5 uA | 1.324 |
+| output mirror input Iom + Ik | 1.002 |
+| output mirror output bo (Iom + Ik) | 9.020 |
 | references of the offsets, 4 x IBIAS | 4.000 |
 | IBIAS | 1.000 |
