@@ -22,16 +22,20 @@ RUNS = ROOT / "build" / "squarer" / "gaincell_mc"
 SEED = 3101
 
 
-def deck(i1, ic, ib, copies, seed):
+def deck(i1, ic, ib, copies, seed, om):
+    """Copies of the cell, each with OM on its own output mirror input device and standing leg."""
     lines = [f"* gain cell monte carlo, seed {seed}", spice.lib_line("tt_mm"), f".options seed={seed}", ".temp 27",
-             ".include qsq_loop.spice", ".include qsq_bias.spice", ".include gaincell.spice",
-             "VDD vdd 0 1.8", "VSRC vsrc 0 1.8"]
+             ".include qsq_loop.spice", ".include qsq_bias.spice", ".include qsq_read.spice",
+             ".include qsq_reg.spice", ".include gaincell.spice", "VDD vdd 0 1.8", "VSRC vsrc 0 1.8",
+             "VDDO vddo 0 1.8"]
     for c in range(copies):
+        mirror = fit.mirror_input(om, f"omx_{c}").replace("XPO0 ", f"XPO{c} ").replace(" og ", f" og_{c} ")
         lines += [f"II1_{c} vsrc i1_{c} {i1:.6g}u", f"IIC_{c} vsrc ic_{c} {ic:.6g}u", f"IB_{c} vsrc ib_{c} {ib:g}u",
-                  f"VOM_{c} om_{c} 0 {fit.VOM}", f"XG{c} vdd 0 i1_{c} ic_{c} ib_{c} om_{c} gaincell"]
+                  f"VIOM_{c} omx_{c} om_{c} 0", mirror, f"IK_{c} og_{c} 0 {om['ik_ua']:.9g}u",
+                  f"XG{c} vdd 0 i1_{c} ic_{c} ib_{c} om_{c} og_{c} gaincell"]
     lines += [".control", "set numdgt=12", "op"]
     for c in range(copies):
-        lines += [f"let iom_{c} = -i(vom_{c})", f"print iom_{c}",
+        lines += [f"let iom_{c} = i(viom_{c}) - {om['ik_ua']:.9g}u", f"print iom_{c}",
                   f"let live_{c} = {fit.live_expression(f'xg{c}.')}", f"print live_{c}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -56,7 +60,7 @@ def main(argv=None):
     def one(seed):
         folder = RUNS / f"seed{seed}"
         fit.write_cells(rec, folder)
-        log = spice.run(deck(i1, ic, g["ib_ua"], args.copies, seed), folder, "mc")
+        log = spice.run(deck(i1, ic, g["ib_ua"], args.copies, seed, fit.load(rec)), folder, "mc")
         got = spice.printed(log, [f"{q}_{c}" for c in range(args.copies) for q in ("iom", "live")])
         dead = fit.dead_points([got[f"live_{c}"] for c in range(args.copies)])
         if dead:

@@ -48,6 +48,8 @@ def devices(rec):
         out[f"xg.x{inst.lower()}"] = (device_name(inst), group, kind, w * l * fingers)
     out.update(drawn(netlist.cell_spice("qsq_loop", rec), "xg.xloop", "loop"))
     out.update(drawn(netlist.cell_spice("qsq_bias", rec), "xg.xbias", "bias"))
+    out.update(drawn(netlist.cell_spice("qsq_read", rec), "xg.xread", "read-out mirror"))
+    out.update(drawn(netlist.cell_spice("qsq_reg", rec), "xg.xreg", "regulator"))
     return out
 
 
@@ -60,17 +62,21 @@ def main():
     i1s, ics = fit.grid(fit.ranges(rec))
     bo = fit.scale(i1s, ics, chain.fit_bilinear(i1s, ics, fit.simulate(rec, "tt", RUNS / "nominal"))["c3"], fit.spans(rec))
     devs = devices(rec)
+    om = fit.load(rec)
+    ik = f"{om['ik_ua']:.9g}u"
     lines = ["* gain cell threshold steps at the sigma point", spice.lib_line("tt"), ".temp 27",
-             ".include qsq_loop.spice", ".include qsq_bias.spice", ".include gaincell.spice",
+             ".include qsq_loop.spice", ".include qsq_bias.spice", ".include qsq_read.spice",
+             ".include qsq_reg.spice", ".include gaincell.spice",
              "VDD vdd 0 1.8", "VSRC vsrc 0 1.8", f"II1 vsrc i1 {i1:.6g}u", f"IIC vsrc ic {ic:.6g}u",
-             f"IB vsrc ib {g['ib_ua']:g}u", f"VOM om 0 {fit.VOM}", "XG vdd 0 i1 ic ib om gaincell",
-             ".control", "set numdgt=12", "op", "let s0 = -i(vom)", "print s0",
+             f"IB vsrc ib {g['ib_ua']:g}u", fit.MIRROR_LOAD.format(devices=fit.mirror_input(om), ik=om["ik_ua"]),
+             "XG vdd 0 i1 ic ib om og gaincell",
+             ".control", "set numdgt=12", "op", f"let s0 = i(viom) - {ik}", "print s0",
              f"let live0 = {fit.live_expression()}", "print live0"]
     names = {}
     for k, (path, (_, _, kind, _)) in enumerate(devs.items()):
         model = f"m.{path}.m{kit.device(kind)}"
         names[path] = f"s{k + 1}"
-        lines += [f"alter {model} delvto = {STEP:g}", "op", f"let s{k + 1} = -i(vom)", f"print s{k + 1}",
+        lines += [f"alter {model} delvto = {STEP:g}", "op", f"let s{k + 1} = i(viom) - {ik}", f"print s{k + 1}",
                   f"alter {model} delvto = 0"]
     folder = RUNS / "steps"
     fit.write_cells(rec, folder)
