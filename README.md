@@ -15,8 +15,8 @@ On a fresh machine two commands do all the set-up:
     make          # creates the venv in build/, installs numpy, scipy, matplotlib, pytest and klayout
                   # from PyPI, and runs the main job: netlists, layouts, layout checks, device tables,
                   # their proof and plots, the gain cell's fit, the mapping solver, the design chain's
-                  # report, the target-law check, signoff
-    make test     # device tables and their proof, the target-law check, pytest, then
+                  # report, the target-law check, the read-out checks, signoff
+    make test     # device tables and their proof, the target-law check, the read-out checks, pytest, then
                   # `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
@@ -27,7 +27,9 @@ cell's product-form and bilinear fits at nine corners, into the committed `desig
 `design/mapping.sizing.toml`), `make chain` (the report *Design chain*, `docs/design-chain.md`:
 the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the target-law check:
 the block's c0..c3 at tt held to the whole law; until the block's schematic exists it runs on the
-gain cell with ideal bench mappings), `make layout` (builds
+gain cell with ideal bench mappings), `make check-readout` (the gain cell's small-signal probe at
+nine corners and three Io points, the read-out mirror's own peak, and every saturation margin over
+the grid), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
 device read-back against the sizing record), `make tables` (characterises both devices at 13
 corners and every listed finger width into `build/tables/`, with the Pelgrom coefficients),
@@ -53,14 +55,18 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | channel router (met1 straps, met2 tracks, links, supply onto the ring) | `sprygm/layout/route.py` | drawn |
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_loop`: the up-down squarers' nine loop devices (nfet, three segments of 6/16 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
+| `qsq_loop`: the up-down squarers' eleven loop devices and read-out copies (nfet, three segments of 6/16 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `qsq_bias`: the squarers' pfet bias sources (PB0, P2P, P2M) on a 3 x 3 common-centroid grid, n+ ring | same, `cells/qsq_bias.spice` | DRC, LVS, PEX pass in `signoff run` |
+| `qsq_read`: the m sum's read-out mirror (PRI, PRO, two units each of three segments of 10/13.335 um), two rows common centroid, n+ ring | same, `cells/qsq_read.spice` | DRC, LVS, PEX pass in `signoff run` |
+| `qsq_reg`: the output mirror's regulated input (MOR, 0.5/1 um) between end dummies, n+ ring | same, `cells/qsq_reg.spice` | DRC, LVS, PEX pass in `signoff run` |
 | layout checks and device read-back | `sprygm/layout/checks.py`, `sprygm/layout/readback.py` | in `make check-layout` and pytest |
 | device tables of nfet_01v8 and pfet_01v8 per finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um) at 13 corners (tt, ss, ff at -40, 27, 85 C; sf, fs at -40, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (104 tables, 1,326 MB on disk, not committed) |
 | table proof: 20 random bias points per device, corner and width (2,080) against direct ngspice, ID, gm and Vdsat within 10 %, worst error per width | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run`. The tenfold run outside CI misses at 2 of 62,400 comparisons under L = 0.158 um (miss:tables_shortest_l) |
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
 | sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` into the generated `design/gaincell.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
-| gain cell: summer-subtractor, two up-down translinear squarers with bias and read-out, from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners |
+| gain cell: summer-subtractor, two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input, from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
+| read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: least first exit 252.9 kHz (fs 85 C, Io = 0), peak 1.55 dB, least cold margin 0.086 V (`.ci/run` of commit 671df37) |
+| read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping, the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
 | design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
 | target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the gain cell with ideal bench mappings at tt; the fault is caught in `signoff run` |
 | everything else of the brief | `signoff/pending` | not built yet |

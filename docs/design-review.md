@@ -25,8 +25,8 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R11 | supply budget has no line for reading out and subtracting the squarer sums | *Squarer study*, section "Supply at full scale": the cell's branches from VDD simulated at Iin = 5, Io = 2.5 uA at nine corners, the read-out and unity-gain subtraction among them (3.9 uA for the up-down cell), and the block's other branches estimated from the mapping: 30.7 uA at the worst corner. IB is chosen from this row (the stacked loop at IB = 2 uA gives 41.5 uA). The block's supply bench is open (brief:bench:supply) |
-| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.071 uA by threshold steps against 0.064 uA by Monte Carlo (`studies/squarer/gaincell_terms.py`, `gaincell_mc.py`). The mapping solver holds its standing current to 4 x 0.13 uA, the design target (R13), above that whole estimate of the gain cell, since the block's own mirrors have no estimate yet (sizing record, [mapping]); the block's whole estimate is open with its netlist (brief:cell:offset_scaling_mirrors) |
-| R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell, about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
+| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.071 uA by threshold steps against 0.064 uA by Monte Carlo (`studies/squarer/gaincell_terms.py`, `gaincell_mc.py`), and 0.059 against 0.057 uA since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current to 4 x 0.13 uA, the design target (R13), above that whole estimate of the gain cell, since the block's own mirrors have no estimate yet (sizing record, [mapping]); the block's whole estimate is open with its netlist (brief:cell:offset_scaling_mirrors) |
+| R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell (0.057 uA since the read-out repair), about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
 | R14 | the ac bench cannot see a pole in only one squarer path | open: brief:bench:ac |
 | R15 | project rows cannot gate before the top cell is drawn | the locked rows pin_voltage and deadband stand in signoff/pending as qsmult:spec rows; their benches are open (brief:bench:dcgrid, brief:bench:mc) |
 
@@ -34,13 +34,13 @@ signoff/pending until then.
 
 | id | finding | covered by |
 |---|---|---|
-| R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | open: the read-out repair (both squarer sums read out alike), issue to come before the block |
+| R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | *Squarer study*, section "The read-out": the m sum is read by copies of M1M and M3M (M1CM, M3CM in `qsq_loop`) into a follower-driven pfet mirror (`qsq_read`) 1:1 onto OM, and no input current reaches OM except through a squarer (`tests/test_gaincell.py::test_only_the_squarers_read_out_reaches_om`, `::test_the_m_sum_is_read_by_copies_of_m1m_and_m3m`). The probe (`make check-readout`, `sprygm.probe`, in CI) gives the first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25 and 2.5 uA: at least 252.9 kHz (fs 85 C, Io = 0), against 45.8 to 58.0 kHz for the read-out before the repair probed the same way (`studies/readout/old_readout.py`). Its post script `sprygm.measure` is held by `tests/test_measure.py` (single pole against 1/(2 pi R C) within 2 %, a Q = 2 peak's +3 dB crossing, a response that never leaves the band, missing and garbled files), and the Io = 0 figure against the output mirror's gm over its gate capacitance (`tests/test_probe.py::test_io_zero_bandwidth_is_the_output_mirror_pole`, 310.6 against 315.5 kHz). The probe prints the -3 dB frequency of the summer-subtractor's legs into G1P and G1M at Io = 0 (1.12 to 1.82 MHz, about 20 % apart). Open: the block's ac bench (brief:bench:ac) |
 | R17 | tables at one width mispredict the other widths that the sizing uses | *Device tables*, sections "Finger widths" and "Proof": a table per device, corner and finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um, one per kit width bin in use); a lookup at any other width is refused (`tests/test_tables.py::test_untabled_width_is_refused`, `::test_file_of_another_width_fails`), as are a mirror and a stack at an untabled width (`tests/test_size.py::test_mirror_refuses_an_untabled_width`, `::test_stack_of_an_untabled_width_is_refused`); `sprygm.size` takes listed fingers only, and `tests/test_gaincell.py::test_every_device_of_the_block_has_a_tabled_finger_width` holds the gain cell, its drawn groups and the output mirror to the list. The proof draws W from the list with L, VGS, VDS and VSB (20 points per device, corner and width, 2,080 in CI, worst +3.91 %) and prints the worst error per width; the tenfold run (`studies/tables/proof_tenfold.sh`) misses at 2 of 62,400 comparisons under L = 0.158 um, listed as miss:tables_shortest_l |
 | R18 | at the drawn groups' density the block does not fit its area row | open: the area row (qsmult:spec:area) after the block's layout |
-| R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | open: the read-out repair, issue to come before the block |
+| R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | *Squarer study*, section "The read-out", "Holding OM": OM is held at T + VSG(MOR) by a regulated input to the output mirror (`qsq_reg`, MOR passes the standing leg Ik from OM to OG), 1.19 to 1.40 V over the corners and within 2 mV over the grid at each. Cascodes were not tried: the read-out is flat (c3 within 0.2 %) only from 0.7 V at -40 C and 0.9 V at 85 C, above the diode's lowest voltage (0.434 V) before a cascode's own Vdsat (`studies/readout/compliance.py`). `make fit` fits each corner on the output mirror's input and again with OM held at the lowest and highest voltage it took: c3 moves by at most 0.0013 % and the residual by less than 0.001 % FS (design/gaincell.fit.toml; `tests/test_fit.py::test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg`, `::test_held_om_figures_name_the_change_between_the_ends`). Open: the block's dcgrid bench (brief:bench:dcgrid) |
 | R20 | interpolation across a length bin edge | *Device tables*, section "Length bins": each short bin is closed just under its edge (`tests/test_tables.py::test_no_length_interval_straddles_a_short_bin_edge`), and the tables hold 0.185 and 0.21 um because ID dips inside the short bins (nfet W = 6 um at ff, 11 % between 0.18 and 0.19 um), found by the tenfold proof; the proof reports the worst error per length bin (CI: at most 3.91 % in every bin) |
 | R21 | the tables hold no sf or fs devices, so table-based headroom is optimistic | sf and fs are tabled at -40 and 85 C (*Device tables*, section "Corners": the slowest nfet at -40 C is fs, 12.0 mV above ss, the slowest pfet sf, 28.5 mV above ss) and proven like the rest; every headroom check of `sprygm.size` takes the worst process at each temperature (`tests/test_size.py::test_headroom_takes_the_worst_process_at_each_temperature`, with the worst placed first, last and in between; `::test_mirror_headroom_covers_sf_and_fs` finds fs and sf as the cold corners of a sized nfet and pfet) |
-| R22 | the new mirror's follower sink runs out of headroom at a larger pfet overdrive | open: the read-out repair, issue to come before the block |
+| R22 | the new mirror's follower sink runs out of headroom at a larger pfet overdrive | `sprygm.margins` (`make check-readout`, in CI) sweeps the cell over the grid at nine corners: NFSR, the read-out follower's sink, keeps 0.173 V above its knee at sf -40 C (limit 0.1 V), and every margin at ss, sf and fs -40 C is 0.086 V or more (`tests/test_margins.py`: a margin just at zero, the sink just under 0.1 V, the least device in either order, the sense of nfet and pfet margins in triode and saturation). The read-out mirror alone peaks by at most 1.55 dB (limit 2 dB, `sprygm.probe`), damped by a follower of 4/0.5 um on three IBIAS/4 sink units (*Squarer study*, section "Bandwidth", `studies/readout/mirror_damping.py`) |
 
 ## Second review of the plan (cases filed with the issues)
 

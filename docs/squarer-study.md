@@ -193,11 +193,18 @@ By group: loop devices 0.037, flips 0.024, bias sources 0.023, subtraction 0.023
 | t2 | t1 with spans of 1.2 uA | -1.5 / +2.7 % | 0.49 | 30.7 | 0.095 | 0.044 | 9720 |
 | t3 | t2 at a quarter of the area | -2.0 / +3.3 % | 0.66 | 30.9 | 0.104 | 0.087 | 2580 |
 | t4 (chosen) | t2 at about half the area | -1.6 / +2.8 % | 0.39 | 30.8 | 0.097 | 0.059 | 5555 |
+| r1 (read-out repair) | the gain cell from the sizing record with the m sum read by copies of M1M and M3M and OM regulated | -1.2 / +2.1 % | 0.75 | 35.9 | 0.086 (NFSM, sf -40 C) | 0.059 | 9541 |
 
 With the tail on ground the shared source node sits near 0 V, and giving its sink room forces M2
 far weaker than the pair, so the coefficient drifts with temperature (+-6 %). The lifted tail
 brings it to +-2 to 3 %. The wider spans cut bo from about 23 to 9.7, which takes sigma from 0.107
 to 0.044 uA at the same area. t4 keeps half of t2's area for the layout and area rows.
+
+Row r1 is not a study cell but the gain cell as built after the read-out repair (section "The
+read-out"): its c3 spread and residual are `make fit`'s, its supply the mapping solver's block
+estimate (which counts four 1 uA references and the output mirror, so it runs higher than the
+study's), its margins `sprygm.margins`' over the whole grid, and its area the gate area of every
+device of the cell, summer-subtractor included.
 
 ## The stacked loop (runner-up)
 
@@ -314,19 +321,21 @@ span, so bo rises from 10.3 to 12.7 and sigma from 0.132 to 0.168 uA. An add-bac
 
 The gain cell (`cells/gaincell.spice`, written by `sprygm.netlist` from the sizing record) is the
 up-down cell with the summer-subtractor in place of the bench's currents. I1 and Ic enter nfet
-diodes (MI1, MIC). Pfet copies source Ic + I1 into G1P, a pfet copy of Ic and an nfet copy of I1
-give Ic - I1 into G1M, and the same pair gives the read-out's add-back Ic - I1 into OM. These
+diodes (MI1, MIC). Pfet copies source Ic + I1 into G1P, and a pfet copy of Ic and an nfet copy of I1
+give Ic - I1 into G1M. Until the read-out repair the same pair also gave an add-back Ic - I1 into OM
+(section "The read-out"). These
 mirrors are sized by `sprygm.size` from `design/gaincell.request.toml` (`make size`); the up-down
 devices keep the study's t4 sizes, written in the record's [gaincell] section. The loop devices
-and the squarers' bias sources are the drawn groups `qsq_loop` (nine three-segment devices in three
-rows, 12,701 um2) and `qsq_bias` (PB0 with P2P and P2M on a 3 x 3 grid, 4,803 um2), both common
-centroid and DRC, LVS and PEX clean in `signoff run` (areas and checks from the `.ci/run` of commit
-f16157f). The up-down devices' sizes are the study's; `sprygm.size` sizes the mirrors only, and no
+and the squarers' bias sources are the drawn groups `qsq_loop` and `qsq_bias` (PB0 with P2P and
+P2M on a 3 x 3 grid, 4,803 um2), both common centroid and DRC, LVS and PEX clean in `signoff run`.
+`qsq_loop` held nine three-segment devices in three rows (12,701 um2, `.ci/run` of commit f16157f)
+and holds eleven since the read-out repair (16,502 um2, `.ci/run` of commit 671df37). The up-down devices' sizes are the study's; `sprygm.size` sizes the mirrors only, and no
 table-based headroom check covers the up-down loop (the study's ngspice margins do). Since commit
 ea76c99 every finger width is a tabled one: the mirrors were re-sized, and the flips, the followers'
 sinks and the tail follower are drawn in 10 um fingers at the study's W/L (*Device tables*, section
 "Devices re-sized or re-checked"). `make fit` does not check saturation
-margins; the study cell's margins (section "The up-down loop") hold for the loop, and the margins of
+margins; `sprygm.margins` does since the read-out repair (section "The read-out"). Before it, the
+study cell's margins (section "The up-down loop") held for the loop, and the margins of
 the summer-subtractor's sources into G1P (1.404 V at fs 85 C) were looked at only by a script that
 was not kept, so they are not claimed here.
 
@@ -357,11 +366,12 @@ larger (product form up to 3.97 % FS against 1.52 % FS bilinear, commit a1b671e)
 y_ua = -0.0101 uA (c1 / c3 at tt) sets where the Ic range starts. Every grid point of every corner
 is checked for the loop's live state.
 
-The gain cell's output sigma at the sigma point (tt, bo = 9.98) is 0.064 uA by a 300-sample Monte
+Before the read-out repair, the gain cell's output sigma at the sigma point (tt, bo = 9.98) was 0.064 uA by a 300-sample Monte
 Carlo (`studies/squarer/gaincell_mc.py`, seeds 3101 to 3106) and 0.071 uA by threshold steps
 (`studies/squarer/gaincell_terms.py`: loop group 0.045, flips 0.035, Ic copies 0.032, bias 0.025,
-I1 copies 0.008 uA). The summer-subtractor adds about 0.042 uA in quadrature, because the copies of
-Ic into G1M and OM reach the output with a gain near bo. The Monte Carlo reads 9 % under the terms
+I1 copies 0.008 uA). The summer-subtractor added about 0.042 uA in quadrature, because the copies of
+Ic into G1M and OM reached the output with a gain near bo. The present figures, 0.059 and 0.057 uA,
+are in section "The read-out". The Monte Carlo read 9 % under the terms
 (about two standard errors of a 300-sample sigma); the single A_VT per kind, fitted on small
 devices, is the likely cause and was not checked.
 
@@ -369,6 +379,176 @@ Every kit device line carries `mult` equal to its `m` (`kit.multiplier`). The ki
 instance with a sigma of 1 / sqrt(W L mult), so an instance with m fingers and no mult is matched
 like a single finger. The first Monte Carlo of the stacked gain cell read 0.194 uA that way, and
 0.134 uA with mult set (commit 04b5461).
+
+## The read-out
+
+The study cell and the first gain cell read the m sum onto OM as two copies of I3m (POM, from the
+m flip) plus a direct copy of Ic - I1 (MPCO and MI1O). Their linear parts cancel at DC, but above
+the loop's pole the direct copy stands alone, so at Io = 0, where the cell's gain from I1 is small,
+|H/H0| climbs by more than 20 dB (design review R16). In the block OM is also the output mirror's
+diode, so V(OM) follows Iom + Ik over the grid, and every read-out branch on OM sees it (R19).
+
+Since the read-out repair the m sum is read as the p sum is: M1CM (gate G1M, source T) and M3CM
+(gate G3, source SM), copies of M1M and M3M in the common centroid of `qsq_loop`, sink I1m + I3m
+from XR. A pfet mirror (`qsq_read`, PRI and PRO, two units of 10/40 um each, the flips' unit) whose
+gate PGR is driven from XR by a follower (NFR, 4/0.5 um, with a sink of three IBIAS/4 units) sources
+it 1:1 into OM. M3P and M1CP sink the p sum from OM as before. No input current reaches OM except
+through a squarer. POM, MPCO and MI1O are gone.
+
+| device | kind | drain / gate / source | role | W/L (um) |
+|---|---|---|---|---|
+| M1CM | nfet | XR / G1M / T | read-out copy of I1m | 6/48 |
+| M3CM | nfet | XR / G3 / SM | read-out copy of I3m | 6/48 |
+| PRI, PRO | pfet | XR, OM / PGR / VDD | m sum's mirror, 1:1 onto OM | 2 x 10/40 each |
+| NFR | nfet | VDD / XR / PGR | the mirror's follower | 4/0.5 |
+| NFSR | nfet | PGR / IBIAS / VSS | the follower's sink, 0.75 uA | 3 x 2/20 |
+| MOR | pfet | OG / T / OM | the output mirror's regulated input | 0.5/1 |
+
+### Holding OM
+
+On the output mirror's diode (the mapping's unit, 4 x 0.5/7.17 um) OM would take 0.434 V (sf -40 C,
+at the grid's largest Iom + Ik) to 0.997 V (fs 85 C, at Ik alone). With OM held at fixed voltages the new read-out keeps c3
+within 0.2 % of its value at 1.2 V from 0.9 V up at 85 C and from 0.7 V up at -40 C. Below that a
+read-out copy leaves saturation (c3 -21 to -22 % at 0.6 V at 85 C). Above 1.4 V PRO nears triode
+(-1.4 to -6.2 % at 1.5 V). A cascode on each branch would add its own Vdsat to the low end, which
+already lies above the diode's lowest voltage at every corner, so cascodes were not tried. OM is
+held instead by a regulated input to the output mirror, a flipped voltage follower: MOR, a pfet
+with its gate on the tail T and its source on OM, passes the standing leg Ik from OM to OG, where
+Ik is sunk. The output mirror's input device (drain OM, gate OG) then carries Iom + Ik, and OM sits
+at T + VSG(MOR) whatever the current. MOR's gate on T, which rises by 0.1 V from -40 to 85 C, offsets
+part of the fall of VSG with temperature. With MOR at 0.5/1 um, OM lies at 1.19 to 1.40 V over the
+corners and moves by at most 2 mV over the grid at any corner.
+
+| corner | OM on the regulated input (V) | read-out flat from (V) | c3, OM at its lowest (1/uA) | c3, OM at its highest (1/uA) | change | residual at either end (% FS) |
+|---|---|---|---|---|---|---|
+| tt | 1.288 .. 1.288 | 0.8 | 0.52247 | 0.52247 | -0.0006 % | 0.257 |
+| ss_cold | 1.365 .. 1.366 | 0.7 | 0.53213 | 0.53213 | -0.0006 % | 0.700 |
+| ss_hot | 1.256 .. 1.257 | 0.9 | 0.51613 | 0.51612 | -0.0009 % | 0.165 |
+| ff_cold | 1.332 .. 1.332 | 0.7 | 0.53338 | 0.53338 | -0.0004 % | 0.741 |
+| ff_hot | 1.215 .. 1.216 | 0.9 | 0.51839 | 0.51839 | -0.0006 % | 0.152 |
+| sf_cold | 1.399 .. 1.399 | 0.7 | 0.53318 | 0.53317 | -0.0011 % | 0.754 |
+| sf_hot | 1.284 .. 1.285 | 0.9 | 0.51838 | 0.51837 | -0.0013 % | 0.161 |
+| fs_cold | 1.299 .. 1.299 | 0.7 | 0.53219 | 0.53219 | -0.0003 % | 0.691 |
+| fs_hot | 1.186 .. 1.188 | 0.9 | 0.51606 | 0.51606 | -0.0005 % | 0.157 |
+
+"Read-out flat from" is the lowest held voltage of 0.6, 0.7, 0.8, 0.9, 1.0 and 1.2 V at which c3 is
+within 0.2 % of its value at 1.2 V (`studies/readout/compliance.py`, results/compliance.json, which
+also gives the diode's voltages above). The lowest OM at every corner is 0.29 V or more above it. The other columns are `make fit`
+(design/gaincell.fit.toml): each corner fitted on the output mirror's input, then again with OM
+held at the lowest and the highest voltage it took there. At the cold corners OM sits 0.1 V under
+the point where PRO leaves saturation (PRO keeps 0.12 V of margin at sf -40 C, below).
+
+### Bandwidth
+
+`sprygm.probe` (`make check-readout`) feeds the cell Iin = 2.5 uA through b1 and I01 and Ic from
+Io = 0, 1.25 and 2.5 uA through bc and I0c, loads OM and OG with the output mirror (its input
+device, its nine output units into IOUT at 0.9 V and Ik from OG), and gives the lowest frequency at
+which |IOUT/Iin| over its DC value leaves -3..+3 dB, by interpolation in log f (`sprygm.measure`).
+The read-out before the repair was probed the same way, OM on the output mirror's diode and Ik from
+OM (`studies/readout/old_readout.py` on the cells of commit dc1e4fb).
+
+| corner | before, Io = 0 (kHz) | before, 1.25 | before, 2.5 | now, Io = 0 (kHz) | now, 1.25 | now, 2.5 | G1P leg (kHz) | G1M leg (kHz) | mirror alone, peak (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 51.2 | 325.5 | 333.6 | 310.6 | 491.3 | 600.2 | 1244 | 1527 | 1.20 |
+| ss_cold | 54.4 | 361.2 | 383.8 | 366.1 | 555.7 | 686.8 | 1420 | 1765 | 1.31 |
+| ss_hot | 45.8 | 281.3 | 277.3 | 257.9 | 429.0 | 525.1 | 1117 | 1356 | 1.30 |
+| ff_cold | 58.0 | 386.0 | 416.1 | 408.3 | 595.8 | 730.0 | 1453 | 1816 | 1.15 |
+| ff_hot | 49.4 | 304.9 | 307.4 | 267.8 | 451.8 | 552.0 | 1145 | 1400 | 1.19 |
+| sf_cold | 54.3 | 361.6 | 377.6 | 413.9 | 606.4 | 750.4 | 1436 | 1795 | 1.55 |
+| sf_hot | 46.9 | 280.1 | 276.5 | 272.3 | 452.3 | 555.3 | 1132 | 1382 | 1.34 |
+| fs_cold | 57.8 | 380.5 | 415.7 | 359.5 | 562.8 | 690.7 | 1435 | 1787 | 1.10 |
+| fs_hot | 48.1 | 301.8 | 307.5 | 252.9 | 433.7 | 529.7 | 1130 | 1374 | 1.28 |
+
+The worst corner is fs 85 C at Io = 0, 252.9 kHz, where the response falls without a peak. At
+Io = 0 the pole is the output mirror's own: gm of its input device over the gate capacitance of its
+ten units gives 315.5 kHz at tt against the probe's 310.6 kHz (`tests/test_probe.py`). The legs'
+columns are the -3 dB frequencies at Io = 0 of the summer-subtractor's currents into G1P (MP1P) and
+out of G1M (MI1M) from Iin. The two legs differ by about 20 %, which is the next limit on the
+bandwidth at Io = 0 (R16) but lies four times above the output mirror's pole.
+
+The read-out mirror alone (qsq_read with NFR, NFSR and the IBIAS diode, driven at XR with the
+largest and the least m sum on the grid, 2.218 and 2.000 uA, its output held at the highest OM of
+the fit) peaks by at most 1.55 dB (sf -40 C). The follower loop is damped by the follower's current
+and a lightly loaded XR (`studies/readout/mirror_damping.py`, worst of nine corners):
+
+| follower sink | follower W/L (um) | peak (dB) |
+|---|---|---|
+| 1 x IBIAS/4 | 4/1 | 3.02 |
+| 2 x IBIAS/4 | 4/1 | 2.08 |
+| 2 x IBIAS/4 | 4/0.5 | 1.77 |
+| 3 x IBIAS/4 | 4/1 | 1.78 |
+| 3 x IBIAS/4 (chosen) | 4/0.5 | 1.55 |
+| 4 x IBIAS/4 | 4/0.5 | 1.44 |
+| 3 x IBIAS/4, 0.1 pF on XR | 4/0.5 | 4.82 |
+| 3 x IBIAS/4, 1 pF on XR | 4/0.5 | 19.46 |
+
+A capacitor on XR makes the peak worse. The fourth sink unit would take the mapping solver's supply
+estimate past its 36 uA budget, so three were kept. The peak also rises as PRO nears triode (1.30,
+1.56, 1.95 and 2.94 dB at fs 85 C with its output at 1.2, 1.3, 1.35 and 1.4 V), so the probe takes it
+at the voltage the block holds OM to.
+
+### Margins, supply, sigma and area
+
+`sprygm.margins` sweeps the cell over the fit's grid on the output mirror's input at nine corners
+and takes every device's |VDS| - |VDSAT| (the drain-end segment of a series unit):
+
+| corner | least margin (V) | device | NFSR (V) |
+|---|---|---|---|
+| tt | 0.142 | NFSM | 0.240 |
+| ss_cold | 0.112 | NFSM | 0.198 |
+| ss_hot | 0.136 | P4 | 0.259 |
+| ff_cold | 0.121 | MFM | 0.222 |
+| ff_hot | 0.149 | M2P | 0.285 |
+| sf_cold | 0.086 | NFSM | 0.173 |
+| sf_hot | 0.118 | M2P | 0.234 |
+| fs_cold | 0.120 | P2M | 0.247 |
+| fs_hot | 0.109 | MOR | 0.310 |
+
+The new follower's sink keeps 0.173 V above its knee at sf -40 C, the kit's slowest pfet, where
+PGR is lowest. Every margin at ss, sf and fs at -40 C is 0.086 V or more (NFSM, the m flip's
+follower sink, which the repair did not change). MOR, PRO and the output mirror's input device set
+MOR's length (`studies/readout/regulator.py`, least over nine corners):
+
+| MOR (um) | MOR (V) | PRO (V) | input device (V) |
+|---|---|---|---|
+| 0.5/1 (chosen) | 0.109 (fs_hot) | 0.119 (sf_cold) | 0.147 (sf_cold) |
+| 0.5/2 | 0.153 (fs_hot) | 0.093 (sf_cold) | 0.119 (sf_cold) |
+| 0.5/5 | 0.184 (fs_hot) | 0.047 (sf_hot) | 0.082 (sf_hot) |
+
+A longer MOR lifts OM, which gives MOR room at 85 C and takes it from PRO and the input device.
+
+The cell's supply at full scale (Iin = 5, Io = 2.5 uA, `studies/readout/supply.py`) is 18.22 uA at
+tt and 18.28 uA at ff 85 C, of which the read-out mirror takes 3.96 uA (PRI and PRO) and its follower
+0.75 uA. Before the repair the two copies of I3m (POM) and the copy of Ic into OM (MPCO) took about
+3.3 uA, from the m flip's 0.99 uA per copy and the Ic copies' 1.32 uA in the table below. The
+mapping solver's block estimate is 35.94 uA at its worst corner (sf -40 C) against its 36 uA budget
+(*Design chain*).
+
+| branch at full scale, tt | uA |
+|---|---|
+| read-out mirror PRI, PRO | 1.98, 1.98 |
+| summer-subtractor: Ic diode and copies (MPC, MPCM, MPCP) | 1.32, 1.32, 1.32 |
+| summer-subtractor: I1 diode and copy (MP1, MP1P) | 1.31, 1.29 |
+| squarers' sources P2P, P2M, P4 | 0.99 each |
+| m flip PIM, PCM | 0.99 each |
+| read-out follower NFR | 0.75 |
+| followers, level shifts, bias diode, tail references (NFP, NFM, NLP, NLM, PB0, PTQ, PTR) | 0.25 each |
+| p flip PIP, PCP | 0.14 each |
+| total | 18.22 |
+
+The output sigma at the sigma point (Iin = 0, Io = 1.25 uA, tt, bo = 9.075) is 0.0592 uA by
+threshold steps (`studies/squarer/gaincell_terms.py`) and 0.0567 uA by a 300-sample Monte Carlo
+(`studies/squarer/gaincell_mc.py`, seeds 3101 to 3106), against 0.071 and 0.064 uA before the
+repair. By group: loop devices with their copies 0.041, read-out mirror 0.035, bias sources 0.022,
+Ic copies 0.006, flips 0.005, regulator 0.003 uA. The largest terms are PRO and PRI (0.025 each),
+M1CP and M1CM (0.020), M2P and M2M (0.016), P2P and P2M (0.016) and M3CM and M3P (0.014). The
+copies of Ic and I1 into G1P and G1M now reach OM only through a squarer, so their terms fell from
+0.032 and 0.008 to 0.006 and 0.003 uA.
+
+The cell's gate area is 9,541 um2, against 8,001 um2 before: the read-out mirror adds 1,600 um2
+and the two copies 576 um2, and POM, MPCO and MI1O gave back 1,229 um2. The drawn groups are
+`qsq_loop` (eleven three-segment devices in three rows of eleven, 16,502 um2), `qsq_read`
+(4,161 um2) and `qsq_reg` (65 um2), each DRC, LVS and PEX clean in `signoff run`.
 
 ## Doubled W
 
@@ -400,8 +580,11 @@ The up-down loop is chosen. It holds the coefficient (-1.6 to +2.8 %), the cell 
 nine corners, and its sigma (0.058 uA in the study cell, 0.064 uA as built with the summer-subtractor) leaves about
 half of the 0.13 uA design target to the block's mappings, output mirror and subtracted currents. It costs more devices than the stacked
 loop (local follower loops and active flips) and about 5,600 um2 of matched gate area. None of its
-budgets binds at this sizing; the bandwidth at Io = 0 (56.5 kHz in the probe above) is the open
-risk, for the ac bench and the bandwidth row.
+budgets binds at this sizing. The bandwidth at Io = 0 (56.5 kHz in the probe above) was set by the
+read-out's direct copy of Ic - I1. With the m sum read by copies of M1M and M3M and OM regulated,
+the gain cell's first exit is at least 252.9 kHz at nine corners and three Io points (fs 85 C,
+Io = 0, set by the output mirror's pole), and the nearest budget is now the block's supply
+estimate (35.9 of the solver's 36 uA).
 
 ## Limits of these figures
 
@@ -414,5 +597,11 @@ risk, for the ac bench and the bandwidth row.
   cell's mirrors were re-sized from them; the study's runs were not repeated.
 - A single A_VT per device kind is used. The kit adds mismatch to narrow devices (up to 1.46 times
   at W = 0.5 um), which the Pelgrom terms of narrow devices miss.
-- `make fit` reads no saturation margins of the gain cell; the block's dcgrid bench prints pin
-  voltages, and a margin check of the summer-subtractor is still to be written.
+- The probe, the fit and the margins feed I1 and Ic from ideal sources through the record's
+  mapping. The block's own mirrors for b1, bc and the offsets are not built yet.
+- The fit and the probe load OM with the output mirror's input device and its bo units, but the
+  fit reads Iom at the cell. With the input device at VSD = 1.8 V - V(OM) (0.40 to 0.61 V) and the
+  output units at 0.9 V, IOUT is 1.0025 to 1.0086 times bo times the input device's current over
+  the grid and corners (`studies/readout/output_ratio.py`). The block's dcgrid bench will see it.
+- At -40 C the regulated OM (1.30 to 1.40 V) sits 0.1 V under the voltage at which PRO leaves
+  saturation, and c3 there is 0.19 % under its value at OM = 1.2 V.
