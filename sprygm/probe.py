@@ -27,7 +27,7 @@ IO_POINTS = (0.0, 1.25, 2.5)
 VOUT = mapping.VOUT
 BW_MIN_KHZ = 100.0
 PEAK_MAX_DB = 2.0
-SWEEP = "ac dec 20 100 100meg"
+SWEEP = "dec 20 100 100meg"
 
 # the summer-subtractor's legs from Iin: (device, net its drain drives, sign of the current into the net)
 LEGS = (("XMP1P", "G1P"), ("XMI1M", "G1M"))
@@ -123,7 +123,7 @@ def deck(rec: dict, corner: str, io: float, legs: bool = False) -> str:
     return DECK.format(corner=corner, io=io, lib=spice.lib_line(process), temp=temp,
                        i1=m["i01"] + m["b1"] * IIN, ac=m["b1"], ic=m["i0c"] + m["bc"] * io,
                        ib=gaincell.check(rec)["ib_ua"], ik=m["ik"], vout=VOUT, mirror=output_mirror(rec),
-                       sweep=SWEEP.removeprefix("ac "), legs=leg_lines)
+                       sweep=SWEEP, legs=leg_lines)
 
 
 def write_cells(rec: dict, folder: Path):

@@ -77,24 +77,27 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 ## Time
 
 Measured on 2026-12-23 with `.ci/run` on clean clones of main, empty HOME, venv installed from PyPI
-in the run: at commit 5620f48 on this machine's 8 cores, and at commit 6c82f82 (one test and
-wording since) pinned to 2 cores with `taskset -c 0,1`. The figures before the width-keyed tables
-are those of commit ffcdd4c, measured the same way.
+in the run, at commit 9f26265: on this machine's 8 cores, and pinned to 2 cores with
+`taskset -c 0,1`. `make check-readout` was timed again in the same clones after the run. The
+characterisation and proof figures are those of commit 5620f48 (8 cores) and 6c82f82 (2 cores),
+whose tables code is unchanged since. The last column is commit ffcdd4c, before the width-keyed
+tables.
 
 | what | 8 cores | pinned to 2 cores | 2 cores at ffcdd4c |
 |---|---|---|---|
-| `.ci/run`, whole | 371 s | 856 s | 1530 s |
+| `.ci/run`, whole | 440 s | 1075 s | 1530 s |
 | `make tables`: characterisation, 104 decks (558 at ffcdd4c) | 129 s | 490 s | 1318 s |
 | `make check-tables`: the proof, 26 decks, 2,080 points | 28 s | 64 s | 34 s (540 points) |
-| pytest: 475 tests at 5620f48, 476 at 6c82f82 (340 at ffcdd4c) | 94 s | 98 s | 49 s |
-| `signoff run`: its two faults | 68 s | 150 s | 87 s (one fault) |
+| `make check-readout`: 45 probe decks and 9 margin sweeps | 42 s | 135 s | not built |
+| pytest: 574 tests (340 at ffcdd4c) | 129 s | 140 s | 49 s |
+| `signoff run`: its two faults | 66 s | 148 s | 87 s (one fault) |
 
 The rest of each run is the venv install, the layouts, the Pelgrom Monte Carlo and the rest of
-`signoff run` (DRC, LVS and PEX of the four drawn cells). The tables take 1,326 MB on disk in
+`signoff run` (DRC, LVS and PEX of the six drawn cells). The tables take 1,326 MB on disk in
 `build/tables/` (104 files of 12.0 to 13.2 MB), and signoff's fault runs copy them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 14 minutes, of which the characterisation is 8. The plan's estimate for signoff with
-nine corners, 40 samples and three faults is about 20 minutes on 2 cores, which would bring
-`.ci/run` to about 34 minutes.
+now takes 18 minutes, of which the characterisation is about 8. The plan's estimate for signoff
+with nine corners, 40 samples and three faults is about 20 minutes on 2 cores, which would bring
+`.ci/run` to about 38 minutes.
