@@ -91,7 +91,7 @@ def deck(rec: dict, corner: str, found: list) -> str:
     # a device's operating values stay vectors over a sweep only where they are saved
     saves = ".save all " + " ".join(f"@m{p}.m{m}[{q}]" for p, m in found for q in ("vds", "vdsat"))
     lets = [f"let mg{k} = {expression(p, m)}" for k, (p, m) in enumerate(found)]
-    body = "\n".join(lets) + "\nset filetype=binary\nwrite margins.raw " + " ".join(f"mg{k}" for k in range(len(found)))
+    body = "\n".join(lets) + "\nset filetype=binary\nwrite margins.raw " + " ".join(f"mg{k}" for k in range(len(found))) + " live"
     text = re.sub(r"wrdata iom\.txt .*", lambda _: body, text)
     return text.replace(".control", saves + "\n.control", 1)
 
@@ -102,8 +102,16 @@ def sweep(rec: dict, corner: str, folder: Path) -> dict:
     fit.write_cells(rec, folder)
     found = devices(rec)
     spice.run(deck(rec, corner, found), folder, "margins")
-    values = spice.raw(folder / "margins.raw", [f"mg{k}" for k in range(len(found))], fit.POINTS ** 2)
+    values = spice.raw(folder / "margins.raw", [f"mg{k}" for k in range(len(found))] + ["live"], fit.POINTS ** 2)
+    alive(corner, values[:, -1])
     return {p: float(np.min(values[:, k])) for k, (p, _) in enumerate(found)}
+
+
+def alive(corner: str, live):
+    """Margins of a grid point where the loop settled off mean nothing."""
+    dead = fit.dead_points(live)
+    if dead:
+        raise MarginError(f"{corner}: {len(dead)} grid points settled with the loop off, the first at row {dead[0]}")
 
 
 def judge(results: dict) -> list:

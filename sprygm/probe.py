@@ -52,6 +52,8 @@ VOUT out 0 {vout:g}
 {mirror}
 .control
 op
+let live = {live}
+print live
 ac {sweep}
 let h = -i(vout)
 wrdata h.txt real(h) imag(h)
@@ -123,7 +125,7 @@ def deck(rec: dict, corner: str, io: float, legs: bool = False) -> str:
     return DECK.format(corner=corner, io=io, lib=spice.lib_line(process), temp=temp,
                        i1=m["i01"] + m["b1"] * IIN, ac=m["b1"], ic=m["i0c"] + m["bc"] * io,
                        ib=gaincell.check(rec)["ib_ua"], ik=m["ik"], vout=VOUT, mirror=output_mirror(rec),
-                       sweep=SWEEP, legs=leg_lines)
+                       sweep=SWEEP, legs=leg_lines, live=fit.live_expression())
 
 
 def write_cells(rec: dict, folder: Path):
@@ -136,7 +138,8 @@ def response(rec: dict, corner: str, io: float, folder: Path) -> dict:
     folder = Path(folder)
     write_cells(rec, folder)
     legs = io == 0.0
-    spice.run(deck(rec, corner, io, legs), folder, "probe")
+    log = spice.run(deck(rec, corner, io, legs), folder, "probe")
+    alive(corner, io, log)
     f, h = measure.read_response(folder / "h.txt")
     out = {"bw_khz": measure.first_exit(f, h) / 1e3, "peak_db": float(np.max(20 * np.log10(np.abs(h / h[0])))),
            "h0": float(abs(h[0]))}
@@ -144,6 +147,12 @@ def response(rec: dict, corner: str, io: float, folder: Path) -> dict:
         for _, net in LEGS:
             out[f"leg_{net.lower()}_khz"] = measure.bandwidth(folder / f"{net.lower()}.txt") / 1e3
     return out
+
+
+def alive(corner: str, io: float, log: str):
+    """The operating point the response is taken about must be the loop's live one."""
+    if fit.dead_points([spice.printed(log, ["live"])["live"]]):
+        raise ProbeError(f"{corner} Io = {io:g} uA: the loop settled off")
 
 
 def m_sum_range(i1: tuple, ic: tuple, ib: float) -> tuple:

@@ -66,3 +66,9 @@ def test_margin_is_negative_in_triode_and_positive_in_saturation(tmp_path, kind,
     spice.run(deck, tmp_path, "sense")
     got = spice.wrdata(tmp_path / "mg.txt", 1, 1)[0, 0]
     assert (got > 0) == saturated
+
+
+def test_a_grid_point_with_the_loop_off_fails():
+    with pytest.raises(margins.MarginError, match="1 grid points"):
+        margins.alive("tt", [1, 1, 0, 1])
+    margins.alive("tt", [1, 1, 1, 1])

@@ -74,3 +74,11 @@ def test_io_zero_bandwidth_is_the_output_mirror_pole(rec, tmp_path):
     hand = v["gm"] / (2 * np.pi * units * v["cgg"]) / 1e3
     print(f"probe {got['bw_khz']:.1f} kHz, hand {hand:.1f} kHz")
     assert got["bw_khz"] == pytest.approx(hand, rel=0.3)
+
+
+def test_a_dead_operating_point_fails_and_a_live_one_passes():
+    with pytest.raises(probe.ProbeError, match="settled off"):
+        probe.alive("tt", 0.0, "live = 0.000000e+00\n")
+    probe.alive("tt", 0.0, "live = 1.000000e+00\n")
+    with pytest.raises(spice.SpiceError):
+        probe.alive("tt", 0.0, "no such line\n")
