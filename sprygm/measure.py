@@ -80,6 +80,15 @@ def first_exit(f, h) -> float:
     return float(10 ** (x0 + (edge - db[i - 1]) / (db[i] - db[i - 1]) * (x1 - x0)))
 
 
+def peak_db(h) -> float:
+    """The largest 20 log10 |h/h[0]| of a response, dB (0 for one that only falls)."""
+    h = np.asarray(h, dtype=complex)
+    if h.ndim != 1 or not h.size or not np.all(np.isfinite(h)) or h[0] == 0:
+        raise MeasureError("a peak needs a finite response that is not zero at its first point")
+    with np.errstate(divide="ignore"):
+        return float(np.max(20 * np.log10(np.abs(h / h[0]))))
+
+
 def bandwidth(path) -> float:
     return first_exit(*read_response(path))
 

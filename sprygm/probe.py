@@ -16,7 +16,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import fit, gaincell, kit, mapping, measure, netlist, sizing, spice
 
@@ -141,8 +140,7 @@ def response(rec: dict, corner: str, io: float, folder: Path) -> dict:
     log = spice.run(deck(rec, corner, io, legs), folder, "probe")
     alive(corner, io, log)
     f, h = measure.read_response(folder / "h.txt")
-    out = {"bw_khz": measure.first_exit(f, h) / 1e3, "peak_db": float(np.max(20 * np.log10(np.abs(h / h[0])))),
-           "h0": float(abs(h[0]))}
+    out = {"bw_khz": measure.first_exit(f, h) / 1e3, "peak_db": measure.peak_db(h), "h0": float(abs(h[0]))}
     if legs:
         for _, net in LEGS:
             out[f"leg_{net.lower()}_khz"] = measure.bandwidth(folder / f"{net.lower()}.txt") / 1e3
@@ -168,16 +166,14 @@ def m_sums(rec: dict) -> tuple:
 
 
 def mirror_deck(rec: dict, corner: str, i: float, vom: float) -> str:
+    """The read-out mirror with its follower, the follower's sink and the IBIAS diode it mirrors."""
     process, temp = kit.SIGNOFF_CORNERS[corner]
-    devices = []
     ref = gaincell.SQUARERS["ref"]
-    keep = [d for d in ref if d[0] in ("NB0", "NFSR")]
     counts = dict(zip((d[0] for d in ref), rec["gaincell"]["ref"]["counts"]))
-    sub = {"gaincell": {**rec["gaincell"], "ref": {**rec["gaincell"]["ref"], "counts": [counts[d[0]] for d in keep]}}}
-    for inst, d, gate, s, body, t in gaincell.kit_devices({**rec, **sub}, "ref", keep) + \
-            gaincell.kit_devices(rec, "read_follower", gaincell.SQUARERS["read_follower"]):
-        devices.append(f"X{inst} {d} {gate} {s} {body} {kit.device(t['kind'])} W={t['w_finger_um']:g} "
-                       f"L={t['l_um']:g} nf=1 {kit.multiplier(t['fingers'])}")
+    keep = [d for d in ref if d[0] in ("NB0", "NFSR")]
+    only = {**rec, "gaincell": {**rec["gaincell"], "ref": {**rec["gaincell"]["ref"], "counts": [counts[d[0]] for d in keep]}}}
+    devices = gaincell.group_lines(only, "ref", keep) + \
+        gaincell.group_lines(rec, "read_follower", gaincell.SQUARERS["read_follower"])
     return MIRROR_DECK.format(corner=corner, i=i, lib=spice.lib_line(process), temp=temp,
                               ib=gaincell.check(rec)["ib_ua"], vom=vom, devices="\n".join(devices))
 
@@ -188,8 +184,7 @@ def mirror_peak(rec: dict, corner: str, i: float, vom: float, folder: Path) -> f
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "qsq_read.spice").write_text(netlist.cell_spice("qsq_read", rec))
     spice.run(mirror_deck(rec, corner, i, vom), folder, "mirror")
-    f, h = measure.read_response(folder / "h.txt")
-    return float(np.max(20 * np.log10(np.abs(h / h[0]))))
+    return measure.peak_db(measure.read_response(folder / "h.txt")[1])
 
 
 def held_om(fit_path: Path) -> dict:
@@ -225,6 +220,11 @@ def judge(results: dict) -> list:
     return misses
 
 
+def least_exit(results: dict) -> tuple:
+    """(first exit in kHz, corner, Io) of the slowest response."""
+    return min((v["bw_khz"], c, io) for (c, io), v in results.items() if isinstance(v, dict))
+
+
 def table(results: dict, corners) -> str:
     lines = [f"{'corner':9} " + " ".join(f"{'Io ' + format(io, 'g'):>9} {'peak':>6}" for io in IO_POINTS) +
              f" {'G1P leg':>8} {'G1M leg':>8} {'mirror':>7}",
@@ -253,7 +253,7 @@ def main(argv=None):
         return 1
     print(table(results, corners))
     misses = judge(results)
-    worst = min((v["bw_khz"], c, io) for (c, io), v in results.items() if isinstance(v, dict))
+    worst = least_exit(results)
     print(f"least first exit {worst[0]:.1f} kHz ({worst[1]}, Io = {worst[2]:g} uA)")
     for line in misses:
         print(f"  miss: {line}")

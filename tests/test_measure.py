@@ -147,3 +147,20 @@ def test_post_script_from_the_shell(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sprygm.measure", str(path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "measure: FAIL: the response stays within" in done.stderr
+
+
+def test_peak_of_a_q_of_2_low_pass_against_its_formula():
+    # |H| peaks at Q / sqrt(1 - 1 / (4 Q^2)) for Q above 1 / sqrt(2)
+    f0, q = 100e3, 2.0
+    f = np.logspace(3, 7, 4001)
+    s = 1j * f / f0
+    h = 1 / (s ** 2 + s / q + 1)
+    want = 20 * np.log10(q / np.sqrt(1 - 1 / (4 * q * q)))
+    assert measure.peak_db(h) == pytest.approx(want, abs=1e-3)
+    assert measure.peak_db(np.ones(10)) == 0.0
+
+
+@pytest.mark.parametrize("h", [[], [0, 1, 2], [1, np.nan, 1]])
+def test_peak_of_a_garbled_response_fails(h):
+    with pytest.raises(measure.MeasureError):
+        measure.peak_db(np.asarray(h, dtype=complex))

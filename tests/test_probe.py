@@ -82,3 +82,9 @@ def test_a_dead_operating_point_fails_and_a_live_one_passes():
     probe.alive("tt", 0.0, "live = 1.000000e+00\n")
     with pytest.raises(spice.SpiceError):
         probe.alive("tt", 0.0, "no such line\n")
+
+
+def test_the_slowest_response_is_found_in_either_order():
+    a = {("tt", 0.0): {"bw_khz": 300.0}, ("ss_hot", 0.0): {"bw_khz": 250.0}, ("tt", "mirror_low"): 1.0}
+    b = dict(reversed(list(a.items())))
+    assert probe.least_exit(a) == probe.least_exit(b) == (250.0, "ss_hot", 0.0)

@@ -10,8 +10,6 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -37,8 +35,7 @@ def peak(rec, corner, i, vom, folder, cap_pf=0.0):
     if cap_pf:
         text = text.replace(".control", f"CXR xr 0 {cap_pf:g}p\n.control", 1)
     spice.run(text, folder, "mirror")
-    f, h = measure.read_response(folder / "h.txt")
-    return float(np.max(20 * np.log10(np.abs(h / h[0]))))
+    return measure.peak_db(measure.read_response(folder / "h.txt")[1])
 
 
 def main(argv=None):
