@@ -435,7 +435,7 @@ corners and moves by at most 2 mV over the grid at any corner.
 within 0.2 % of its value at 1.2 V (`studies/readout/compliance.py`, results/compliance.json, which
 also gives the diode's voltages above). The lowest OM at every corner is 0.29 V or more above it. The other columns are `make fit`
 (design/gaincell.fit.toml): each corner fitted on the output mirror's input, then again with OM
-held at the lowest and the highest voltage it took there. At the cold corners OM sits 0.1 V under
+held at the lowest and the highest voltage it took there (made at commit 671df37). At the cold corners OM sits 0.1 V under
 the point where PRO leaves saturation (PRO keeps 0.12 V of margin at sf -40 C, below).
 
 ### Bandwidth
@@ -445,7 +445,8 @@ Io = 0, 1.25 and 2.5 uA through bc and I0c, loads OM and OG with the output mirr
 device, its nine output units into IOUT at 0.9 V and Ik from OG), and gives the lowest frequency at
 which |IOUT/Iin| over its DC value leaves -3..+3 dB, by interpolation in log f (`sprygm.measure`).
 The read-out before the repair was probed the same way, OM on the output mirror's diode and Ik from
-OM (`studies/readout/old_readout.py` on the cells of commit dc1e4fb).
+OM (`studies/readout/old_readout.py` on the cells of commit dc1e4fb). The figures after the repair are
+those of the `.ci/run` of commit 3d4ab56 (the same at 671df37).
 
 | corner | before, Io = 0 (kHz) | before, 1.25 | before, 2.5 | now, Io = 0 (kHz) | now, 1.25 | now, 2.5 | G1P leg (kHz) | G1M leg (kHz) | mirror alone, peak (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -490,7 +491,8 @@ at the voltage the block holds OM to.
 ### Margins, supply, sigma and area
 
 `sprygm.margins` sweeps the cell over the fit's grid on the output mirror's input at nine corners
-and takes every device's |VDS| - |VDSAT| (the drain-end segment of a series unit):
+and takes every device's |VDS| - |VDSAT| (the drain-end segment of a series unit; `.ci/run` of
+commit 3d4ab56):
 
 | corner | least margin (V) | device | NFSR (V) |
 |---|---|---|---|
