@@ -35,9 +35,10 @@ $(TABLES): $(STAMP) sprygm/characterise.py sprygm/mismatch.py sprygm/tables.py s
 	$(PY) -m sprygm.mismatch
 	touch $@
 
-# The gain cell's mirrors from the tables into the record's generated part; commit the result.
+# The gain cell's and the block's mirrors from the tables into the record's generated parts; commit them.
 size: $(TABLES)
 	$(PY) -m sprygm.size design/gaincell.request.toml --prefix gaincell --out design/gaincell.sizing.toml
+	$(PY) -m sprygm.size design/block.request.toml --prefix block --out design/block.sizing.toml
 
 netlist: $(STAMP)
 	$(PY) -m sprygm netlist

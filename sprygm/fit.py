@@ -38,9 +38,9 @@ DECK = """\
 VDD vdd 0 1.8
 VSRC vsrc 0 1.8
 II1 vsrc i1 {i1_lo}u
-IIC vsrc ic {ic_lo}u
+IIC pc 0 {ic_lo}u
 IBIAS vsrc ibias {ib}u
-XG vdd 0 i1 ic ibias om og gaincell
+XG vdd 0 i1 pc ibias om og gaincell
 {load}
 .control
 dc II1 {i1_lo}u {i1_hi}u {i1_step}u IIC {ic_lo}u {ic_hi}u {ic_step}u

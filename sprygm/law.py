@@ -3,14 +3,10 @@
     python -m sprygm.law [--record FILE] [--runs DIR]     (make check-law)
 
 The fit and coefficient rows see only c3 and the residual, so a sign error in the mapping passes
-them. This check fits Ialpha6 = c0 + c1 Iin + c2 Io + c3 Iin Io over the DC grid (Iin 0..5 uA in
-0.5 uA steps, Io 0..2.5 uA in 0.25 uA steps) at tt and holds c3 within 15 % of 0.59264 /uA, c1
-within 15 % of 0.074, and |c0| and |c2| x 2.5 uA within 2 % of 7.778 uA.
-
-Until the block's schematic exists it runs on the gain cell with ideal bench mappings: the bench
-feeds the cell I1 = b1 Iin + I01 and Ic = bc Io + I0c from ideal sources, and
-Ialpha6 = bo (Iom + Ik) - I0o - b11 Io is formed from the simulated Iom with the record's
-[mapping.solved]. It says so in its output.
+them. This check runs the dcgrid bench (benches/dcgrid.sp) on the block's schematic at tt, written
+from the record as it stands, fits Ialpha6 = c0 + c1 Iin + c2 Io + c3 Iin Io over the grid, and holds
+c3 within 15 % of 0.59264 /uA, c1 within 15 % of 0.074, and |c0| and |c2| x 2.5 uA within 2 % of
+7.778 uA.
 """
 import argparse
 import sys
@@ -18,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, fit, gaincell, mapping, sizing, spice
+from . import block, chain, kit, mapping, measure, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "law"
@@ -28,8 +24,8 @@ K_PRODUCT, K_IIN = mapping.K_PRODUCT, mapping.K_IIN
 RELATIVE = 0.15               # c3 and c1, fraction of the law's
 ZERO_PCT_FS = 2.0             # |c0| and |c2| x 2.5 uA, % of 7.778 uA
 FULL_SCALE, IO_MAX = mapping.FULL_SCALE, mapping.IO_MAX
-WHAT = "the gain cell at tt with ideal bench mappings (I1, Ic fed by ideal sources, OM on the output mirror's " \
-       "input device; the output mappings formed from the simulated Iom): the block has no schematic yet"
+BENCH = ROOT / "benches" / "dcgrid.sp"
+WHAT = "the block's schematic at tt, written from the sizing record, on the dcgrid bench"
 
 
 class LawError(ValueError):
@@ -91,23 +87,29 @@ def verdict(c: dict) -> tuple:
     return passes, lines
 
 
-def iout(iom, iin, io, m: dict):
-    """The ideal output mappings: Ialpha6 = bo (Iom + Ik) - I0o - b11 Io."""
-    return m["bo"] * (np.asarray(iom) + m["ik"]) - m["i0o"] - m["b11"] * np.asarray(io)
+def deck(bench: str, corner: str) -> str:
+    """The bench with the kit's models, the corner's temperature and the block's cells, as signoff
+    runs it."""
+    process, temp = kit.SIGNOFF_CORNERS[corner]
+    lines = bench.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise LawError("the bench has no title line")
+    cells = [f".include {cell}.spice" for cell in sizing.LOOP_GROUPS + ("qsmult",)]
+    text = "\n".join([lines[0], spice.lib_line(process), f".temp {temp}"] + cells + lines[1:]) + "\n"
+    return text.replace("{vdd}", f"{kit.VDD:g}")
 
 
 def simulate(rec: dict, runs: Path) -> dict:
-    """The block's fit at tt: the gain cell over the DC grid with the mapped I1 and Ic."""
-    m = mapping.solved(rec)
-    g = gaincell.check(rec)
-    r = {"i1": (m["i01"], m["i01"] + m["b1"] * mapping.IIN_MAX), "ic": (m["i0c"], m["i0c"] + m["bc"] * IO_MAX)}
+    """The block's bilinear fit at tt over the DC grid, uA."""
     folder = Path(runs) / CORNER
-    fit.write_cells(rec, folder)
-    spice.run(fit.deck(CORNER, r, IIN_STEPS, g["ib_ua"], om=fit.load(rec)), folder, "law")
-    got = spice.wrdata(folder / "iom.txt", fit.VECTORS, IIN_STEPS * IO_STEPS)
-    iom = fit.live_only(CORNER, got[:, 0] * 1e6, got[:, 1], IIN_STEPS)
-    iin, io = grid()
-    return fit_grid(iin, io, iout(iom, iin, io, m))
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in sizing.LOOP_GROUPS:
+        (folder / f"{cell}.spice").write_text(netlist.cell_spice(cell, rec))
+    (folder / "qsmult.spice").write_text(block.spice(rec))
+    (folder / "dcgrid.txt").unlink(missing_ok=True)
+    spice.run(deck(BENCH.read_text(), CORNER), folder, "law")
+    iin, io, iout, _ = measure.read_grid(folder / "dcgrid.txt")
+    return fit_grid(iin * 1e6, io * 1e6, iout * 1e6)
 
 
 def main(argv=None):
@@ -118,7 +120,8 @@ def main(argv=None):
     try:
         c = simulate(sizing.load(args.record), args.runs)
         passes, lines = verdict(c)
-    except (LawError, mapping.MappingError, fit.FitError, spice.SpiceError, sizing.SizingError) as error:
+    except (LawError, mapping.MappingError, measure.MeasureError, spice.SpiceError, sizing.SizingError,
+            kit.KitError, OSError) as error:
         print(f"check-law: FAIL: {error}")
         return 1
     print("\n".join(lines))

@@ -170,15 +170,15 @@ def least_input(cell: dict, m: dict) -> float:
 
 
 def supply(cell: dict, m: dict, ibias: float, references: int) -> dict:
-    """The block's supply at full scale, branch by branch (an estimate until the block's supply bench
-    exists): the cell's largest simulated current into VDD (summer-subtractor and squarers), the
-    mapped inputs I1 and Ic sourced once each, the output mirror's input and output at the largest
-    Iom, a reference branch of IBIAS for each offset, and IBIAS."""
+    """The block's supply at full scale, branch by branch, as the block draws it (the supply bench
+    measures it): the cell's largest simulated current into VDD (summer-subtractor, with Ic drawn
+    from its own diode, and squarers), I01 / b1 sourced into IIN's converter (Iin and Io come from
+    their pins), the output mirror's input and output at the largest Iom, a reference branch of
+    IBIAS for each offset diode, and IBIAS."""
     iom_max = max(cell_iom(cell, m["b1"] * iin + m["i01"], m["bc"] * io + m["i0c"])
                   for iin in (0.0, IIN_MAX) for io in (0.0, IO_MAX))
     rows = {"cell, largest over the grid (simulated)": cell["idd_max"],
-            "I1 = b1 Iin + I01 at Iin = 5 uA": m["b1"] * IIN_MAX + m["i01"],
-            "Ic = bc Io + I0c at Io = 2.5 uA": m["bc"] * IO_MAX + m["i0c"],
+            "I01 / b1 into IIN's converter": m["i01"] / m["b1"],
             "output mirror input Iom + Ik": iom_max + m["ik"],
             "output mirror output bo (Iom + Ik)": m["bo"] * (iom_max + m["ik"]),
             f"references of the offsets, {references} x IBIAS": references * ibias,
@@ -390,6 +390,6 @@ def markdown(result: dict, out_mirror: dict, rec: dict) -> str:
         out.append(f"| {c} | {v['c3']:.5f} | {v['c3_pct']:+.2f} % | {v['c1']:.5f} | {v['c1_pct']:+.2f} % | "
                    f"{v['c0_pct_fs']:.3f} | {v['c2_pct_fs']:.3f} | {v['standing_out_ua']:.4f} | {v['supply_ua']:.2f} |")
     out += ["", f"Supply estimate at {worst_supply}, branch by branch (full scale; the cell's figure is simulated, the "
-            "rest estimated until the block's supply bench exists):", "", "| branch | uA |", "|---|---|"]
+            "rest computed from the mapping; the block's supply bench measures the whole):", "", "| branch | uA |", "|---|---|"]
     out += [f"| {k} | {v:.3f} |" for k, v in result["corners"][worst_supply]["supply_rows"].items()]
     return "\n".join(out) + "\n"

@@ -21,7 +21,7 @@ from . import fit, gaincell, kit, mapping, netlist, sizing, spice
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "margins"
 COLD = ("ss_cold", "sf_cold", "fs_cold")
-SINK = ".xg.xnfsr"
+SINK = ".xg.xsq.xnfsr"
 SINK_CORNER = "sf_cold"
 SINK_MARGIN_V = 0.1
 

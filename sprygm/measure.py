@@ -1,4 +1,5 @@
-"""Bandwidth of an ac sweep: the lowest frequency at which |H(f)/H(0)| leaves -3..+3 dB."""
+"""Post scripts of the benches: the bandwidth of an ac sweep, and the bilinear fit of the dc grid."""
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,9 +10,17 @@ from .spice import NUMBER
 
 EDGE = 3.0
 
+# dc IIN 0 5u 0.5u IIO 0 2.5u 0.25u, Iin inner
+GRID_POINTS = 11
+IIN_STEP = 0.5e-6
+IO_STEP = 0.25e-6
+SWEEP_TOLERANCE = 1e-12
+FULL_SCALE_UA = 7.778
+IO_TOP_UA = 2.5
+
 
 class MeasureError(ValueError):
-    """A response that cannot be read, or that gives no bandwidth."""
+    """A bench's output that cannot be read, or that gives no figure."""
 
 
 def read_response(path):
@@ -93,16 +102,103 @@ def bandwidth(path) -> float:
     return first_exit(*read_response(path))
 
 
+def read_grid(path):
+    """Iin (A), Io (A), IOUT (A) and the pin voltages IIN, IO, IBIAS (V, one column each) of a file of
+    `wrdata FILE iout viin vio vibias` after the dc grid, one row per grid point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no dc grid file {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path} cannot be read: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 8:
+            raise MeasureError(f"{path}:{number} holds {len(fields)} fields, not 8: {line.strip()[:80]!r}")
+        if any(re.fullmatch(r"[-+]?(nan|inf|infinity)", field, re.I) for field in fields):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite: {line.strip()[:80]!r}")
+        if not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise MeasureError(f"{path}:{number} is not eight numbers: {line.strip()[:80]!r}")
+        values = [float(field) for field in fields]
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite: {line.strip()[:80]!r}")
+        rows.append((number, values))
+
+    points = GRID_POINTS * GRID_POINTS
+    if len(rows) != points:
+        raise MeasureError(f"{path} holds {len(rows)} grid points, not {points}")
+    for k, (number, values) in enumerate(rows):
+        want = (k % GRID_POINTS) * IIN_STEP
+        wrong = [sweep for sweep in values[0::2] if abs(sweep - want) > SWEEP_TOLERANCE]
+        if wrong:
+            raise MeasureError(f"{path}:{number} sweeps Iin = {wrong[0]:g} A where row {k} of an Iin-inner "
+                               f"grid stands at {want:g} A")
+
+    table = np.array([values for _, values in rows])
+    k = np.arange(points)
+    return (k % GRID_POINTS) * IIN_STEP, (k // GRID_POINTS) * IO_STEP, table[:, 1], table[:, 3::2]
+
+
+def bilinear_fit(iin, io, iout):
+    """Coefficients c0..c3 of the least-squares fit iout = c0 + c1 iin + c2 io + c3 iin io, and its
+    residuals at the points given."""
+    iin, io, iout = (np.asarray(v, dtype=float) for v in (iin, io, iout))
+    if not (iin.ndim == 1 and iin.shape == io.shape == iout.shape):
+        raise MeasureError(f"{iin.size} Iin, {io.size} Io and {iout.size} output points do not pair up")
+    if not (np.all(np.isfinite(iin)) and np.all(np.isfinite(io)) and np.all(np.isfinite(iout))):
+        raise MeasureError("the grid holds a value that is not finite")
+    basis = np.column_stack([np.ones_like(iin), iin, io, iin * io])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, iout, rcond=None)
+    if rank < 4:
+        raise MeasureError(f"the grid's {iin.size} points do not fix a bilinear fit")
+    return coefficients, iout - basis @ coefficients
+
+
+def dcgrid_figures(iin, io, iout, pins) -> dict:
+    """The dc grid's figures: the bilinear fit's worst residual and zero terms in % of full scale, its
+    gains, and the highest pin voltage. Currents in A, voltages in V."""
+    (c0, c1, c2, c3), residuals = bilinear_fit(np.asarray(iin) * 1e6, np.asarray(io) * 1e6,
+                                               np.asarray(iout) * 1e6)
+    pins = np.asarray(pins, dtype=float)
+    if not pins.size or not np.all(np.isfinite(pins)):
+        raise MeasureError("the grid's pin voltages are missing or not finite")
+    return {"fit_dev_pct": float(np.max(np.abs(residuals))) / FULL_SCALE_UA * 100,
+            "k_ioiin": float(c3),
+            "k_iin": float(c1),
+            "k_zero_pct": max(abs(c0), abs(c2) * IO_TOP_UA) / FULL_SCALE_UA * 100,
+            "vpin_max": float(np.max(pins))}
+
+
+def dcgrid(path) -> dict:
+    return dcgrid_figures(*read_grid(path))
+
+
+def grid_file(args) -> Path:
+    """The grid file named, else dcgrid.txt in $SIGNOFF_DIR, else in the current folder."""
+    if args:
+        return Path(args[0])
+    return Path(os.environ.get("SIGNOFF_DIR") or ".") / "dcgrid.txt"
+
+
 def main(argv) -> int:
-    if len(argv) != 1:
-        print("measure: FAIL: give exactly one response file", file=sys.stderr)
+    grid = argv[:1] == ["dcgrid"]
+    if grid and len(argv) > 2:
+        print("measure: FAIL: dcgrid takes at most one grid file", file=sys.stderr)
+        return 2
+    if not grid and len(argv) != 1:
+        print("measure: FAIL: give exactly one response file, or dcgrid [FILE]", file=sys.stderr)
         return 2
     try:
-        value = bandwidth(argv[0])
+        figures = dcgrid(grid_file(argv[1:])) if grid else {"bw_khz": bandwidth(argv[0]) / 1e3}
     except MeasureError as error:
         print(f"measure: FAIL: {error}", file=sys.stderr)
         return 1
-    print(f"bw_khz = {value / 1e3:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -43,9 +43,9 @@ DECK = """\
 VDD vdd 0 1.8
 VSRC vsrc 0 1.8
 II1 vsrc i1 dc {i1:.9g}u ac {ac:.9g}u
-IIC vsrc ic {ic:.9g}u
+IIC pc 0 {ic:.9g}u
 IBIAS vsrc ibias {ib:g}u
-XG vdd 0 i1 ic ibias om og gaincell
+XG vdd 0 i1 pc ibias om og gaincell
 IK og 0 {ik:.9g}u
 VOUT out 0 {vout:g}
 {mirror}
@@ -119,8 +119,8 @@ def sensed(cell: str) -> str:
 def deck(rec: dict, corner: str, io: float, legs: bool = False) -> str:
     process, temp = kit.SIGNOFF_CORNERS[corner]
     m = mapping.solved(rec)
-    leg_lines = "\n".join(f"wrdata {net.lower()}.txt real(v.xg.v{inst[1:].lower()}s#branch) "
-                          f"imag(v.xg.v{inst[1:].lower()}s#branch)" for inst, net in LEGS) if legs else ""
+    leg_lines = "\n".join(f"wrdata {net.lower()}.txt real(v.xg.xss.v{inst[1:].lower()}s#branch) "
+                          f"imag(v.xg.xss.v{inst[1:].lower()}s#branch)" for inst, net in LEGS) if legs else ""
     return DECK.format(corner=corner, io=io, lib=spice.lib_line(process), temp=temp,
                        i1=m["i01"] + m["b1"] * IIN, ac=m["b1"], ic=m["i0c"] + m["bc"] * io,
                        ib=gaincell.check(rec)["ib_ua"], ik=m["ik"], vout=VOUT, mirror=output_mirror(rec),

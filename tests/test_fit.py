@@ -110,8 +110,8 @@ def test_garbled_live_state_fails(bad):
 
 
 def test_live_expression_names_the_loop_nodes():
-    assert fit.live_expression() == ("(v(xg.g1p) gt 0.5) * (v(xg.g1m) gt 0.5) * (v(xg.sp) gt 0.05) * "
-                                     "(v(xg.sm) gt 0.05)")
+    assert fit.live_expression() == ("(v(xg.g1p) gt 0.5) * (v(xg.g1m) gt 0.5) * (v(xg.xsq.sp) gt 0.05) * "
+                                     "(v(xg.xsq.sm) gt 0.05)")
 
 
 def test_a_planted_dead_point_fails_the_fit(monkeypatch, tmp_path):

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sprygm import gaincell, kit, netlist, sizing, tables
+from sprygm import gaincell, kit, margins, netlist, sizing, tables
 
 from test_netlist import ROOT
 
@@ -28,7 +28,9 @@ def test_no_m_on_our_subcircuits(rec):
     assert ours == ["XLOOP G1P D2P SP OM XP G1M D2M SM XM G3 T XR VSS qsq_loop",
                     "XBIAS VPB D2P D2M VDD qsq_bias",
                     "XREAD PGR XR OM VDD qsq_read",
-                    "XREG OG T OM VDD qsq_reg"]
+                    "XREG OG T OM VDD qsq_reg",
+                    "XSS VDD VSS I1 PC G1P G1M sumsub",
+                    "XSQ VDD VSS IBIAS VPB G1P G1M OM OG squarers"]
 
 
 def test_drawn_groups_ports_match_their_netlists(rec):
@@ -70,30 +72,28 @@ def test_summer_subtractor_nets(rec):
     # Ic + I1 into G1P, Ic - I1 into G1M
     assert nets["XMPCP"] == ["G1P", "PC", "VDD"] and nets["XMP1P"] == ["G1P", "P1", "VDD"]
     assert nets["XMPCM"] == ["G1M", "PC", "VDD"] and nets["XMI1M"] == ["G1M", "I1", "VSS"]
-    assert nets["XMI1"] == ["I1", "I1", "VSS"] and nets["XMIC"] == ["IC", "IC", "VSS"]
+    # I1 enters its diode, Ic is drawn from the diode of its copies
+    assert nets["XMI1"] == ["I1", "I1", "VSS"] and nets["XMPC"] == ["PC", "PC", "VDD"]
+    assert not [n for n in nets if n.startswith("XMIC")]
 
 
-def devices_on(rec, net):
-    """(cell, instance) of every kit device with its drain or source on `net` of the gain cell."""
-    found = []
-    for line in kit_lines(gaincell.spice(rec)):
-        w = line.split()
-        if net in (w[1], w[3]):
-            found.append(("gaincell", w[0]))
-    for line in gaincell.spice(rec).splitlines():
-        w = line.split()
-        if not w or not w[0].startswith("X") or "sky130_fd_pr" in line:
-            continue
-        cell, outer = w[-1], w[1:-1]
-        inner = netlist.ports(cell, rec)
-        if net not in outer:
-            continue
-        port = inner[outer.index(net)]
-        for kline in kit_lines(netlist.cell_spice(cell, rec)):
-            k = kline.split()
-            if port in (k[1], k[3]):
-                found.append((cell, k[0]))
-    return found
+def devices_on(rec, net, top="gaincell"):
+    """(cell, instance) of every kit device with its drain or source on `net` of the cell."""
+    texts = [gaincell.spice(rec)] + [netlist.cell_spice(c, rec) for c in sizing.LOOP_GROUPS]
+    subs = margins.subcircuits(texts)
+
+    def walk(cell, node):
+        ports, lines = subs[cell]
+        found = []
+        for w in lines:
+            model = [t for t in w[1:] if "=" not in t][-1]
+            if model.startswith("sky130_fd_pr"):
+                if node in (w[1], w[3]):
+                    found.append((cell, w[0]))
+            elif node in w[1:-1]:
+                found += walk(model, subs[model][0][w[1:-1].index(node)])
+        return found
+    return walk(top, net)
 
 
 def test_only_the_squarers_read_out_reaches_om(rec):
@@ -164,7 +164,7 @@ def test_garbled_gaincell_fails(rec, damage):
     elif damage == "zero_count":
         g["sources"]["counts"] = [4, 0, 1]
     elif damage == "nokit":
-        g["icn"]["kind"] = "nokit"
+        g["i1n"]["kind"] = "nokit"
     elif damage == "off_grid":
         g["icp"]["w_finger_um"] = 1.0001
     elif damage == "no_y":
@@ -194,7 +194,8 @@ def test_generated_part_joins_the_record_and_a_key_set_twice_fails(tmp_path):
     part = (ROOT / "design" / "gaincell.sizing.toml").read_text()
     (tmp_path / "qsmult.sizing.toml").write_text(main)
     (tmp_path / "gaincell.sizing.toml").write_text(part)
-    (tmp_path / "mapping.sizing.toml").write_text((ROOT / "design" / "mapping.sizing.toml").read_text())
+    for name in ("mapping", "block"):
+        (tmp_path / f"{name}.sizing.toml").write_text((ROOT / "design" / f"{name}.sizing.toml").read_text())
     joined = sizing.load(tmp_path / "qsmult.sizing.toml")["gaincell"]
     assert "icp" in joined and "flip" in joined
     (tmp_path / "gaincell.sizing.toml").write_text(part + "\n[gaincell]\nib_ua = 2.0\n")

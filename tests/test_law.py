@@ -53,11 +53,6 @@ def test_grid_fit_against_a_hand_bilinear_grid():
     assert (c["c0"], c["c1"], c["c2"], c["c3"]) == pytest.approx((0.01, 0.07, -0.02, 0.6), abs=1e-9)
 
 
-def test_ideal_output_mappings_by_hand():
-    # bo (Iom + Ik) - I0o - b11 Io = 2 x 1.1 - 0.3 - 0.5 x 2
-    assert law.iout(1.0, 0.0, 2.0, {"bo": 2.0, "ik": 0.1, "i0o": 0.3, "b11": 0.5}) == pytest.approx(0.9)
-
-
 @pytest.mark.parametrize("bad", ["nan", "short", "empty"])
 def test_garbled_grid_fails(bad):
     iin, io = law.grid()
@@ -107,14 +102,54 @@ def test_flipped_y_sign_fails_the_law_through_the_solver(tmp_path):
     assert predicted_failures(tmp_path) == ["c1"]
 
 
-def test_simulated_law_agrees_with_the_solvers_prediction(tmp_path):
-    # the second computation of the solver's predicted coefficients: the gain cell in ngspice at tt
-    # with the record's mapping, fitted over the DC grid
+def ideal_mapping_grid(rec, folder):
+    """Ialpha6 over the DC grid at tt from the gain cell fed ideal I1 = b1 Iin + I01 and
+    Ic = bc Io + I0c, with bo (Iom + Ik) - I0o - b11 Io formed from the simulated Iom."""
+    from sprygm import fit, gaincell, mapping, spice
+    m = mapping.solved(rec)
+    r = {"i1": (m["i01"], m["i01"] + m["b1"] * 5.0), "ic": (m["i0c"], m["i0c"] + m["bc"] * 2.5)}
+    fit.write_cells(rec, folder)
+    spice.run(fit.deck("tt", r, 11, gaincell.check(rec)["ib_ua"], om=fit.load(rec)), folder, "ideal")
+    iom = spice.wrdata(folder / "iom.txt", fit.VECTORS, 121)[:, 0] * 1e6
+    iin, io = law.grid()
+    return m["bo"] * (iom + m["ik"]) - m["i0o"] - m["b11"] * io
+
+
+@pytest.fixture(scope="module")
+def fits(tmp_path_factory):
     from sprygm import mapping, sizing
     rec = sizing.load()
-    predicted = mapping.solve(rec, mapping.read_fit(mapping.FIT))["corners"]["tt"]
-    simulated = law.simulate(rec, tmp_path)
+    iin, io = law.grid()
+    return {"predicted": mapping.solve(rec, mapping.read_fit(mapping.FIT))["corners"]["tt"],
+            "ideal": law.fit_grid(iin, io, ideal_mapping_grid(rec, tmp_path_factory.mktemp("ideal"))),
+            "block": law.simulate(rec, tmp_path_factory.mktemp("block"))}
+
+
+def test_ideal_mappings_agree_with_the_solvers_prediction(fits):
+    # the second computation of the solver's predicted coefficients: the gain cell in ngspice at tt
+    # with the record's mapping as ideal sources, fitted over the DC grid
+    simulated, predicted = fits["ideal"], fits["predicted"]
     assert simulated["c3"] == pytest.approx(predicted["c3"], rel=0.005)
     assert simulated["c1"] == pytest.approx(predicted["c1"], abs=0.002)
     assert simulated["c0"] == pytest.approx(predicted["c0"], abs=0.01)
     assert simulated["c2"] == pytest.approx(predicted["c2"], abs=0.004)
+
+
+def test_block_agrees_with_its_ideal_mappings(fits):
+    # the block's own mirrors against ideal ones: bc's copy has its drain on PC, 0.12 V above its
+    # converter at tt, and gives 0.7 % more than bc Io, which lifts c1 by about 6 % (4.5 nA more Ic at
+    # Io = 1.25 uA, made once by op at tt)
+    block, ideal = fits["block"], fits["ideal"]
+    assert block["c3"] == pytest.approx(ideal["c3"], rel=0.01)
+    assert block["c1"] == pytest.approx(ideal["c1"], abs=0.006)
+    assert block["c0"] == pytest.approx(ideal["c0"], abs=0.01)
+    assert block["c2"] == pytest.approx(ideal["c2"], abs=0.004)
+
+
+def test_bench_deck_gets_models_cells_and_supply():
+    text = law.deck("* title\nVDD vdd 0 {vdd}\n.end\n", "ss_cold")
+    lines = text.splitlines()
+    assert lines[0] == "* title" and lines[1].endswith(" ss") and lines[2] == ".temp -40"
+    assert ".include qsmult.spice" in lines and "VDD vdd 0 1.8" in lines and "{vdd}" not in text
+    with pytest.raises(law.LawError):
+        law.deck("VDD vdd 0 {vdd}\n", "tt")

@@ -123,9 +123,10 @@ def test_supply_budget_just_past_fails():
 def test_supply_estimate_by_hand():
     m = {"b1": 0.25, "bc": 0.5, "bo": 10.0, "i01": 0.1, "i0c": 0.2, "b11": 0.3, "ik": 0.05, "i0o": 0.4}
     cell = {"c0": 0.0, "c1": 0.0, "c2": 0.0, "c3": 0.5, "idd_max": 12.0}
-    rows = mapping.supply(cell, m, 1.0, 4)
-    # Iom at full scale: 0.5 x (0.25 x 5 + 0.1) x (0.5 x 2.5 + 0.2) = 0.97875 uA
-    hand = 12.0 + 1.35 + 1.45 + (0.97875 + 0.05) * 11 + 4 + 1
+    rows = mapping.supply(cell, m, 1.0, 3)
+    # Iom at full scale: 0.5 x (0.25 x 5 + 0.1) x (0.5 x 2.5 + 0.2) = 0.97875 uA; I01 / b1 = 0.4 uA into
+    # IIN's converter; Iin and Io come from their pins
+    hand = 12.0 + 0.4 + (0.97875 + 0.05) * 11 + 3 + 1
     assert sum(rows.values()) == pytest.approx(hand)
 
 

@@ -17,7 +17,7 @@ XV_0 A B C VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 
 
 def cold(least_ss, least_sf, sink=0.2):
-    r = {c: {".xg.xa": 0.3, ".xg.xnfsr_0_0": sink} for c in ("tt",) + margins.COLD}
+    r = {c: {".xg.xa": 0.3, ".xg.xsq.xnfsr_0_0": sink} for c in ("tt",) + margins.COLD}
     r["ss_cold"][".xg.xa"] = least_ss
     r["sf_cold"][".xg.xa"] = least_sf
     return r
@@ -35,9 +35,9 @@ def test_a_margin_of_zero_at_a_cold_corner_is_a_miss():
 
 def test_the_least_device_is_found_in_either_order():
     r = cold(0.2, 0.2)
-    r["fs_cold"] = {".xg.xb": -0.01, ".xg.xa": 0.05, ".xg.xnfsr_0_0": 0.2}
+    r["fs_cold"] = {".xg.xb": -0.01, ".xg.xa": 0.05, ".xg.xsq.xnfsr_0_0": 0.2}
     assert "xb" in margins.judge(r)[0]
-    r["fs_cold"] = {".xg.xa": 0.05, ".xg.xb": -0.01, ".xg.xnfsr_0_0": 0.2}
+    r["fs_cold"] = {".xg.xa": 0.05, ".xg.xb": -0.01, ".xg.xsq.xnfsr_0_0": 0.2}
     assert "xb" in margins.judge(r)[0]
 
 
@@ -48,7 +48,7 @@ def test_the_follower_sink_needs_0_1_v_at_sf_cold():
 
 def test_no_sink_among_the_devices_fails():
     r = cold(0.2, 0.2)
-    del r["sf_cold"][".xg.xnfsr_0_0"]
+    del r["sf_cold"][".xg.xsq.xnfsr_0_0"]
     with pytest.raises(margins.MarginError, match="xnfsr"):
         margins.judge(r)
 

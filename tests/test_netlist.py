@@ -114,7 +114,7 @@ def test_finger_nets_take_segments_in_reading_order():
 def test_write_all_writes_the_loop(tmp_path):
     written = netlist.write_all(sizing.load(), tmp_path)
     assert [p.name for p in written] == ["qsq_pair.spice", "pmirror.spice", "qsq_loop.spice", "qsq_bias.spice",
-                                         "qsq_read.spice", "qsq_reg.spice", "gaincell.spice"]
+                                         "qsq_read.spice", "qsq_reg.spice", "gaincell.spice", "qsmult.spice"]
 
 
 def test_committed_read_and_reg_netlists_equal_generated():

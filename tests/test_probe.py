@@ -57,7 +57,7 @@ def test_deck_feeds_iin_through_b1(rec):
     line = [l for l in probe.deck(rec, "tt", 1.25).splitlines() if l.startswith("II1 ")][0]
     assert line == f"II1 vsrc i1 dc {m['i01'] + m['b1'] * 2.5:.9g}u ac {m['b1']:.9g}u"
     ic = [l for l in probe.deck(rec, "tt", 1.25).splitlines() if l.startswith("IIC ")][0]
-    assert ic == f"IIC vsrc ic {m['i0c'] + m['bc'] * 1.25:.9g}u"
+    assert ic == f"IIC pc 0 {m['i0c'] + m['bc'] * 1.25:.9g}u"
 
 
 def test_io_zero_bandwidth_is_the_output_mirror_pole(rec, tmp_path):

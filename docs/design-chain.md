@@ -51,48 +51,47 @@ Where they agree and where they do not:
 
 ## The mapping
 
-The gain cell's bilinear fit at tt gives a = c3 = 0.52245 /uA, x = c2 / c3 = 0.00397 uA and y = c1 / c3 = -0.01107 uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o are solved from the four conditions and the standing-current constraint, each rounded to a ratio of at most 40 units (offsets as ratios of IBIAS = 1 uA) before the next is solved.
+The gain cell's bilinear fit at tt gives a = c3 = 0.52503 /uA, x = c2 / c3 = 0.00403 uA and y = c1 / c3 = -0.01287 uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o are solved from the four conditions and the standing-current constraint, each rounded to a ratio of at most 40 units (offsets as ratios of IBIAS = 1 uA) before the next is solved.
 
 | quantity | ratio (units out / in) | value |
 |---|---|---|
 | b1, Iin to I1 | 1 / 4 | 0.25 |
 | bc, Io to Ic | 1 / 2 | 0.5 |
 | bo, Iom + Ik to IOUT | 9 / 1 | 9 |
-| b11, Io removed at IOUT | 5 / 32 | 0.15625 |
+| b11, Io removed at IOUT | 3 / 19 | 0.15789 |
 | I01 (uA) | 1 / 16 | 0.0625 |
-| I0c (uA) | 2 / 27 | 0.074074 |
+| I0c (uA) | 3 / 40 | 0.075 |
 | Ik, the standing leg (uA) | 1 / 18 | 0.055556 |
 | I0o (uA) | 11 / 18 | 0.61111 |
 
 Constraints:
 
-- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0741 .. 1.3241 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0434 .. 1.3534 uA).
-- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5331 uA at fs_hot.
-- Supply: the estimate below is at most 35.94 uA (sf_cold) against a budget of 36 uA.
-- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.17 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.328 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
+- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0750 .. 1.3250 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0453 .. 1.3553 uA).
+- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5333 uA at fs_hot.
+- Supply: the estimate below is at most 32.64 uA (sf_cold) against a budget of 36 uA.
+- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.145 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.329 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
 
 Predicted block coefficients (exact for a bilinear cell; each corner's own cell fit with the tt mapping): c3 and c1 against the law's 0.59264 /uA and 0.074, c0 and c2 x 2.5 uA in % of 7.778 uA.
 
 | corner | c3 (1/uA) | c3 error | c1 | c1 error | c0 (% FS) | c2 x 2.5 uA (% FS) | standing out (uA) | supply estimate (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.58776 | -0.82 % | 0.07406 | +0.08 % | 0.002 | 0.001 | 0.6112 | 35.68 |
-| ss_cold | 0.59863 | +1.01 % | 0.07461 | +0.83 % | 0.776 | 0.290 | 0.6715 | 35.85 |
-| ss_hot | 0.58061 | -2.03 % | 0.07225 | -2.36 % | 0.389 | 0.149 | 0.5808 | 35.54 |
-| ff_cold | 0.60004 | +1.25 % | 0.07695 | +3.98 % | 0.626 | 0.310 | 0.6598 | 35.91 |
-| ff_hot | 0.58317 | -1.60 % | 0.07465 | +0.88 % | 0.528 | 0.131 | 0.5700 | 35.61 |
-| sf_cold | 0.59980 | +1.21 % | 0.07497 | +1.31 % | 1.478 | 0.394 | 0.7261 | 35.94 |
-| sf_hot | 0.58315 | -1.60 % | 0.07312 | -1.18 % | 0.097 | 0.072 | 0.6186 | 35.63 |
-| fs_cold | 0.59870 | +1.02 % | 0.07701 | +4.07 % | 0.021 | 0.232 | 0.6095 | 35.82 |
-| fs_hot | 0.58054 | -2.04 % | 0.07386 | -0.19 % | 1.003 | 0.193 | 0.5331 | 35.51 |
+| tt | 0.59066 | -0.33 % | 0.07339 | -0.82 % | 0.005 | 0.022 | 0.6115 | 32.34 |
+| ss_cold | 0.60328 | +1.79 % | 0.07510 | +1.48 % | 0.784 | 0.285 | 0.6721 | 32.55 |
+| ss_hot | 0.58289 | -1.65 % | 0.07123 | -3.75 % | 0.386 | 0.178 | 0.5811 | 32.19 |
+| ff_cold | 0.60402 | +1.92 % | 0.07704 | +4.10 % | 0.631 | 0.298 | 0.6602 | 32.60 |
+| ff_hot | 0.58492 | -1.30 % | 0.07335 | -0.88 % | 0.527 | 0.166 | 0.5701 | 32.25 |
+| sf_cold | 0.60437 | +1.98 % | 0.07529 | +1.75 % | 1.486 | 0.391 | 0.7267 | 32.64 |
+| sf_hot | 0.58531 | -1.24 % | 0.07197 | -2.74 % | 0.100 | 0.101 | 0.6189 | 32.28 |
+| fs_cold | 0.60279 | +1.71 % | 0.07725 | +4.39 % | 0.015 | 0.221 | 0.6099 | 32.52 |
+| fs_hot | 0.58242 | -1.72 % | 0.07268 | -1.78 % | 1.001 | 0.227 | 0.5333 | 32.16 |
 
-Supply estimate at sf_cold, branch by branch (full scale; the cell's figure is simulated, the rest estimated until the block's supply bench exists):
+Supply estimate at sf_cold, branch by branch (full scale; the cell's figure is simulated, the rest computed from the mapping; the block's supply bench measures the whole):
 
 | branch | uA |
 |---|---|
-| cell, largest over the grid (simulated) | 18.281 |
-| I1 = b1 Iin + I01 at Iin = 5 uA | 1.312 |
-| Ic = bc Io + I0c at Io = 2.5 uA | 1.324 |
-| output mirror input Iom + Ik | 1.002 |
-| output mirror output bo (Iom + Ik) | 9.020 |
-| references of the offsets, 4 x IBIAS | 4.000 |
+| cell, largest over the grid (simulated) | 18.301 |
+| I01 / b1 into IIN's converter | 0.250 |
+| output mirror input Iom + Ik | 1.009 |
+| output mirror output bo (Iom + Ik) | 9.083 |
+| references of the offsets, 3 x IBIAS | 3.000 |
 | IBIAS | 1.000 |
