@@ -162,7 +162,7 @@ def test_record_without_bias_section_fails(tmp_path):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text()
     start = text.index("[qsq_bias]")
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text[:start] + text[text.index("\n[gaincell]", start):])
     with pytest.raises(sizing.SizingError, match=r"has no \[qsq_bias\]"):
@@ -172,7 +172,7 @@ def test_record_without_bias_section_fails(tmp_path):
 def test_record_file_with_units_changed_fails(tmp_path):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text()
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text.replace('g = "VPB", s = "VDD", units = 4 }', 'g = "VPB", s = "VDD", units = 5 }', 1))
     with pytest.raises(sizing.SizingError, match="gives device P 12 fingers, not 15"):

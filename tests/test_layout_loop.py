@@ -307,7 +307,7 @@ def test_record_without_loop_section_fails(tmp_path):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text()
     start = text.index("[qsq_loop]")
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text[:start] + text[text.index("\n# qsq_bias", start):])
     with pytest.raises(sizing.SizingError, match=r"has no \[qsq_loop\]"):
@@ -319,7 +319,7 @@ def test_record_file_with_a_key_missing_fails(tmp_path):
     start = text.index("[qsq_loop]")
     end = text.index("[qsq_bias]")
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text[:start] + text[start:end].replace("segments = 3", "") + text[end:])
     with pytest.raises(sizing.SizingError, match=r"\[qsq_loop\] lacks segments"):

@@ -130,7 +130,7 @@ def test_record_without_read_section_fails(tmp_path):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text()
     start = text.index("[qsq_read]")
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text[:start] + text[text.index("\n# qsq_reg", start):])
     with pytest.raises(sizing.SizingError, match=r"has no \[qsq_read\]"):

@@ -101,7 +101,7 @@ def test_record_without_reg_section_fails(tmp_path):
     text = (ROOT / "design" / "qsmult.sizing.toml").read_text()
     start = text.index("[qsq_reg]")
     p = tmp_path / "rec.toml"
-    for part in ("gaincell.sizing.toml", "mapping.sizing.toml"):
+    for part in ("gaincell.sizing.toml", "block.sizing.toml", "mapping.sizing.toml"):
         shutil.copy(ROOT / "design" / part, tmp_path)
     p.write_text(text[:start] + text[text.index("\n# gaincell:", start):])
     with pytest.raises(sizing.SizingError, match=r"has no \[qsq_reg\]"):
