@@ -8,6 +8,45 @@ SKY130 (sky130A, `nfet_01v8` and `pfet_01v8`, 1.8 V) that makes
 for a load-cell compensation filter. It is a Python package (numpy, scipy, klayout.db, matplotlib,
 pytest) that writes every view of the block from one sizing record, `design/qsmult.sizing.toml`.
 
+## The block
+
+`cells/qsmult.spice` is the block's schematic, written by `sprygm.block` from the sizing record.
+
+| pin | direction | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground, one substrate ground |
+| IIN | current into the pin | Iin, 0 to 5 uA |
+| IO | current into the pin | Io, 0 to 2.5 uA |
+| IBIAS | current into the pin | the 1 uA reference; every bias of the block is mirrored from it |
+| IOUT | current out of the pin | Ialpha6, into a node near 0.9 V |
+
+IIN and IO enter nfet diodes (the converters). A copy of IIN's converter at b1 = 1/4 and I01 gives
+I1, and a copy of IO's converter at bc = 1/2 and I0c gives Ic, drawn from the summer-subtractor's
+diode PC. The summer-subtractor sources Ic + I1 into one squarer and Ic - I1 into the other. The
+two up-down translinear squarers subtract their sums onto OM, the regulated input of the 1 : 9
+output mirror, which carries Iom + Ik. I0o and b11 Io are drawn from IOUT. The unit counts are the
+mapping's (`design/mapping.sizing.toml`, *Design chain*).
+
+While designing, one bench runs at one corner on the schematic with
+
+    signoff sim signoff/qsmult.toml dcgrid --schematic --corner ss_cold
+
+Until the block is drawn, `signoff run` holds each row on the schematic. The rows met there, with
+their worst corner and margin (`signoff run` in the `.ci/run` of commit 5ee2904):
+
+| row | limit | worst figure | corner | margin |
+|---|---|---|---|---|
+| supply | at most 40 uA | 32.39 uA | sf -40 C | 7.61 uA |
+| fit | at most 2 % FS | 0.684 % FS | ff -40 C | 1.316 % FS |
+| coefficient | 0.503744 to 0.681536 /uA | 0.6031 /uA (highest), 0.5858 /uA (lowest) | sf -40 C, fs 85 C | 0.0784, 0.0821 /uA |
+| pin_voltage | at most 1.45 V | 0.903 V | fs 85 C | 0.547 V |
+| iin_term (stretch) | 0.0629 to 0.0851 | 0.0802 | ff -40 C | 0.0049 |
+| zero_terms (stretch) | at most 2 % FS | 1.467 % FS | sf -40 C | 0.533 % FS |
+
+The fault `doubled_square_w` leaves 4.80 to 5.04 % FS at the nine corners and is caught by the
+fit row. The sigma, bandwidth and deadband rows have no bench yet, and area and vamodel need the
+layout. These stand in `signoff/pending`.
+
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
@@ -20,14 +59,14 @@ On a fresh machine two commands do all the set-up:
                   # `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
-is the project's own), `make size` (sizes the gain cell's mirrors from the tables into
-`design/gaincell.sizing.toml`), `make netlist` (writes `cells/*.spice`), `make fit` (the gain
+is the project's own), `make size` (sizes the gain cell's and the block's mirrors from the tables
+into `design/gaincell.sizing.toml` and `design/block.sizing.toml`), `make netlist` (writes
+`cells/*.spice`, the block's `cells/qsmult.spice` among them), `make fit` (the gain
 cell's product-form and bilinear fits at nine corners, into the committed `design/gaincell.fit.toml`),
 `make map` (the mapping solver: the block's mirrors and offsets from that fit, into the committed
 `design/mapping.sizing.toml`), `make chain` (the report *Design chain*, `docs/design-chain.md`:
 the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the target-law check:
-the block's c0..c3 at tt held to the whole law; until the block's schematic exists it runs on the
-gain cell with ideal bench mappings), `make check-readout` (the gain cell's small-signal probe at
+the dcgrid bench on the block's schematic at tt, its c0..c3 held to the whole law), `make check-readout` (the gain cell's small-signal probe at
 nine corners and three Io points, the read-out mirror's own peak, and every saturation margin over
 the grid), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
@@ -63,12 +102,15 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | device tables of nfet_01v8 and pfet_01v8 per finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um) at 13 corners (tt, ss, ff at -40, 27, 85 C; sf, fs at -40, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (104 tables, 1,326 MB on disk, not committed) |
 | table proof: 20 random bias points per device, corner and width (2,080) against direct ngspice, ID, gm and Vdsat within 10 %, worst error per width | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run`. The tenfold run outside CI misses at 2 of 62,400 comparisons under L = 0.158 um (miss:tables_shortest_l) |
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
-| sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` into the generated `design/gaincell.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
-| gain cell: summer-subtractor, two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input, from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
+| sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` and `design/block.request.toml` into the generated `design/gaincell.sizing.toml` and `design/block.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
+| gain cell: the summer-subtractor (`sumsub`) and the two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input (`squarers`), from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
+| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; the supply, fit, coefficient and pin_voltage rows met on it at nine corners in `signoff run`; no layout |
+| dcgrid bench (121 points, IOUT at 0.9 V) and its post script (bilinear fit: fit_dev_pct, k_ioiin, k_iin, k_zero_pct; vpin_max); supply bench (largest current into VDD plus IBIAS, every branch at full scale in its log) | `benches/dcgrid.sp`, `benches/supply.sp`, `sprygm/measure.py` | in `signoff run`; the post script is held by `tests/test_dcgrid.py`, the supply figure by `tests/test_supply.py` |
+| fault `doubled_square_w`: a second unit of M1P in the sizing record | `tests/faults/doubled_square_w.patch` | caught by spec:fit/schematic in `signoff run` at every corner |
 | read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: least first exit 252.9 kHz (fs 85 C, Io = 0), peak 1.55 dB, least cold margin 0.086 V (`.ci/run` of commit 671df37) |
 | read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping, the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
 | design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
-| target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the gain cell with ideal bench mappings at tt; the fault is caught in `signoff run` |
+| target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the block's schematic at tt with the dcgrid bench; the fault is caught in `signoff run` |
 | everything else of the brief | `signoff/pending` | not built yet |
 
 The squaring pair `qsq_pair` and the mirror `pmirror` keep their first hand sizes (stated in the

@@ -320,9 +320,13 @@ span, so bo rises from 10.3 to 12.7 and sigma from 0.132 to 0.168 uA. An add-bac
 ## The gain cell from the sizing record
 
 The gain cell (`cells/gaincell.spice`, written by `sprygm.netlist` from the sizing record) is the
-up-down cell with the summer-subtractor in place of the bench's currents. I1 and Ic enter nfet
-diodes (MI1, MIC). Pfet copies source Ic + I1 into G1P, and a pfet copy of Ic and an nfet copy of I1
-give Ic - I1 into G1M. Until the read-out repair the same pair also gave an add-back Ic - I1 into OM
+up-down cell with the summer-subtractor in place of the bench's currents. I1 enters an nfet diode
+(MI1). Ic entered one too (MIC) until the block's schematic was written (commit 5f7bdcb), and since
+then it is drawn from PC, the diode of its pfet copies, as the block's copy of IO draws it. Pfet
+copies source Ic + I1 into G1P, and a pfet copy of Ic and an nfet copy of I1 give Ic - I1 into G1M.
+The cell is written as two subcircuits, `sumsub` and `squarers`, which the block uses as they are.
+The figures of this section and of section "The read-out" were made before that change, except
+where a run of a later commit is named. Until the read-out repair the same pair also gave an add-back Ic - I1 into OM
 (section "The read-out"). These
 mirrors are sized by `sprygm.size` from `design/gaincell.request.toml` (`make size`); the up-down
 devices keep the study's t4 sizes, written in the record's [gaincell] section. The loop devices
