@@ -19,7 +19,7 @@ from sprygm import kit, margins, sizing, spice  # noqa: E402
 RUNS = ROOT / "build" / "readout" / "regulator"
 RESULTS = Path(__file__).resolve().parent / "results"
 LENGTHS = (1.0, 2.0, 5.0)
-WATCH = {"MOR": ".xg.xreg.xmor", "PRO": ".xg.xread.xpro", "input device": ".xpo0"}
+WATCH = {"MOR": ".xg.xsq.xreg.xmor", "PRO": ".xg.xsq.xread.xpro", "input device": ".xpo0"}
 
 
 def main(argv=None):

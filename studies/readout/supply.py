@@ -21,23 +21,23 @@ RESULTS = Path(__file__).resolve().parent / "results"
 
 
 def vdd_devices(rec):
-    """(path, model, group) of every kit device with its drain or source on the cell's VDD."""
+    """(path, model, group) of every kit device with its drain or source on the cell's VDD, at any depth."""
     texts = [gaincell.spice(rec)] + [netlist.cell_spice(c, rec) for c in sizing.LOOP_GROUPS]
     subs = margins.subcircuits(texts)
-    out = []
-    for w in subs["gaincell"][1]:
-        model = [t for t in w[1:] if "=" not in t][-1]
-        if model.startswith("sky130_fd_pr__"):
-            if "VDD" in (w[1], w[3]):
-                out.append((f".xg.{w[0].lower()}", model, re.sub(r"(_\d+)+$", "", w[0][1:])))
-            continue
-        ports, lines = subs[model]
-        outer = dict(zip(ports, w[1:-1]))
-        for k in lines:
-            kmodel = [t for t in k[1:] if "=" not in t][-1]
-            if "VDD" in (outer.get(k[1]), outer.get(k[3])) and k[1] != k[3]:
-                out.append((f".xg.{w[0].lower()}.{k[0].lower()}", kmodel, re.sub(r"(_\d+)+$", "", k[0][1:])))
-    return out
+
+    def walk(cell, path, nets):
+        out = []
+        for w in subs[cell][1]:
+            model = [t for t in w[1:] if "=" not in t][-1]
+            if model.startswith("sky130_fd_pr__"):
+                if w[1] != w[3] and "VDD" in (nets.get(w[1]), nets.get(w[3])):
+                    out.append((f"{path}.{w[0].lower()}", model, re.sub(r"(_\d+)+$", "", w[0][1:])))
+                continue
+            inner = {port: nets.get(net) for port, net in zip(subs[model][0], w[1:-1])}
+            out += walk(model, f"{path}.{w[0].lower()}", inner)
+        return out
+
+    return walk("gaincell", ".xg", {"VDD": "VDD"})
 
 
 def main():
@@ -53,7 +53,6 @@ def main():
         i1, ic = m["i01"] + m["b1"] * 5.0, m["i0c"] + m["bc"] * 2.5
         text = fit.deck(corner, {"i1": (i1, i1 + 1e-3), "ic": (ic, ic + 1e-3)}, 2, gaincell.check(rec)["ib_ua"], om=om)
         text = re.sub(r"\.control.*\.endc", "", text, flags=re.S)
-        saves = " ".join(f"@m{p}.m{mod}[id]" for p, mod, _ in found)
         lines = [".control", "op", "print -i(vdd)"] + [f"print @m{p}.m{mod}[id]" for p, mod, _ in found] + [".endc"]
         text = text.replace(".end\n", "\n".join(lines) + "\n.end\n")
         folder = RUNS / corner

@@ -30,9 +30,9 @@ def deck(i1, ic, ib, copies, seed, om):
              "VDDO vddo 0 1.8"]
     for c in range(copies):
         mirror = fit.mirror_input(om, f"omx_{c}").replace("XPO0 ", f"XPO{c} ").replace(" og ", f" og_{c} ")
-        lines += [f"II1_{c} vsrc i1_{c} {i1:.6g}u", f"IIC_{c} vsrc ic_{c} {ic:.6g}u", f"IB_{c} vsrc ib_{c} {ib:g}u",
+        lines += [f"II1_{c} vsrc i1_{c} {i1:.6g}u", f"IIC_{c} pc_{c} 0 {ic:.6g}u", f"IB_{c} vsrc ib_{c} {ib:g}u",
                   f"VIOM_{c} omx_{c} om_{c} 0", mirror, f"IK_{c} og_{c} 0 {om['ik_ua']:.9g}u",
-                  f"XG{c} vdd 0 i1_{c} ic_{c} ib_{c} om_{c} og_{c} gaincell"]
+                  f"XG{c} vdd 0 i1_{c} pc_{c} ib_{c} om_{c} og_{c} gaincell"]
     lines += [".control", "set numdgt=12", "op"]
     for c in range(copies):
         lines += [f"let iom_{c} = i(viom_{c}) - {om['ik_ua']:.9g}u", f"print iom_{c}",

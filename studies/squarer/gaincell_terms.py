@@ -43,13 +43,16 @@ def drawn(text: str, prefix: str, group: str) -> dict:
 
 def devices(rec):
     """{instance path: (device, group, kind, area um2)} of every transistor of the cell."""
+    converter = gaincell.MIRRORS[gaincell.CONVERTER][0][0]
     out = {}
     for inst, (group, kind, w, l, fingers) in gaincell.instances(rec).items():
-        out[f"xg.x{inst.lower()}"] = (device_name(inst), group, kind, w * l * fingers)
-    out.update(drawn(netlist.cell_spice("qsq_loop", rec), "xg.xloop", "loop"))
-    out.update(drawn(netlist.cell_spice("qsq_bias", rec), "xg.xbias", "bias"))
-    out.update(drawn(netlist.cell_spice("qsq_read", rec), "xg.xread", "read-out mirror"))
-    out.update(drawn(netlist.cell_spice("qsq_reg", rec), "xg.xreg", "regulator"))
+        # I1's diode is the wrapper's own, the input mirrors are sumsub's (XSS), the rest the squarers' (XSQ)
+        sub = "xg" if device_name(inst) == converter else "xg.xss" if group in gaincell.MIRRORS else "xg.xsq"
+        out[f"{sub}.x{inst.lower()}"] = (device_name(inst), group, kind, w * l * fingers)
+    out.update(drawn(netlist.cell_spice("qsq_loop", rec), "xg.xsq.xloop", "loop"))
+    out.update(drawn(netlist.cell_spice("qsq_bias", rec), "xg.xsq.xbias", "bias"))
+    out.update(drawn(netlist.cell_spice("qsq_read", rec), "xg.xsq.xread", "read-out mirror"))
+    out.update(drawn(netlist.cell_spice("qsq_reg", rec), "xg.xsq.xreg", "regulator"))
     return out
 
 
@@ -67,9 +70,9 @@ def main():
     lines = ["* gain cell threshold steps at the sigma point", spice.lib_line("tt"), ".temp 27",
              ".include qsq_loop.spice", ".include qsq_bias.spice", ".include qsq_read.spice",
              ".include qsq_reg.spice", ".include gaincell.spice",
-             "VDD vdd 0 1.8", "VSRC vsrc 0 1.8", f"II1 vsrc i1 {i1:.6g}u", f"IIC vsrc ic {ic:.6g}u",
+             "VDD vdd 0 1.8", "VSRC vsrc 0 1.8", f"II1 vsrc i1 {i1:.6g}u", f"IIC pc 0 {ic:.6g}u",
              f"IB vsrc ib {g['ib_ua']:g}u", fit.MIRROR_LOAD.format(devices=fit.mirror_input(om), ik=om["ik_ua"]),
-             "XG vdd 0 i1 ic ib om og gaincell",
+             "XG vdd 0 i1 pc ib om og gaincell",
              ".control", "set numdgt=12", "op", f"let s0 = i(viom) - {ik}", "print s0",
              f"let live0 = {fit.live_expression()}", "print live0"]
     names = {}

@@ -10,13 +10,13 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R1 | stacked translinear squarer does not fit in 1.8 V | *Squarer study*: stacked, up-down and PMOS loops and the paper's cell with transistor bias and read-out at nine corners (`studies/squarer/run.sh`), every device's saturation margin at ss, sf and fs -40 C. The chosen up-down loop keeps 0.097 V at the cold corners with its highest loop node at 1.407 V; the stacked loop fits too (0.084 V at fs -40 C, stack top 1.517 V). `tests/test_size.py` refuses a stack whose top plus source Vdsat exceeds VDD (W/L 1/8 at 2 uA) and accepts one 20 mV inside |
-| R2 | Iom at zero where sigma is measured | the mapping solver (`sprygm.mapping`, `make map`) sets the standing leg Ik so that bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 uA at Io = 0 and at 2.5 uA, at every corner of the gain cell's fit: `tests/test_mapping.py::test_standing_leg_covers_the_worst_corner_in_either_order` and `::test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point`; the figures per corner are in *Design chain*, section "The mapping" (least 0.525 uA, fs 85 C). Open: the sized netlist's standing current at Iin = 0 (the block's netlist, brief:cell:offset_scaling_mirrors) and the signed mc bench (brief:bench:mc) |
-| R3 | supply figure counted the bench's sources | open: the supply bench (brief:bench:supply), issue to come; the rule (bench sources on their own rail, idd = I(VDD) + IBIAS) is the locked row's own wording |
+| R2 | Iom at zero where sigma is measured | the mapping solver (`sprygm.mapping`, `make map`) sets the standing leg Ik so that bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 uA at Io = 0 and at 2.5 uA, at every corner of the gain cell's fit: `tests/test_mapping.py::test_standing_leg_covers_the_worst_corner_in_either_order` and `::test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point`; the figures per corner are in *Design chain*, section "The mapping" (least 0.533 uA, fs 85 C). The block's schematic carries Ik from OG through one unit of the diode that also sets I0o (`cells/qsmult.spice`, `tests/test_block.py::test_nets_of_the_mappings`). Open: the signed mc bench (brief:bench:mc) |
+| R3 | supply figure counted the bench's sources | the supply bench (`benches/supply.sp`, row supply in `signoff run`) feeds IIN, IO and IBIAS from a rail of their own and reads the current into VDD plus IBIAS, the largest over the DC grid: 32.10 to 32.39 uA over the nine corners, largest at sf -40 C, against 40 uA (`signoff run` in the `.ci/run` of commit 5ee2904). `tests/test_supply.py` holds the bench's figure at tt to the sum of every branch from VDD at full scale plus IBIAS, within 0.01 % |
 | R4 | sigma budget left out the loop devices | the Pelgrom coefficients of both devices come from a fixed-seed Monte Carlo of pairs at four areas (`make tables`, `sprygm.mismatch`), and `tests/test_mismatch.py::test_nfet_monte_carlo_matches_the_kit_constant` holds the nfet figure to the kit's constant within 25 %. The squarer study gives every loop device's term at the output (0.014 to 0.021 uA for the up-down loop) against a 300-sample Monte Carlo of the cell (0.059 against 0.058 uA); all loop devices are one common-centroid group, `qsq_loop`. The block's 40-sample Monte Carlo is open (brief:bench:mc) |
-| R5 | doubled-W fault not caught on one device | *Squarer study*, section "Doubled W" (`studies/squarer/doubled_w.py` on the gain cell at nine corners): doubling any of the up-down loop's seven devices leaves 2.52 to 4.62 % FS at every corner; M1P (at least 4.47 % FS) is named for `doubled_square_w`. On the stacked cell doubling M3P had left 1.09 to 1.25 % FS, the review's case; that cell was set aside. The fault itself is open (brief:fault:doubled_square_w) |
+| R5 | doubled-W fault not caught on one device | *Squarer study*, section "Doubled W" (`studies/squarer/doubled_w.py` on the gain cell at nine corners): doubling any of the up-down loop's seven devices leaves 2.52 to 4.62 % FS at every corner; M1P (at least 4.47 % FS) is named for `doubled_square_w`. On the stacked cell doubling M3P had left 1.09 to 1.25 % FS, the review's case; that cell was set aside. The fault `doubled_square_w` (`tests/faults/doubled_square_w.patch`: a second unit of M1P in the sizing record, build `make netlist`, fails = "spec:fit/schematic") is caught in `signoff run`: 5.04 % FS at fs -40 C and 4.80 to 5.04 % FS at all nine corners (`signoff run` in the `.ci/run` of commit 5ee2904). No loop device is a listed miss |
 | R6 | CI time on 2 cores | README, section "Time": `.ci/run`, `make tables` and `make check-tables` measured on this machine with its core count and pinned to 2 cores. The tables are rebuilt once per CI run, the proof runs one deck per device and corner, and the `swapped_table_axes` fault's command runs the proof on the copied tables without characterising again |
 | R7 | Verilog-A model built from the wrong data | open: brief:view:veriloga, issue to come |
-| R8 | target law's c0, c1, c2 unchecked | `make check-law` (`sprygm.law`) fits c0..c3 over the DC grid at tt and holds c3 and c1 within 15 % and |c0|, |c2| x 2.5 uA within 2 % FS; it runs in `make test` on the gain cell with ideal bench mappings. The planted fault `flipped_y_sign` (`tests/faults/flipped_y_sign.patch`, a [[fault]] of `signoff/qsmult.toml` with build `make map` and command `make check-law`) is caught in `signoff run`: c1 is 32 % off. `tests/test_law.py` holds each limit just inside and just past, and the fault's patch on a copy of the solver fails the law through its predicted c1. Open: the check on the block's schematic and extracted view (brief:check:target_law) |
+| R8 | target law's c0, c1, c2 unchecked | `make check-law` (`sprygm.law`) runs the dcgrid bench on the block's schematic at tt, written from the record as it stands, fits c0..c3 over the DC grid and holds c3 and c1 within 15 % and |c0|, |c2| x 2.5 uA within 2 % FS; in `make test`: c1 4.98 % off 0.074, c3 0.08 % off 0.59264 /uA, c0 0.03 % and c2 x 2.5 uA 0.11 % FS (`.ci/run` of commit 5ee2904). The planted fault `flipped_y_sign` (`tests/faults/flipped_y_sign.patch`, a [[fault]] of `signoff/qsmult.toml` with build `make map` and command `make check-law`) is caught in `signoff run`. `tests/test_law.py` holds each limit just inside and just past, the fault's patch on a copy of the solver fails the law through its predicted c1, the gain cell with ideal mappings in ngspice agrees with the solver's prediction, and the block agrees with its ideal mappings (c1 is 6 % higher in the block, because bc's copy has its drain 0.12 V above its converter and gives 0.7 % more Ic). Open: the check on the extracted view (brief:check:target_law) |
 | R9 | tables stop at VSB = 0.6 V | the tables sweep VSB from 0 to 1.0 V (`sprygm.characterise`); `tests/test_tables.py::test_box_edges` refuses a lookup just past each axis end (VSB 1.001 V among them); the proof (`make check-tables`) draws VSB over 0 to 1.0 V and prints every point it drew |
 | R10 | locked pending list had no room for the top cell's first layout | signoff/pending holds no `qsmult:drc/lvs/pex/lef` rows while the top cell has no layout (`layout = ""` in signoff/qsmult.toml); `signoff run` lock check PASS in CI |
 
@@ -24,11 +24,11 @@ signoff/pending until then.
 
 | id | finding | covered by |
 |---|---|---|
-| R11 | supply budget has no line for reading out and subtracting the squarer sums | *Squarer study*, section "Supply at full scale": the cell's branches from VDD simulated at Iin = 5, Io = 2.5 uA at nine corners, the read-out and unity-gain subtraction among them (3.9 uA for the up-down cell), and the block's other branches estimated from the mapping: 30.7 uA at the worst corner. IB is chosen from this row (the stacked loop at IB = 2 uA gives 41.5 uA). The block's supply bench is open (brief:bench:supply) |
-| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.071 uA by threshold steps against 0.064 uA by Monte Carlo (`studies/squarer/gaincell_terms.py`, `gaincell_mc.py`), and 0.059 against 0.057 uA since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current to 4 x 0.13 uA, the design target (R13), above that whole estimate of the gain cell, since the block's own mirrors have no estimate yet (sizing record, [mapping]); the block's whole estimate is open with its netlist (brief:cell:offset_scaling_mirrors) |
+| R11 | supply budget has no line for reading out and subtracting the squarer sums | the supply bench on the block's schematic at nine corners in `signoff run`: 32.10 to 32.39 uA over the nine corners, largest at sf -40 C, against 40 uA (`signoff run` in the `.ci/run` of commit 5ee2904). Every branch from VDD at full scale is printed to the bench's run log (`show m : id` after an op at Iin = 5, Io = 2.5 uA). The mapping solver's estimate follows the block's branches (the cell's simulated current, I01 / b1 into IIN's converter, the output mirror, three IBIAS references and IBIAS, since Iin and Io come from their pins): 32.64 uA at sf -40 C (*Design chain*). The cell's own branches are in *Squarer study*, section "Supply at full scale" |
+| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.059 uA by threshold steps against 0.057 uA by Monte Carlo since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current at Iin = 0 to 4 x 0.13 uA at Io = 0 and at Io = 2.5 uA (S1), the design target (R13), which lies above that whole estimate of the cell. The block's schematic under the kit's mismatch (`studies/block/mc.py`, 100 samples, seeds 4101 to 4110, tt_mm, run at commit 5ee2904 with the study scripts' fixes) gives an output sigma of 0.051 uA at Iin = 0, Io = 0 and 0.054 uA at Io = 1.25 uA, so the standing output at Iin = 0 (0.533 uA at least over the corners, *Design chain*) holds more than ten of the block's sigmas, against the four the constraint asks for. Open: the block's 40- and 300-sample mc bench (brief:bench:mc) |
 | R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell (0.057 uA since the read-out repair), about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
 | R14 | the ac bench cannot see a pole in only one squarer path | open: brief:bench:ac |
-| R15 | project rows cannot gate before the top cell is drawn | the locked rows pin_voltage and deadband stand in signoff/pending as qsmult:spec rows; their benches are open (brief:bench:dcgrid, brief:bench:mc) |
+| R15 | project rows cannot gate before the top cell is drawn | until the top cell is drawn, signoff holds each row's ROW/schematic item. The dcgrid bench prints vpin_max, and pin_voltage/schematic passes at nine corners: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). The deadband row's bench is open (brief:bench:mc, issue "Release 2, step 2") |
 
 ## Third round of the design review (after Release 1)
 
@@ -37,7 +37,7 @@ signoff/pending until then.
 | R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | *Squarer study*, section "The read-out": the m sum is read by copies of M1M and M3M (M1CM, M3CM in `qsq_loop`) into a follower-driven pfet mirror (`qsq_read`) 1:1 onto OM, and no input current reaches OM except through a squarer (`tests/test_gaincell.py::test_only_the_squarers_read_out_reaches_om`, `::test_the_m_sum_is_read_by_copies_of_m1m_and_m3m`). The probe (`make check-readout`, `sprygm.probe`, in CI) gives the first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25 and 2.5 uA: at least 252.9 kHz (fs 85 C, Io = 0), against 45.8 to 58.0 kHz for the read-out before the repair probed the same way (`studies/readout/old_readout.py`). Its post script `sprygm.measure` is held by `tests/test_measure.py` (single pole against 1/(2 pi R C) within 2 %, a Q = 2 peak's +3 dB crossing, a response that never leaves the band, missing and garbled files), and the Io = 0 figure against the output mirror's gm over its gate capacitance (`tests/test_probe.py::test_io_zero_bandwidth_is_the_output_mirror_pole`, 310.6 against 315.5 kHz). The probe prints the -3 dB frequency of the summer-subtractor's legs into G1P and G1M at Io = 0 (1.12 to 1.82 MHz, about 20 % apart). Open: the block's ac bench (brief:bench:ac) |
 | R17 | tables at one width mispredict the other widths that the sizing uses | *Device tables*, sections "Finger widths" and "Proof": a table per device, corner and finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um, one per kit width bin in use); a lookup at any other width is refused (`tests/test_tables.py::test_untabled_width_is_refused`, `::test_file_of_another_width_fails`), as are a mirror and a stack at an untabled width (`tests/test_size.py::test_mirror_refuses_an_untabled_width`, `::test_stack_of_an_untabled_width_is_refused`); `sprygm.size` takes listed fingers only, and `tests/test_gaincell.py::test_every_device_of_the_block_has_a_tabled_finger_width` holds the gain cell, its drawn groups and the output mirror to the list. The proof draws W from the list with L, VGS, VDS and VSB (20 points per device, corner and width, 2,080 in CI, worst +3.91 %) and prints the worst error per width; the tenfold run (`studies/tables/proof_tenfold.sh`) misses at 2 of 62,400 comparisons under L = 0.158 um, listed as miss:tables_shortest_l |
 | R18 | at the drawn groups' density the block does not fit its area row | open: the area row (qsmult:spec:area) after the block's layout |
-| R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | *Squarer study*, section "The read-out", "Holding OM": OM is held at T + VSG(MOR) by a regulated input to the output mirror (`qsq_reg`, MOR passes the standing leg Ik from OM to OG), 1.19 to 1.40 V over the corners and within 2 mV over the grid at each. Cascodes were not tried: the read-out is flat (c3 within 0.2 %) only from 0.7 V at -40 C and 0.9 V at 85 C, above the diode's lowest voltage (0.434 V) before a cascode's own Vdsat (`studies/readout/compliance.py`). `make fit` fits each corner on the output mirror's input and again with OM held at the lowest and highest voltage it took: c3 moves by at most 0.0013 % and the residual by less than 0.001 % FS (design/gaincell.fit.toml; `tests/test_fit.py::test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg`, `::test_held_om_figures_name_the_change_between_the_ends`). Open: the block's dcgrid bench (brief:bench:dcgrid) |
+| R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | *Squarer study*, section "The read-out", "Holding OM": OM is held at T + VSG(MOR) by a regulated input to the output mirror (`qsq_reg`, MOR passes the standing leg Ik from OM to OG), 1.19 to 1.40 V over the corners and within 2 mV over the grid at each. Cascodes were not tried: the read-out is flat (c3 within 0.2 %) only from 0.7 V at -40 C and 0.9 V at 85 C, above the diode's lowest voltage (0.434 V) before a cascode's own Vdsat (`studies/readout/compliance.py`). `make fit` fits each corner on the output mirror's input and again with OM held at the lowest and highest voltage it took: c3 moves by at most 0.0013 % and the residual by less than 0.001 % FS (design/gaincell.fit.toml; `tests/test_fit.py::test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg`, `::test_held_om_figures_name_the_change_between_the_ends`). The block's dcgrid bench holds OM on the same regulator with the real output mirror, and the fit and coefficient rows pass on the schematic at nine corners: fit 0.21 to 0.68 % FS, c3 0.5858 to 0.6031 /uA (`signoff run` in the `.ci/run` of commit 5ee2904) |
 | R20 | interpolation across a length bin edge | *Device tables*, section "Length bins": each short bin is closed just under its edge (`tests/test_tables.py::test_no_length_interval_straddles_a_short_bin_edge`), and the tables hold 0.185 and 0.21 um because ID dips inside the short bins (nfet W = 6 um at ff, 11 % between 0.18 and 0.19 um), found by the tenfold proof; the proof reports the worst error per length bin (CI: at most 3.91 % in every bin) |
 | R21 | the tables hold no sf or fs devices, so table-based headroom is optimistic | sf and fs are tabled at -40 and 85 C (*Device tables*, section "Corners": the slowest nfet at -40 C is fs, 12.0 mV above ss, the slowest pfet sf, 28.5 mV above ss) and proven like the rest; every headroom check of `sprygm.size` takes the worst process at each temperature (`tests/test_size.py::test_headroom_takes_the_worst_process_at_each_temperature`, with the worst placed first, last and in between; `::test_mirror_headroom_covers_sf_and_fs` finds fs and sf as the cold corners of a sized nfet and pfet) |
 | R22 | the new mirror's follower sink runs out of headroom at a larger pfet overdrive | `sprygm.margins` (`make check-readout`, in CI) sweeps the cell over the grid at nine corners: NFSR, the read-out follower's sink, keeps 0.173 V above its knee at sf -40 C (limit 0.1 V), and every margin at ss, sf and fs -40 C is 0.086 V or more (`tests/test_margins.py`: a margin just at zero, the sink just under 0.1 V, the least device in either order, the sense of nfet and pfet margins in triode and saturation). The read-out mirror alone peaks by at most 1.55 dB (limit 2 dB, `sprygm.probe`), damped by a follower of 4/0.5 um on three IBIAS/4 sink units (*Squarer study*, section "Bandwidth", `studies/readout/mirror_damping.py`) |
@@ -46,13 +46,12 @@ signoff/pending until then.
 
 Both cases were checked with the shortest simulation that shows them; the figures and the decks
 that made them are in *Second review: two cases checked*, run `studies/review2/run.sh`
-(2026-12-22). Both hold for the plan. Neither part they concern is built yet, so each rule stands in
-the description of its pending row until the part lands.
+(2026-12-22). Both hold for the plan, and both parts are built in the block's schematic.
 
 | case | finding | what it sets | covered by |
 |---|---|---|---|
-| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | the solver's constraint: `sprygm.mapping` holds bo (Iom + Ik) at Iin = 0 to 4 x 0.13 uA at Io = 0 and 2.5 uA at every corner (tests named under R2; *Design chain*, section "The mapping": Ik = 1/15 uA, least 0.525 uA at fs 85 C). Open: the constant leg in the block (brief:cell:offset_scaling_mirrors) |
-| S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | open: row brief:bench:dcgrid |
+| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | the solver's constraint: `sprygm.mapping` holds bo (Iom + Ik) at Iin = 0 to 4 x 0.13 uA at Io = 0 and 2.5 uA at every corner (tests named under R2; *Design chain*, section "The mapping": Ik = 1/18 uA, least 0.533 uA at fs 85 C). In the block (`cells/qsmult.spice`) Ik is one unit and I0o eleven units of one 18-unit diode fed with IBIAS, Ik sunk from OG through the regulator and I0o from IOUT (`tests/test_block.py::test_nets_of_the_mappings`); the zero_terms row prints c0 and c2 at nine corners: at most 1.47 % FS (sf -40 C) against the stretch row's 2 % FS (`signoff run` in the `.ci/run` of commit 5ee2904). Open: the deadband row's bench over 40 samples (brief:bench:mc) |
+| S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | each pin enters one nfet diode (IIN's and IO's converters, the bias diode); the dcgrid bench prints vpin_max and the locked row pin_voltage holds it on the schematic: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). `tests/test_dcgrid.py` holds vpin_max to the largest of the three pins in every order |
 
 The kit's corner names: the study also found that `fs` gives the slowest NMOS (Vth +27 mV against
 +15 mV at ss) and `sf` the slowest PMOS, the reverse of the library header's words (decks corner_id of the same run, nfet_01v8 and pfet_01v8 W/L 4/4 at
