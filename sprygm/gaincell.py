@@ -248,7 +248,7 @@ def squarers_spice(rec: dict) -> str:
 
 def spice(rec: dict) -> str:
     lines = [HEADER, sumsub_spice(rec), squarers_spice(rec), f".subckt gaincell {' '.join(PORTS)}"]
-    lines += converter_lines(rec, "I1", 1)
+    lines += converter_lines(rec, "I1", rec["gaincell"][CONVERTER]["counts"][0])
     lines.append(f"XSS {' '.join(SUMSUB_PORTS)} sumsub")
     lines.append(f"XSQ {' '.join(SQUARER_PORTS)} squarers")
     lines.append(".ends gaincell")
