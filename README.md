@@ -118,28 +118,27 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 
 ## Time
 
-Measured on 2026-12-23 with `.ci/run` on clean clones of main, empty HOME, venv installed from PyPI
-in the run, at commit 9f26265: on this machine's 8 cores, and pinned to 2 cores with
-`taskset -c 0,1`. `make check-readout` was timed again in the same clones after the run. The
-characterisation and proof figures are those of commit 5620f48 (8 cores) and 6c82f82 (2 cores),
-whose tables code is unchanged since. The last column is commit ffcdd4c, before the width-keyed
-tables.
+Measured on 2026-12-23 with `.ci/run` on clean clones of main at commit b1cb5a8, empty HOME, venv
+installed from PyPI in the run: on this machine's 8 cores alone, and then pinned to 2 cores with
+`taskset -c 0,1` with nothing else running. The step times are those that the run prints (pytest
+and `signoff run`'s checks). The columns for commit 9f26265 are the last measurement before the
+block's schematic and benches.
 
-| what | 8 cores | pinned to 2 cores | 2 cores at ffcdd4c |
-|---|---|---|---|
-| `.ci/run`, whole | 440 s | 1075 s | 1530 s |
-| `make tables`: characterisation, 104 decks (558 at ffcdd4c) | 129 s | 490 s | 1318 s |
-| `make check-tables`: the proof, 26 decks, 2,080 points | 28 s | 64 s | 34 s (540 points) |
-| `make check-readout`: 45 probe decks and 9 margin sweeps | 42 s | 135 s | not built |
-| pytest: 574 tests (340 at ffcdd4c) | 129 s | 140 s | 49 s |
-| `signoff run`: its two faults | 66 s | 148 s | 87 s (one fault) |
+| what | 8 cores | pinned to 2 cores | 8 cores at 9f26265 | 2 cores at 9f26265 |
+|---|---|---|---|---|
+| `.ci/run`, whole | 731 s | 1648 s | 440 s | 1075 s |
+| pytest: 623 tests (574 at 9f26265) | 203 s | 204 s | 129 s | 140 s |
+| `signoff run`: DRC, LVS and PEX of six drawn cells | 26 s | 57 s | not printed | not printed |
+| `signoff run`: the spec rows (dcgrid and supply at nine corners) | 92 s | 280 s | none | none |
+| `signoff run`: its three faults (two before) | 143 s | 376 s | 66 s | 148 s |
 
-The rest of each run is the venv install, the layouts, the Pelgrom Monte Carlo and the rest of
-`signoff run` (DRC, LVS and PEX of the six drawn cells). The tables take 1,326 MB on disk in
-`build/tables/` (104 files of 12.0 to 13.2 MB), and signoff's fault runs copy them.
+`signoff run` takes 261 s of the 731 s on 8 cores and 713 s of the 1648 s on 2 cores. The rest is
+the venv install, the layouts and their checks, the device tables (about 130 s on 8 cores and
+490 s on 2 at 9f26265, whose tables code is unchanged), their proof, the Pelgrom Monte Carlo, the
+target-law check and the read-out checks. The tables take 1,326 MB on disk in `build/tables/`, and
+signoff's fault runs copy them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 18 minutes, of which the characterisation is about 8. The plan's estimate for signoff
-with nine corners, 40 samples and three faults is about 20 minutes on 2 cores, which would bring
-`.ci/run` to about 38 minutes.
+now takes 27.5 minutes. The ac, mc, deadband, noise and psrr benches are still to come; the
+40-sample rows run at tt only.
