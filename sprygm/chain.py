@@ -2,6 +2,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import measure
+
 
 class ChainError(ValueError):
     """Fit input is missing, garbled, or gives no answer."""
@@ -23,9 +25,10 @@ def _grid(i1, ic, iom):
 def fit_bilinear(i1, ic, iom) -> dict:
     """Least-squares Iom = c0 + c1 I1 + c2 Ic + c3 I1 Ic; residual is the largest |error|."""
     i1, ic, iom = _grid(i1, ic, iom)
-    basis = np.column_stack([np.ones_like(i1), i1, ic, i1 * ic])
-    coef, *_ = np.linalg.lstsq(basis, iom, rcond=None)
-    error = iom - basis @ coef
+    try:
+        coef, error = measure.bilinear_fit(i1, ic, iom)
+    except measure.MeasureError as failure:
+        raise ChainError(str(failure)) from None
     return {"c0": coef[0], "c1": coef[1], "c2": coef[2], "c3": coef[3],
             "residual": float(np.max(np.abs(error))), "worst": int(np.argmax(np.abs(error)))}
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, chain, kit, mapping, measure, netlist, sizing, spice
+from . import chain, kit, mapping, measure, netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "law"
@@ -102,10 +102,7 @@ def deck(bench: str, corner: str) -> str:
 def simulate(rec: dict, runs: Path) -> dict:
     """The block's bilinear fit at tt over the DC grid, uA."""
     folder = Path(runs) / CORNER
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in sizing.LOOP_GROUPS:
-        (folder / f"{cell}.spice").write_text(netlist.cell_spice(cell, rec))
-    (folder / "qsmult.spice").write_text(block.spice(rec))
+    netlist.write_block(rec, folder)
     (folder / "dcgrid.txt").unlink(missing_ok=True)
     spice.run(deck(BENCH.read_text(), CORNER), folder, "law")
     iin, io, iout, _ = measure.read_grid(folder / "dcgrid.txt")

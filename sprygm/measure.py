@@ -23,11 +23,12 @@ class MeasureError(ValueError):
     """A bench's output that cannot be read, or that gives no figure."""
 
 
-def read_response(path):
-    """Frequencies (Hz) and complex values of a file of `wrdata FILE real(h) imag(h)` after ac."""
+def numbers(path, width: int, what: str) -> list:
+    """(line number, values) of every line of a wrdata file of `width` finite numbers; blank lines
+    are skipped, anything else fails."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"no response file {path}")
+        raise MeasureError(f"no {what} file {path}")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -37,11 +38,25 @@ def read_response(path):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 4 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise MeasureError(f"{path}:{number} is not four numbers: {line.strip()[:80]!r}")
+        shown = repr(line.strip()[:80])
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number} holds {len(fields)} fields, not {width}: {shown}")
+        if any(re.fullmatch(r"[-+]?(nan|inf|infinity)", field, re.I) for field in fields):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite: {shown}")
+        if not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise MeasureError(f"{path}:{number} is not {width} numbers: {shown}")
         values = [float(field) for field in fields]
         if not all(np.isfinite(values)):
-            raise MeasureError(f"{path}:{number} holds a value that is not finite: {line.strip()[:80]!r}")
+            raise MeasureError(f"{path}:{number} holds a value that is not finite: {shown}")
+        rows.append((number, values))
+    return rows
+
+
+def read_response(path):
+    """Frequencies (Hz) and complex values of a file of `wrdata FILE real(h) imag(h)` after ac."""
+    path = Path(path)
+    rows = []
+    for number, values in numbers(path, 4, "response"):
         if values[0] != values[2]:
             raise MeasureError(f"{path}:{number} gives two frequencies, {values[0]:g} and {values[2]:g}")
         rows.append(values)
@@ -106,27 +121,7 @@ def read_grid(path):
     """Iin (A), Io (A), IOUT (A) and the pin voltages IIN, IO, IBIAS (V, one column each) of a file of
     `wrdata FILE iout viin vio vibias` after the dc grid, one row per grid point."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no dc grid file {path}")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path} cannot be read: {error}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 8:
-            raise MeasureError(f"{path}:{number} holds {len(fields)} fields, not 8: {line.strip()[:80]!r}")
-        if any(re.fullmatch(r"[-+]?(nan|inf|infinity)", field, re.I) for field in fields):
-            raise MeasureError(f"{path}:{number} holds a value that is not finite: {line.strip()[:80]!r}")
-        if not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise MeasureError(f"{path}:{number} is not eight numbers: {line.strip()[:80]!r}")
-        values = [float(field) for field in fields]
-        if not all(np.isfinite(values)):
-            raise MeasureError(f"{path}:{number} holds a value that is not finite: {line.strip()[:80]!r}")
-        rows.append((number, values))
+    rows = numbers(path, 8, "dc grid")
 
     points = GRID_POINTS * GRID_POINTS
     if len(rows) != points:

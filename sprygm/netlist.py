@@ -153,3 +153,12 @@ def write_all(rec: dict, out: Path) -> list:
         p.write_text(text)
         written.append(p)
     return written
+
+
+def write_block(rec: dict, folder: Path):
+    """The block and the drawn groups it instantiates, into a run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in sizing.LOOP_GROUPS:
+        (folder / f"{cell}.spice").write_text(cell_spice(cell, rec))
+    (folder / "qsmult.spice").write_text(block.spice(rec))

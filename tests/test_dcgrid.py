@@ -131,7 +131,7 @@ def field_40(at, text):
     (GOOD + GOOD[:1], "holds 122 grid points, not 121"),
     (field_40(3, "nan"), ":40 holds a value that is not finite"),
     (field_40(3, "1e999"), ":40 holds a value that is not finite"),
-    (field_40(3, "4.0e-0x"), ":40 is not eight numbers"),
+    (field_40(3, "4.0e-0x"), ":40 is not 8 numbers"),
     (line_40(*GOOD[39].split()[:7]), ":40 holds 7 fields, not 8"),
     (field_40(4, "3.5e-06"), ":40 sweeps Iin = 3.5e-06 A where row 39"),
     (lines(surface(), sweep=np.tile(IO, 11) * 1e-6), ":2 sweeps Iin = 2.5e-07 A where row 1"),

@@ -92,9 +92,9 @@ def test_zero_beyond_the_edge_raises():
 @pytest.mark.parametrize("text, match", [
     ("", "0 points"),
     (" 1e3 1 1e3 0\n 1e4 0.5 1e4 0\n", "2 points"),
-    (" 1e3 1 1e3 0\n 1e4 0.5 1e4\n 1e5 0.1 1e5 0\n", ":2 is not four numbers"),
-    (" 1e3 1 1e3 0\n 1e4 0.5 1e4 x\n 1e5 0.1 1e5 0\n", ":2 is not four numbers"),
-    (" 1e3 1 1e3 0\n 1e4 nan 1e4 0\n 1e5 0.1 1e5 0\n", ":2 is not four numbers"),
+    (" 1e3 1 1e3 0\n 1e4 0.5 1e4\n 1e5 0.1 1e5 0\n", ":2 holds 3 fields, not 4"),
+    (" 1e3 1 1e3 0\n 1e4 0.5 1e4 x\n 1e5 0.1 1e5 0\n", ":2 is not 4 numbers"),
+    (" 1e3 1 1e3 0\n 1e4 nan 1e4 0\n 1e5 0.1 1e5 0\n", ":2 holds a value that is not finite"),
     (" 1e3 1 1e3 0\n 1e4 1e999 1e4 0\n 1e5 0.1 1e5 0\n", ":2 holds a value that is not finite"),
     (" 1e3 1 1e3 0\n 1e4 0.5 2e4 0\n 1e5 0.1 1e5 0\n", ":2 gives two frequencies"),
     (" 1e3 1 1e3 0\n 1e5 0.5 1e5 0\n 1e4 0.1 1e4 0\n", "10000 Hz does not follow 100000 Hz"),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sprygm import block, law, netlist, sizing, spice
+from sprygm import law, netlist, sizing, spice
 
 from test_block import kit_devices
 
@@ -18,13 +18,11 @@ def probe(path, model):
 
 def test_supply_is_the_sum_of_the_branches_from_vdd(tmp_path):
     # tt, full scale (Iin = 5, Io = 2.5 uA), where the grid's largest supply lies; every kit device with
-    # a terminal on VDD, dummies too, plus the 1 uA of IBIAS
+    # a terminal on VDD (dummies, drain on source, carry nothing), plus the 1 uA of IBIAS
     rec = sizing.load()
     branches = [(p, m) for p, d, _, s, m, *_ in kit_devices(rec) if "VDD" in (d, s) and d != s]
     assert len(branches) > 40
-    for cell in sizing.LOOP_GROUPS:
-        (tmp_path / f"{cell}.spice").write_text(netlist.cell_spice(cell, rec))
-    (tmp_path / "qsmult.spice").write_text(block.spice(rec))
+    netlist.write_block(rec, tmp_path)
     prints = [f"print abs({probe(p, m)})" for p, m in branches]
     deck = law.deck(BENCH.read_text(), "tt").replace(".endc", "\n".join(prints) + "\n.endc")
     log = spice.run(deck, tmp_path, "supply")

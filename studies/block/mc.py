@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sprygm import block, fit, gaincell, kit, mapping, netlist, sizing, spice  # noqa: E402
+from sprygm import fit, gaincell, kit, mapping, netlist, sizing, spice  # noqa: E402
 
 RUNS = ROOT / "build" / "block" / "mc"
 RESULTS = Path(__file__).resolve().parent / "results"
@@ -53,10 +53,7 @@ def deck(title, lib, copies, ib, points, seed=None):
 def run(rec, folder, text, copies, points):
     """{point: [IOUT of each copy, uA]}; a copy whose loop settled off fails the run."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in sizing.LOOP_GROUPS:
-        (folder / f"{cell}.spice").write_text(netlist.cell_spice(cell, rec))
-    (folder / "qsmult.spice").write_text(block.spice(rec))
+    netlist.write_block(rec, folder)
     names = [f"{q}{name}_{c}" for name, _, _ in points for c in range(copies) for q in ("", "live_")]
     got = spice.printed(spice.run(text, folder, "mc"), names)
     for name, _, _ in points:
