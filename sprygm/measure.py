@@ -172,23 +172,32 @@ def dcgrid(path) -> dict:
     return dcgrid_figures(*read_grid(path))
 
 
-def grid_file(args) -> Path:
-    """The grid file named, else dcgrid.txt in $SIGNOFF_DIR, else in the current folder."""
+def bench_file(args, name: str) -> Path:
+    """The file named, else NAME in $SIGNOFF_DIR, else in the current folder."""
     if args:
         return Path(args[0])
-    return Path(os.environ.get("SIGNOFF_DIR") or ".") / "dcgrid.txt"
+    return Path(os.environ.get("SIGNOFF_DIR") or ".") / name
+
+
+# post script modes: (file the bench writes, figures of that file)
+MODES = {"dcgrid": ("dcgrid.txt", dcgrid),
+         "ac": ("ac.txt", lambda path: {"bw_khz": bandwidth(path) / 1e3})}
 
 
 def main(argv) -> int:
-    grid = argv[:1] == ["dcgrid"]
-    if grid and len(argv) > 2:
-        print("measure: FAIL: dcgrid takes at most one grid file", file=sys.stderr)
+    mode = MODES.get(argv[0]) if argv else None
+    if mode and len(argv) > 2:
+        print(f"measure: FAIL: {argv[0]} takes at most one file", file=sys.stderr)
         return 2
-    if not grid and len(argv) != 1:
-        print("measure: FAIL: give exactly one response file, or dcgrid [FILE]", file=sys.stderr)
+    if not mode and len(argv) != 1:
+        print("measure: FAIL: give exactly one response file, or dcgrid [FILE] or ac [FILE]", file=sys.stderr)
         return 2
     try:
-        figures = dcgrid(grid_file(argv[1:])) if grid else {"bw_khz": bandwidth(argv[0]) / 1e3}
+        if mode:
+            name, figures_of = mode
+            figures = figures_of(bench_file(argv[1:], name))
+        else:
+            figures = {"bw_khz": bandwidth(argv[0]) / 1e3}
     except MeasureError as error:
         print(f"measure: FAIL: {error}", file=sys.stderr)
         return 1

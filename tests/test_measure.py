@@ -1,4 +1,5 @@
 """Bandwidth post script: the first exit from -3..+3 dB, and refusals of what cannot be measured."""
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -147,6 +148,48 @@ def test_post_script_from_the_shell(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sprygm.measure", str(path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "measure: FAIL: the response stays within" in done.stderr
+
+
+def test_ac_mode_reads_ac_txt_in_signoff_dir(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    f = np.logspace(1, 8, 141)
+    written(tmp_path, f, 1 / (1 + 1j * f / 250e3), name="ac.txt")
+    assert measure.main(["ac"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "bw_khz" and float(value) == pytest.approx(250, rel=0.02)
+
+
+def test_ac_mode_takes_a_named_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "elsewhere"))
+    f = np.logspace(1, 8, 141)
+    path = written(tmp_path, f, 1 / (1 + 1j * f / 40e3), name="mine.txt")
+    assert measure.main(["ac", str(path)]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(40, rel=0.02)
+
+
+def test_ac_mode_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["ac"]) != 0
+    assert capsys.readouterr().err.startswith("measure: FAIL: no response file")
+
+
+def test_ac_mode_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "ac.txt").write_text(" 1.0e3 1.0 1.0e3 0.0\n 1.0e4 nonsense 1.0e4 0.0\n")
+    assert measure.main(["ac"]) != 0
+    assert capsys.readouterr().err.startswith("measure: FAIL:")
+
+
+def test_ac_mode_refuses_two_files(tmp_path, capsys):
+    assert measure.main(["ac", "a.txt", "b.txt"]) == 2
+    assert "ac takes at most one file" in capsys.readouterr().err
+
+
+def test_ac_mode_from_the_shell_prints_nothing_on_a_flat_response(tmp_path):
+    written(tmp_path, np.logspace(1, 8, 50), np.ones(50), name="ac.txt")
+    done = subprocess.run([sys.executable, "-m", "sprygm.measure", "ac"], cwd=ROOT, capture_output=True,
+                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert done.returncode != 0 and done.stdout == "" and "stays within" in done.stderr
 
 
 def test_peak_of_a_q_of_2_low_pass_against_its_formula():
