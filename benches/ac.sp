@@ -1,11 +1,14 @@
 * qsmult small signal from Iin: Iin = 2.5 uA DC plus AC, Io = io_ua, IOUT held at 0.9 V
 XDUT vdd 0 iin io ibias iout qsmult
 
+* IBIAS is 1 uA in every signoff run; --at ibias_ua=0.9 gives the datasheet's sensitivity
+.param ibias_ua = 1
+
 VDD vdd 0 {vdd}
 VSRC vsrc 0 {vdd}
 IIN vsrc iin dc 2.5u ac 1u
 IIO vsrc io {io_ua * 1e-6}
-IBIAS vsrc ibias 1u
+IBIAS vsrc ibias {ibias_ua * 1e-6}
 VOUT iout 0 0.9
 
 .control

@@ -2,11 +2,13 @@
 XDUT vdd 0 iin io ibias iout qsmult
 
 * the pins are fed from a rail of their own, so VDD carries the block's current alone
+* IBIAS is 1 uA in every signoff run; --at ibias_ua=0.9 gives the datasheet's sensitivity
+.param ibias_ua = 1
 VDD vdd 0 {vdd}
 VSRC vsrc 0 {vdd}
 IIN vsrc iin 0
 IIO vsrc io 0
-IBIAS vsrc ibias 1u
+IBIAS vsrc ibias {ibias_ua * 1e-6}
 VOUT iout 0 0.9
 
 .control
