@@ -27,7 +27,7 @@ signoff/pending until then.
 | R11 | supply budget has no line for reading out and subtracting the squarer sums | the supply bench on the block's schematic at nine corners in `signoff run`: 32.10 to 32.39 uA over the nine corners, largest at sf -40 C, against 40 uA (`signoff run` in the `.ci/run` of commit 5ee2904). Every branch from VDD at full scale is printed to the bench's run log (`show m : id` after an op at Iin = 5, Io = 2.5 uA). The mapping solver's estimate follows the block's branches (the cell's simulated current, I01 / b1 into IIN's converter, the output mirror, three IBIAS references and IBIAS, since Iin and Io come from their pins): 32.64 uA at sf -40 C (*Design chain*). The cell's own branches are in *Squarer study*, section "Supply at full scale" |
 | R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.059 uA by threshold steps against 0.057 uA by Monte Carlo since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current at Iin = 0 to 4 x 0.13 uA at Io = 0 and at Io = 2.5 uA (S1), the design target (R13), which lies above that whole estimate of the cell. The block's schematic under the kit's mismatch (`studies/block/mc.py`, 100 samples, seeds 4101 to 4110, tt_mm, run at commit 5ee2904 with the study scripts' fixes) gives an output sigma of 0.051 uA at Iin = 0, Io = 0 and 0.054 uA at Io = 1.25 uA, so the standing output at Iin = 0 (0.533 uA at least over the corners, *Design chain*) holds more than ten of the block's sigmas, against the four the constraint asks for. Open: the block's 40- and 300-sample mc bench (brief:bench:mc) |
 | R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell (0.057 uA since the read-out repair), about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
-| R14 | the ac bench cannot see a pole in only one squarer path | open: brief:bench:ac |
+| R14 | the ac bench cannot see a pole in only one squarer path | the ac bench (`benches/ac.sp`, Iin = 2.5 uA DC plus AC, IOUT held at 0.9 V) writes the response and its post script `python -m sprygm.measure ac` reports the lowest frequency at which \|H(f)/H(0)\| leaves -3..+3 dB in either direction. `tests/test_measure.py` holds it: a single pole against 1/(2 pi R C) within 2 % (ngspice RC and an array), a Q = 2 low-pass and an ngspice RLC that must give their +3 dB crossing below f0, a response that never leaves the band (an error, never a number), the first point outside, zero beyond the edge, missing and garbled files, the default file from $SIGNOFF_DIR and a second file refused. The planted fault `m_path_pole` (`tests/faults/m_path_pole.patch`: 20 pF from G1M, the m squarer's input, to VSS; build `make netlist`) is caught by spec:bandwidth/schematic at 18.4 kHz (ss 85 C, Io = 0), all nine Io = 0 points outside (`signoff run --only faults` at 9ca5995). Probed by hand at ff -40 C, Io = 0, the same pole makes \|H/H0\| climb to +12 dB with the first exit at 25 kHz while it first falls under -3 dB only at 1.4 MHz, so a falling-only reading would have passed it. Without the fault the row is met at nine corners and three Io points: 260.6 kHz at least (fs 85 C, Io = 0; `signoff run --only spec` at 7f6a150) |
 | R15 | project rows cannot gate before the top cell is drawn | until the top cell is drawn, signoff holds each row's ROW/schematic item. The dcgrid bench prints vpin_max, and pin_voltage/schematic passes at nine corners: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). The deadband row's bench is open (brief:bench:mc, issue "Release 2, step 2") |
 
 ## Third round of the design review (after Release 1)
