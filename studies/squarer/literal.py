@@ -254,38 +254,38 @@ def sensitivities(sizing, values, step):
     return out
 
 
-def mc_deck(sizing, r, seed):
+def mc_deck(sizing, r, seed, copies=MC_COPIES):
     i1, ic = common.sigma_point(r)
-    lines = [f"* literal squarer: {MC_COPIES} mismatch copies at the sigma point, tt_mm, seed {seed}",
+    lines = [f"* literal squarer: {copies} mismatch copies at the sigma point, tt_mm, seed {seed}",
              spice.lib_line("tt_mm"), f".options seed={seed}", ".temp 27", cell(sizing),
              f"Vdd vdd 0 {kit.VDD}", f"Vsrc src 0 {kit.VDD}"]
-    for k in range(MC_COPIES):
+    for k in range(copies):
         lines += [f"Xc{k} vdd inp{k} inm{k} out{k} ibias{k} literal",
                   f"Ip{k} src inp{k} {1e-6 * (ic + i1):.9e}",
                   f"Im{k} src inm{k} {1e-6 * (ic - i1):.9e}",
                   f"Ib{k} src ibias{k} 1e-6",
                   f"Vo{k} out{k} 0 {common.VOM}"]
-    names = [f"iom{k}" for k in range(MC_COPIES)]
-    draws = [f"dv{k}_{device}" for k in range(MC_COPIES) for device in sizing["devices"]]
+    names = [f"iom{k}" for k in range(copies)]
+    draws = [f"dv{k}_{device}" for k in range(copies) for device in sizing["devices"]]
     lines += [".control", "set numdgt=10", "op"]
-    lines += [f"let iom{k} = 0 - i(vo{k})" for k in range(MC_COPIES)]
+    lines += [f"let iom{k} = 0 - i(vo{k})" for k in range(copies)]
     lines += [f"let dv{k}_{device} = @{instance(device, kind, f'xc{k}')}[delvto]"
-              for k in range(MC_COPIES) for device, (kind, _, _) in sizing["devices"].items()]
+              for k in range(copies) for device, (kind, _, _) in sizing["devices"].items()]
     lines += [f"print {name}" for name in names + draws] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names, draws
 
 
-def run_mc(sizing, r, workers):
+def run_mc(sizing, r, workers, runs=RUNS, decks=MC_DECKS, copies=MC_COPIES):
     """Iom of every copy in uA and each device's drawn threshold shift (magnitude) in V."""
     def job(seed):
-        deck, names, draws = mc_deck(sizing, r, seed)
-        values = spice.printed(spice.run(deck, RUNS / f"mc_{seed}", "mc"), names + draws)
+        deck, names, draws = mc_deck(sizing, r, seed, copies)
+        values = spice.printed(spice.run(deck, runs / f"mc_{seed}", "mc"), names + draws)
         shifts = {device: [values[f"dv{k}_{device}"] * (1 if kind == "nfet" else -1)
-                           for k in range(MC_COPIES)]
+                           for k in range(copies)]
                   for device, (kind, _, _) in sizing["devices"].items()}
         return [1e6 * values[name] for name in names], shifts
 
-    seeds = [MC_SEED + k for k in range(MC_DECKS)]
+    seeds = [MC_SEED + k for k in range(decks)]
     results = spice.run_all({f"mc seed {s}": (lambda s=s: job(s)) for s in seeds}, workers)
     samples = [v for s in seeds for v in results[f"mc seed {s}"][0]]
     shifts = {d: np.array([v for s in seeds for v in results[f"mc seed {s}"][1][d]])
@@ -330,11 +330,14 @@ def main(argv=None):
     parser.add_argument("--mc", action="store_true")
     parser.add_argument("-j", "--workers", type=int, default=None)
     parser.add_argument("--sizing", default=KEEP, choices=sorted(SIZINGS))
+    parser.add_argument("--mc-decks", type=int, default=MC_DECKS)
+    parser.add_argument("--mc-copies", type=int, default=MC_COPIES)
+    parser.add_argument("--name", help="write results/NAME.json, whatever the sizing")
     args = parser.parse_args(argv)
     argv = sys.argv[1:] if argv is None else argv
     workers = min(2, spice.workers(args.workers))
     sizing = SIZINGS[args.sizing]
-    runs = RUNS / args.sizing
+    runs = (RUNS.parent / args.name if args.name else RUNS) / args.sizing
 
     # y from a first tt fit
     first = simulate_corner("tt", sizing, ranges(sizing, sizing["y0"]), runs / "first")
@@ -365,7 +368,7 @@ def main(argv=None):
              "mc_terms": None, "mc_terms_out_ua": None,
              "nominal_out_ua": bo * 1e6 * sims["sigma"]["s0"]}
     if args.mc:
-        samples, shifts, seeds = run_mc(sizing, r, workers)
+        samples, shifts, seeds = run_mc(sizing, r, workers, runs.parent, args.mc_decks, args.mc_copies)
         rows, total = mc_terms(sizing, samples, shifts, threshold, bo)
         outputs = [bo * v for v in samples]
         sigma.update({"mc_out_ua": common.sample_sigma(outputs), "mc_samples": len(outputs),
@@ -388,6 +391,7 @@ def main(argv=None):
         row = dict(fig)
         row.update({"collapsed": why, "supply_cell_ua": branches,
                     "input_v_max": float(np.max(sim["v_inputs"])),
+                    "iom_fs_ua": 1e6 * sim["points"]["i1hi_ichi_iom"],
                     "margin_min_v": low, "margin_device": device, "margin_point": point,
                     "converter_vds_minus_vdsat_max_v": max(v for k, v in every.items() if k[0] in TRIODE)})
         if why:
@@ -417,8 +421,8 @@ def main(argv=None):
                "headroom": headroom, "triode_by_design": list(TRIODE),
                "margin_cold_min": {"margin_v": cold_low, "device": cold_device, "at": cold_point},
                "stack_top_max_v": stack_top, "sigma": sigma, "tried": TRIED}
-    if args.sizing == KEEP:
-        print(f"wrote {common.write(NAME, results)}")
+    if args.name or args.sizing == KEEP:
+        print(f"wrote {common.write(args.name or NAME, results)}")
     report(results)
     return 0
 

@@ -137,11 +137,12 @@ def run(args):
     ADDBACK = args.addback
     loop_w, loop_l = args.loop
     devs = devices(loop_w, loop_l, *args.bias, *args.flip, *args.ref, ib=args.ib)
+    runs = RUNS.parent / (args.name or NAME)
     # Ic + I1 peaks at I01 + 2.05 S - y; y = c1 / c3 of a first tt run sets I0c as the mapping will
     r = common.ranges((args.frac * args.ib - args.i01) / 2.05, (args.frac * args.ib - args.i01) / 2.05, args.i01, 0.0)
     if args.y_iterate:
         deck, _ = grid_deck(devs, r, "tt", common.GRID_POINTS)
-        v = spice.printed(spice.run(deck, RUNS / "first", "grid"), [f"iom_{k}" for k in range(common.GRID_POINTS ** 2)])
+        v = spice.printed(spice.run(deck, runs / "first", "grid"), [f"iom_{k}" for k in range(common.GRID_POINTS ** 2)])
         i1s, ics = common.grid(r)
         first = common.cell_figures(i1s, ics, np.array([v[f"iom_{k}"] for k in range(len(i1s))]) * 1e6)
         y = first["c1"] / first["c3"]
@@ -150,7 +151,7 @@ def run(args):
 
     def corner_job(corner):
         deck, check = grid_deck(devs, r, corner, common.GRID_POINTS)
-        log = spice.run(deck, RUNS / corner, "grid")
+        log = spice.run(deck, runs / corner, "grid")
         n = common.GRID_POINTS ** 2
         names = [f"iom_{k}" for k in range(n)] + ["iom_fs", "idd_fs"]
         names += [f"{q}_{d.lower()}_{k}" for d in devs for k in check for q in ("vds", "vdsat", "id")]
@@ -184,7 +185,7 @@ def run(args):
 
     # sigma by term at tt
     tt = out["corners"]["tt"]
-    log = spice.run(sens_deck(devs, r), RUNS / "sens", "sens")
+    log = spice.run(sens_deck(devs, r), runs / "sens", "sens")
     v = spice.printed(log, ["iom_0"] + [f"iom_{d.lower()}" for d in devs])
     sens = {d: (devs[d][0], devs[d][5], devs[d][6], (v[f"iom_{d.lower()}"] - v["iom_0"]) * 1e6 / 1e-3) for d in devs}
     avt = {k: mismatch.load()[k]["avt_mv_um"] for k in ("nfet", "pfet")}
@@ -201,7 +202,7 @@ def run(args):
 
     if args.mc:
         seeds = [2101 + k for k in range(args.mc_decks)]
-        jobs = {f"mc{s}": (lambda s=s: spice.printed(spice.run(mc_deck(devs, r, args.mc_copies, s), RUNS / f"mc{s}", "mc"),
+        jobs = {f"mc{s}": (lambda s=s: spice.printed(spice.run(mc_deck(devs, r, args.mc_copies, s), runs / f"mc{s}", "mc"),
                                                     [f"iom_{c}" for c in range(args.mc_copies)])) for s in seeds}
         got = spice.run_all(jobs, spice.workers(args.j))
         samples = np.array([vals[f"iom_{c}"] for vals in got.values() for c in range(args.mc_copies)]) * 1e6
