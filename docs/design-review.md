@@ -10,9 +10,9 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R1 | stacked translinear squarer does not fit in 1.8 V | *Squarer study*: stacked, up-down and PMOS loops and the paper's cell with transistor bias and read-out at nine corners (`studies/squarer/run.sh`), every device's saturation margin at ss, sf and fs -40 C. The chosen up-down loop keeps 0.097 V at the cold corners with its highest loop node at 1.407 V; the stacked loop fits too (0.084 V at fs -40 C, stack top 1.517 V). `tests/test_size.py` refuses a stack whose top plus source Vdsat exceeds VDD (W/L 1/8 at 2 uA) and accepts one 20 mV inside |
-| R2 | Iom at zero where sigma is measured | the mapping solver (`sprygm.mapping`, `make map`) sets the standing leg Ik so that bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 uA at Io = 0 and at 2.5 uA, at every corner of the gain cell's fit: `tests/test_mapping.py::test_standing_leg_covers_the_worst_corner_in_either_order` and `::test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point`; the figures per corner are in *Design chain*, section "The mapping" (least 0.533 uA, fs 85 C). The block's schematic carries Ik from OG through one unit of the diode that also sets I0o (`cells/qsmult.spice`, `tests/test_block.py::test_nets_of_the_mappings`). Open: the signed mc bench (brief:bench:mc) |
+| R2 | Iom at zero where sigma is measured | the mapping solver (`sprygm.mapping`, `make map`) sets the standing leg Ik so that bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 uA at Io = 0 and at 2.5 uA, at every corner of the gain cell's fit: `tests/test_mapping.py::test_standing_leg_covers_the_worst_corner_in_either_order` and `::test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point`; the figures per corner are in *Design chain*, section "The mapping" (least 0.533 uA, fs 85 C). The block's schematic carries Ik from OG through one unit of the diode that also sets I0o (`cells/qsmult.spice`, `tests/test_block.py::test_nets_of_the_mappings`). The mc bench (`benches/mc.sp`) prints IOUT signed at Iin = 0, Io = 1.25 uA in each of the row's 40 samples (mean -0.009 uA, sigma 0.0655 uA at tt, `signoff run --only spec` at 7f6a150), and the deadband bench holds the output step at Io = 0 in every sample (R15, S1) |
 | R3 | supply figure counted the bench's sources | the supply bench (`benches/supply.sp`, row supply in `signoff run`) feeds IIN, IO and IBIAS from a rail of their own and reads the current into VDD plus IBIAS, the largest over the DC grid: 32.10 to 32.39 uA over the nine corners, largest at sf -40 C, against 40 uA (`signoff run` in the `.ci/run` of commit 5ee2904). `tests/test_supply.py` holds the bench's figure at tt to the sum of every branch from VDD at full scale plus IBIAS, within 0.01 % |
-| R4 | sigma budget left out the loop devices | the Pelgrom coefficients of both devices come from a fixed-seed Monte Carlo of pairs at four areas (`make tables`, `sprygm.mismatch`), and `tests/test_mismatch.py::test_nfet_monte_carlo_matches_the_kit_constant` holds the nfet figure to the kit's constant within 25 %. The squarer study gives every loop device's term at the output (0.014 to 0.021 uA for the up-down loop) against a 300-sample Monte Carlo of the cell (0.059 against 0.058 uA); all loop devices are one common-centroid group, `qsq_loop`. The block's 40-sample Monte Carlo is open (brief:bench:mc) |
+| R4 | sigma budget left out the loop devices | the Pelgrom coefficients of both devices come from a fixed-seed Monte Carlo of pairs at four areas (`make tables`, `sprygm.mismatch`), and `tests/test_mismatch.py::test_nfet_monte_carlo_matches_the_kit_constant` holds the nfet figure to the kit's constant within 25 %. The squarer study gives every loop device's term at the output (0.014 to 0.021 uA for the up-down loop) against a 300-sample Monte Carlo of the cell (0.059 against 0.058 uA); all loop devices are one common-centroid group, `qsq_loop`. For the block, *Block mismatch* gives every kit device's term by threshold steps at tt (`studies/block/terms.py` at c082ddf): qsq_loop 0.0412 uA, the largest group after it the read-out mirror qsq_read (0.0345 uA), the Pelgrom total 0.0623 uA against 0.0583 uA from 300 samples of signoff's mc bench |
 | R5 | doubled-W fault not caught on one device | *Squarer study*, section "Doubled W" (`studies/squarer/doubled_w.py` on the gain cell at nine corners): doubling any of the up-down loop's seven devices leaves 2.52 to 4.62 % FS at every corner; M1P (at least 4.47 % FS) is named for `doubled_square_w`. On the stacked cell doubling M3P had left 1.09 to 1.25 % FS, the review's case; that cell was set aside. The fault `doubled_square_w` (`tests/faults/doubled_square_w.patch`: a second unit of M1P in the sizing record, build `make netlist`, fails = "spec:fit/schematic") is caught in `signoff run`: 5.04 % FS at fs -40 C and 4.80 to 5.04 % FS at all nine corners (`signoff run` in the `.ci/run` of commit 5ee2904). No loop device is a listed miss |
 | R6 | CI time on 2 cores | README, section "Time": `.ci/run`, `make tables` and `make check-tables` measured on this machine with its core count and pinned to 2 cores. The tables are rebuilt once per CI run, the proof runs one deck per device and corner, and the `swapped_table_axes` fault's command runs the proof on the copied tables without characterising again |
 | R7 | Verilog-A model built from the wrong data | open: brief:view:veriloga, issue to come |
@@ -25,10 +25,10 @@ signoff/pending until then.
 | id | finding | covered by |
 |---|---|---|
 | R11 | supply budget has no line for reading out and subtracting the squarer sums | the supply bench on the block's schematic at nine corners in `signoff run`: 32.10 to 32.39 uA over the nine corners, largest at sf -40 C, against 40 uA (`signoff run` in the `.ci/run` of commit 5ee2904). Every branch from VDD at full scale is printed to the bench's run log (`show m : id` after an op at Iin = 5, Io = 2.5 uA). The mapping solver's estimate follows the block's branches (the cell's simulated current, I01 / b1 into IIN's converter, the output mirror, three IBIAS references and IBIAS, since Iin and Io come from their pins): 32.64 uA at sf -40 C (*Design chain*). The cell's own branches are in *Squarer study*, section "Supply at full scale" |
-| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.059 uA by threshold steps against 0.057 uA by Monte Carlo since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current at Iin = 0 to 4 x 0.13 uA at Io = 0 and at Io = 2.5 uA (S1), the design target (R13), which lies above that whole estimate of the cell. The block's schematic under the kit's mismatch (`studies/block/mc.py`, 100 samples, seeds 4101 to 4110, tt_mm, run at commit 5ee2904 with the study scripts' fixes) gives an output sigma of 0.051 uA at Iin = 0, Io = 0 and 0.054 uA at Io = 1.25 uA, so the standing output at Iin = 0 (0.533 uA at least over the corners, *Design chain*) holds more than ten of the block's sigmas, against the four the constraint asks for. Open: the block's 40- and 300-sample mc bench (brief:bench:mc) |
-| R13 | sigma allocation sits inside the scatter of a 40-sample estimate | the study's 300-sample Monte Carlo runs outside CI: 0.058 uA for the up-down study cell and 0.064 uA for the gain cell (0.057 uA since the read-out repair), about half of the 0.13 uA design target. The block's 300-sample run is open (brief:bench:mc) |
+| R12 | sigma budget leaves out every branch that carries the squarers' common mode | *Squarer study*, sections "Sigma": dIom/dVt of every device of each candidate's cell (loop devices, bias sources, read-out copies, flips, the subtraction, the references), each with its Pelgrom sigma and bo, against a fixed-seed 300-sample Monte Carlo: up-down 0.059 against 0.058 uA, stacked 0.132 against 0.131 uA. The gain cell from the sizing record: 0.059 uA by threshold steps against 0.057 uA by Monte Carlo since the read-out repair (*Squarer study*, section "The read-out"). The mapping solver holds its standing current at Iin = 0 to 4 x 0.13 uA at Io = 0 and at Io = 2.5 uA (S1), the design target (R13), which lies above that whole estimate of the cell. The block's schematic under the kit's mismatch (`studies/block/mc.py`, 100 samples, seeds 4101 to 4110, tt_mm, run at commit 5ee2904 with the study scripts' fixes) gives an output sigma of 0.051 uA at Iin = 0, Io = 0 and 0.054 uA at Io = 1.25 uA, so the standing output at Iin = 0 (0.533 uA at least over the corners, *Design chain*) holds more than ten of the block's sigmas, against the four the constraint asks for. Signoff's mc bench on the block's schematic gives 0.0655 uA over the row's 40 samples (`signoff run --only spec` at 7f6a150) and 0.0583 uA over 300 (*Block mismatch*), and the term-by-term estimate of every device of the block, common-mode branches included, 0.0623 uA |
+| R13 | sigma allocation sits inside the scatter of a 40-sample estimate | `signoff sim signoff/qsmult.toml mc --schematic --samples 300` on the block at c1e8904 (`studies/block/mc300.py`, *Block mismatch*, section "Monte Carlo"): 0.0583 uA, 95 % interval 0.0540 to 0.0634 uA, under half the 0.13 uA design target; the row's 40 samples are its first 40 (0.0655 uA). The term-by-term Pelgrom estimate (`studies/block/terms.py` at c082ddf, 348 kit devices stepped by 1 mV) gives 0.0623 uA, 1.067 times the 300-sample figure, and the kit's own sigmas 0.991 times; a read-back of the kit's draws in samples 1 to 40 predicts each sample's IOUT from the slopes with a residual of 0.0012 uA. At the 0.13 uA target a 40-sample estimate would exceed the row 3.9 % of the time. `tests/test_block_terms.py` holds the scripts' pure functions. The study cells' 300-sample runs: 0.058 uA for the up-down cell and 0.057 uA for the gain cell since the read-out repair |
 | R14 | the ac bench cannot see a pole in only one squarer path | the ac bench (`benches/ac.sp`, Iin = 2.5 uA DC plus AC, IOUT held at 0.9 V) writes the response and its post script `python -m sprygm.measure ac` reports the lowest frequency at which \|H(f)/H(0)\| leaves -3..+3 dB in either direction. `tests/test_measure.py` holds it: a single pole against 1/(2 pi R C) within 2 % (ngspice RC and an array), a Q = 2 low-pass and an ngspice RLC that must give their +3 dB crossing below f0, a response that never leaves the band (an error, never a number), the first point outside, zero beyond the edge, missing and garbled files, the default file from $SIGNOFF_DIR and a second file refused. The planted fault `m_path_pole` (`tests/faults/m_path_pole.patch`: 20 pF from G1M, the m squarer's input, to VSS; build `make netlist`) is caught by spec:bandwidth/schematic at 18.4 kHz (ss 85 C, Io = 0), all nine Io = 0 points outside (`signoff run --only faults` at 9ca5995). Probed by hand at ff -40 C, Io = 0, the same pole makes \|H/H0\| climb to +12 dB with the first exit at 25 kHz while it first falls under -3 dB only at 1.4 MHz, so a falling-only reading would have passed it. Without the fault the row is met at nine corners and three Io points: 260.6 kHz at least (fs 85 C, Io = 0; `signoff run --only spec` at 7f6a150) |
-| R15 | project rows cannot gate before the top cell is drawn | until the top cell is drawn, signoff holds each row's ROW/schematic item. The dcgrid bench prints vpin_max, and pin_voltage/schematic passes at nine corners: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). The deadband row's bench is open (brief:bench:mc, issue "Release 2, step 2") |
+| R15 | project rows cannot gate before the top cell is drawn | until the top cell is drawn, signoff holds each row's ROW/schematic item. The dcgrid bench prints vpin_max, and pin_voltage/schematic passes at nine corners: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). The deadband bench (`benches/deadband.sp`) steps Iin from 0 to 0.5 uA at Io = 0 in each of 40 samples, and deadband/schematic passes: least step 0.904 of the law's 0.037 uA (sample 9), 40 values 0.904 to 1.297 (`signoff run --only spec` at 7f6a150) |
 
 ## Third round of the design review (after Release 1)
 
@@ -50,7 +50,7 @@ that made them are in *Second review: two cases checked*, run `studies/review2/r
 
 | case | finding | what it sets | covered by |
 |---|---|---|---|
-| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | the solver's constraint: `sprygm.mapping` holds bo (Iom + Ik) at Iin = 0 to 4 x 0.13 uA at Io = 0 and 2.5 uA at every corner (tests named under R2; *Design chain*, section "The mapping": Ik = 1/18 uA, least 0.533 uA at fs 85 C). In the block (`cells/qsmult.spice`) Ik is one unit and I0o eleven units of one 18-unit diode fed with IBIAS, Ik sunk from OG through the regulator and I0o from IOUT (`tests/test_block.py::test_nets_of_the_mappings`); the zero_terms row prints c0 and c2 at nine corners: at most 1.47 % FS (sf -40 C) against the stretch row's 2 % FS (`signoff run` in the `.ci/run` of commit 5ee2904). Open: the deadband row's bench over 40 samples (brief:bench:mc) |
+| S1 | The mapping makes the standing output current proportional to Io + 0.12487 uA; sized to 4 sigma at the sigma point (Io = 1.25 uA) it is 0.053 uA (0.36 sigma) at Io = 0, so a -2 sigma part cuts off a one-quadrant output mirror and IOUT ignores Iin up to 3.2 uA (simulated, tt 27 C); holding 4 sigma at Io = 0 through the Io term instead costs 12.2 uA at Io = 2.5 uA and about 43 uA in all, past the 40 uA row. | A constant standing current, independent of Io, at the output mirror's input, removed again through I0o: Iom >= 4 sigma(Iom) at Iin = 0 **and Io = 0** (about 0.53 uA output-referred at sigma 0.145 uA; about 1 to 2 uA of supply). Ik and its removal are matched copies of one reference, so their error lands in c0 (zero_terms row). | the solver's constraint: `sprygm.mapping` holds bo (Iom + Ik) at Iin = 0 to 4 x 0.13 uA at Io = 0 and 2.5 uA at every corner (tests named under R2; *Design chain*, section "The mapping": Ik = 1/18 uA, least 0.533 uA at fs 85 C). In the block (`cells/qsmult.spice`) Ik is one unit and I0o eleven units of one 18-unit diode fed with IBIAS, Ik sunk from OG through the regulator and I0o from IOUT (`tests/test_block.py::test_nets_of_the_mappings`); the zero_terms row prints c0 and c2 at nine corners: at most 1.47 % FS (sf -40 C) against the stretch row's 2 % FS (`signoff run` in the `.ci/run` of commit 5ee2904). The deadband row holds the output step at Io = 0 over 40 samples: at least 0.904 of the law's step at tt (`signoff run --only spec` at 7f6a150) |
 | S2 | No pin voltage limit: an ideal bench source drives any input structure. Two stacked diodes put the pin at 1.51 to 1.75 V at 5 uA over nine corners; a real pfet_01v8 8/2 source needs 0.27 to 0.305 V to stay out of triode and so delivers only 3.9 uA at fs -40 C (22 % of Iin lost). A single diode input sits at 0.74 to 0.79 V. | The largest voltage on IIN (at 5 uA), IO (at 2.5 uA) and IBIAS (at 1 uA) is 1.45 V at every corner (1.8 V less the worst source knee, 0.305 V at 85 C, rounded down); the dcgrid bench prints the largest pin voltage per corner and fails past 1.45 V. | each pin enters one nfet diode (IIN's and IO's converters, the bias diode); the dcgrid bench prints vpin_max and the locked row pin_voltage holds it on the schematic: 0.843 to 0.903 V over the nine corners, largest at fs 85 C (`signoff run` in the `.ci/run` of commit 5ee2904). `tests/test_dcgrid.py` holds vpin_max to the largest of the three pins in every order |
 
 The kit's corner names: the study also found that `fs` gives the slowest NMOS (Vth +27 mV against
