@@ -34,7 +34,7 @@ signoff/pending until then.
 
 | id | finding | covered by |
 |---|---|---|
-| R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | *Squarer study*, section "The read-out": the m sum is read by copies of M1M and M3M (M1CM, M3CM in `qsq_loop`) into a follower-driven pfet mirror (`qsq_read`) 1:1 onto OM, and no input current reaches OM except through a squarer (`tests/test_gaincell.py::test_only_the_squarers_read_out_reaches_om`, `::test_the_m_sum_is_read_by_copies_of_m1m_and_m3m`). The probe (`make check-readout`, `sprygm.probe`, in CI) gives the first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25 and 2.5 uA: at least 252.9 kHz (fs 85 C, Io = 0), against 45.8 to 58.0 kHz for the read-out before the repair probed the same way (`studies/readout/old_readout.py`). Its post script `sprygm.measure` is held by `tests/test_measure.py` (single pole against 1/(2 pi R C) within 2 %, a Q = 2 peak's +3 dB crossing, a response that never leaves the band, missing and garbled files), and the Io = 0 figure against the output mirror's gm over its gate capacitance (`tests/test_probe.py::test_io_zero_bandwidth_is_the_output_mirror_pole`, 310.6 against 315.5 kHz). The probe prints the -3 dB frequency of the summer-subtractor's legs into G1P and G1M at Io = 0 (1.12 to 1.82 MHz, about 20 % apart). Open: the block's ac bench (brief:bench:ac) |
+| R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | *Squarer study*, section "The read-out": the m sum is read by copies of M1M and M3M (M1CM, M3CM in `qsq_loop`) into a follower-driven pfet mirror (`qsq_read`) 1:1 onto OM, and no input current reaches OM except through a squarer (`tests/test_gaincell.py::test_only_the_squarers_read_out_reaches_om`, `::test_the_m_sum_is_read_by_copies_of_m1m_and_m3m`). The probe (`make check-readout`, `sprygm.probe`, in CI) gives the first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25 and 2.5 uA: at least 252.9 kHz (fs 85 C, Io = 0), against 45.8 to 58.0 kHz for the read-out before the repair probed the same way (`studies/readout/old_readout.py`). Its post script `sprygm.measure` is held by `tests/test_measure.py` (single pole against 1/(2 pi R C) within 2 %, a Q = 2 peak's +3 dB crossing, a response that never leaves the band, missing and garbled files), and the Io = 0 figure against the output mirror's gm over its gate capacitance (`tests/test_probe.py::test_io_zero_bandwidth_is_the_output_mirror_pole`, 310.6 against 315.5 kHz). The probe prints the -3 dB frequency of the summer-subtractor's legs into G1P and G1M at Io = 0 (1.12 to 1.82 MHz, about 20 % apart). The block's ac bench gives at least 260.6 kHz at nine corners and three Io points (fs 85 C, Io = 0; `signoff run --only spec` at 7f6a150) |
 | R17 | tables at one width mispredict the other widths that the sizing uses | *Device tables*, sections "Finger widths" and "Proof": a table per device, corner and finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um, one per kit width bin in use); a lookup at any other width is refused (`tests/test_tables.py::test_untabled_width_is_refused`, `::test_file_of_another_width_fails`), as are a mirror and a stack at an untabled width (`tests/test_size.py::test_mirror_refuses_an_untabled_width`, `::test_stack_of_an_untabled_width_is_refused`); `sprygm.size` takes listed fingers only, and `tests/test_gaincell.py::test_every_device_of_the_block_has_a_tabled_finger_width` holds the gain cell, its drawn groups and the output mirror to the list. The proof draws W from the list with L, VGS, VDS and VSB (20 points per device, corner and width, 2,080 in CI, worst +3.91 %) and prints the worst error per width; the tenfold run (`studies/tables/proof_tenfold.sh`) misses at 2 of 62,400 comparisons under L = 0.158 um, listed as miss:tables_shortest_l |
 | R18 | at the drawn groups' density the block does not fit its area row | open: the area row (qsmult:spec:area) after the block's layout |
 | R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | *Squarer study*, section "The read-out", "Holding OM": OM is held at T + VSG(MOR) by a regulated input to the output mirror (`qsq_reg`, MOR passes the standing leg Ik from OM to OG), 1.19 to 1.40 V over the corners and within 2 mV over the grid at each. Cascodes were not tried: the read-out is flat (c3 within 0.2 %) only from 0.7 V at -40 C and 0.9 V at 85 C, above the diode's lowest voltage (0.434 V) before a cascode's own Vdsat (`studies/readout/compliance.py`). `make fit` fits each corner on the output mirror's input and again with OM held at the lowest and highest voltage it took: c3 moves by at most 0.0013 % and the residual by less than 0.001 % FS (design/gaincell.fit.toml; `tests/test_fit.py::test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg`, `::test_held_om_figures_name_the_change_between_the_ends`). The block's dcgrid bench holds OM on the same regulator with the real output mirror, and the fit and coefficient rows pass on the schematic at nine corners: fit 0.21 to 0.68 % FS, c3 0.5858 to 0.6031 /uA (`signoff run` in the `.ci/run` of commit 5ee2904) |
