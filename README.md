@@ -31,21 +31,30 @@ While designing, one bench runs at one corner on the schematic with
 
     signoff sim signoff/qsmult.toml dcgrid --schematic --corner ss_cold
 
-Until the block is drawn, `signoff run` holds each row on the schematic. The rows met there, with
-their worst corner and margin (`signoff run` in the `.ci/run` of commit 5ee2904):
+The dcgrid and ac benches take IBIAS from `ibias_ua` (1 uA in every signoff run), so
+`--at ibias_ua=0.9` gives the datasheet's sensitivity, and `--at vdd=1.62` moves the supply.
+
+Until the block is drawn, `signoff run` holds each row on the schematic. Every row with a bench is
+met there. Worst corner and margin, from `signoff run` in the `.ci/run` of commit 41f7a38:
 
 | row | limit | worst figure | corner | margin |
 |---|---|---|---|---|
 | supply | at most 40 uA | 32.39 uA | sf -40 C | 7.61 uA |
 | fit | at most 2 % FS | 0.684 % FS | ff -40 C | 1.316 % FS |
 | coefficient | 0.503744 to 0.681536 /uA | 0.6031 /uA (highest), 0.5858 /uA (lowest) | sf -40 C, fs 85 C | 0.0784, 0.0821 /uA |
+| sigma | at most 0.15556 uA over 40 samples | 0.0655 uA | tt (the row's one corner) | 0.0900 uA |
+| bandwidth | at least 100 kHz | 260.6 kHz | fs 85 C, Io = 0 | 160.6 kHz |
 | pin_voltage | at most 1.45 V | 0.903 V | fs 85 C | 0.547 V |
+| deadband | at least 0.5 in each of 40 samples | 0.904 | tt, sample 9 | 0.404 |
+| noise (stretch) | none | 18.11 pA/rtHz | ff -40 C | |
+| psrr (stretch) | none | 19.9 dB | sf -40 C | |
 | iin_term (stretch) | 0.0629 to 0.0851 | 0.0802 | ff -40 C | 0.0049 |
 | zero_terms (stretch) | at most 2 % FS | 1.467 % FS | sf -40 C | 0.533 % FS |
 
-The fault `doubled_square_w` leaves 4.80 to 5.04 % FS at the nine corners and is caught by the
-fit row. The sigma, bandwidth and deadband rows have no bench yet, and area and vamodel need the
-layout. These stand in `signoff/pending`.
+The faults `doubled_square_w` (4.80 to 5.04 % FS at the nine corners) and `m_path_pole` (18.4 kHz
+at ss 85 C, Io = 0) are caught by the fit and bandwidth rows. Over 300 samples outside CI the sigma
+is 0.0583 uA, against a design target of 0.13 uA (*Block mismatch*). Area and vamodel need the
+layout, and the rows stand in `signoff/pending` until the block is drawn and extracted.
 
 ## Set-up and use
 
@@ -104,8 +113,14 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
 | sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` and `design/block.request.toml` into the generated `design/gaincell.sizing.toml` and `design/block.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
 | gain cell: the summer-subtractor (`sumsub`) and the two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input (`squarers`), from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
-| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; the supply, fit, coefficient and pin_voltage rows met on it at nine corners in `signoff run`; no layout |
+| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; every row with a bench met on it in `signoff run` (nine corners, the sigma and deadband rows over 40 samples at tt); no layout |
 | dcgrid bench (121 points, IOUT at 0.9 V) and its post script (bilinear fit: fit_dev_pct, k_ioiin, k_iin, k_zero_pct; vpin_max); supply bench (largest current into VDD plus IBIAS, every branch at full scale in its log) | `benches/dcgrid.sp`, `benches/supply.sp`, `sprygm/measure.py` | in `signoff run`; the post script is held by `tests/test_dcgrid.py`, the supply figure by `tests/test_supply.py` |
+| ac bench (Iin = 2.5 uA DC plus AC, Io = 0, 1.25, 2.5 uA) and its post script (first exit of \|H/H0\| from -3..+3 dB); mc bench (IOUT signed at Iin = 0, Io = 1.25 uA, one sample a run); deadband bench (the step from Iin = 0 to 0.5 uA at Io = 0 over the law's 0.037 uA); noise bench (output noise density at 1 kHz); psrr bench (the locked row's ratio at 1 kHz) | `benches/ac.sp`, `benches/mc.sp`, `benches/deadband.sp`, `benches/noise.sp`, `benches/psrr.sp`, `sprygm/measure.py` (`ac` mode) | in `signoff run`, the mc and deadband rows over 40 samples at tt; the post script is held by `tests/test_measure.py` |
+| fault `m_path_pole`: 20 pF from G1M to VSS, a pole in the m path alone (design review R14) | `tests/faults/m_path_pole.patch` | caught by spec:bandwidth/schematic in `signoff run`, all nine Io = 0 points under 100 kHz |
+| block mismatch: 300-sample mc, every kit device's term at the sigma point, the gain spread at full scale | `studies/block/mc300.py`, `studies/block/terms.py`, `studies/block/mc_fullscale.py`, *Block mismatch* in docs/ | run outside CI; results committed |
+| corner crossings: dcgrid and ac at Io = 0 at the cold corners, ff 85 C, 1.62 V, IBIAS 0.9 and 1.1 uA | `studies/crossings/run.sh`, *Corner crossings* in docs/ | run outside CI; every case inside the specification's ranges meets its rows; ss -40 C at 1.62 V misses zero_terms (miss:crossing_ss_cold_1v62) |
+| noise and supply rejection: every noise generator at 1 kHz, the output stage by hand, the psrr figure against DC differences | `studies/noise/output_stage.py`, `studies/psrr/dc_check.py`, *Noise and supply rejection* in docs/ | run outside CI; results committed |
+| cell study: the chosen block, the stacked loop, the paper's literal cell and a translinear multiplier-divider at nine corners | `studies/squarer/study35.py`, `studies/rival/`, *Cell study* and *Rival study* in docs/ | run outside CI; results committed |
 | fault `doubled_square_w`: a second unit of M1P in the sizing record | `tests/faults/doubled_square_w.patch` | caught by spec:fit/schematic in `signoff run` at every corner |
 | read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: least first exit 252.9 kHz (fs 85 C, Io = 0), peak 1.55 dB, least cold margin 0.086 V (`.ci/run` of commit 671df37) |
 | read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping, the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
