@@ -133,27 +133,26 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 
 ## Time
 
-Measured on 2026-12-23 with `.ci/run` on clean clones of main at commit b1cb5a8, empty HOME, venv
-installed from PyPI in the run: on this machine's 8 cores alone, and then pinned to 2 cores with
-`taskset -c 0,1` with nothing else running. The step times are those that the run prints (pytest
-and `signoff run`'s checks). The columns for commit 9f26265 are the last measurement before the
-block's schematic and benches.
+Measured on 2026-12-23 with `.ci/run` on clean clones of main, empty HOME, venv installed from
+PyPI in the run: on this machine's 8 cores alone at commit f028f19, and pinned to 2 cores with
+`taskset -c 0,1` at commit 41f7a38, with nothing else running on those two cores. The two commits
+differ in studies, docs and 42 fast tests only. The step times are those that the run prints
+(pytest and `signoff run`'s checks). The columns for b1cb5a8 are the last measurement before the
+ac, mc, deadband, noise and psrr benches and the fault `m_path_pole`.
 
-| what | 8 cores | pinned to 2 cores | 8 cores at 9f26265 | 2 cores at 9f26265 |
+| what | 8 cores | pinned to 2 cores | 8 cores at b1cb5a8 | 2 cores at b1cb5a8 |
 |---|---|---|---|---|
-| `.ci/run`, whole | 731 s | 1648 s | 440 s | 1075 s |
-| pytest: 623 tests (574 at 9f26265) | 203 s | 204 s | 129 s | 140 s |
-| `signoff run`: DRC, LVS and PEX of six drawn cells | 26 s | 57 s | not printed | not printed |
-| `signoff run`: the spec rows (dcgrid and supply at nine corners) | 92 s | 280 s | none | none |
-| `signoff run`: its three faults (two before) | 143 s | 376 s | 66 s | 148 s |
+| `.ci/run`, whole | 710 s | 1763 s | 731 s | 1648 s |
+| pytest: 725 tests (683 at 41f7a38, 623 at b1cb5a8) | 194 s | 209 s | 203 s | 204 s |
+| `signoff run`: DRC, LVS and PEX of six drawn cells | 16 s | 126 s | 26 s | 57 s |
+| `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 85 s | 359 s | 92 s | 280 s |
+| `signoff run`: its four faults (three before) | 146 s | 386 s | 143 s | 376 s |
 
-`signoff run` takes 261 s of the 731 s on 8 cores and 713 s of the 1648 s on 2 cores. The rest is
-the venv install, the layouts and their checks, the device tables (about 130 s on 8 cores and
-490 s on 2 at 9f26265, whose tables code is unchanged), their proof, the Pelgrom Monte Carlo, the
-target-law check and the read-out checks. The tables take 1,326 MB on disk in `build/tables/`, and
-signoff's fault runs copy them.
+`signoff run` takes 247 s of the 710 s on 8 cores and 871 s of the 1763 s on 2 cores. The rest is
+the venv install, the layouts and their checks, the device tables, their proof, the Pelgrom Monte
+Carlo, the target-law check and the read-out checks. The tables take 1,326 MB on disk in
+`build/tables/`, and signoff's fault runs copy them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 27.5 minutes. The ac, mc, deadband, noise and psrr benches are still to come; the
-40-sample rows run at tt only.
+now takes 29.4 minutes. The 40-sample rows run at tt only, as the specification names them.
