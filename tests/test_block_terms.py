@@ -75,7 +75,7 @@ def test_flatten_gives_paths_groups_and_drops_dummies():
     "XM1_0 A A M1_1 VSS sky130_fd_pr__nfet_01v8 W=6 nf=1",
     "XM1_0 A A M1_1 VSS sky130_fd_pr__nfet_01v8 W=6 L=x nf=1",
     "XM1_0 A A M1_1 VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1 mult=2 m=3",
-    "XM1_0 A A M1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=16 nf=1",
+    "XM1_0 A A M1_1 VSS nokit_nfet W=6 L=16 nf=1",
     "R1 A B 1k",
 ])
 def test_a_garbled_device_line_fails(line):
@@ -101,7 +101,7 @@ def test_kit_factor_is_one_at_its_reference_size_and_grows_when_narrow():
     assert terms.kit_factor("nfet", 0.5, 8) == pytest.approx(1.455 * (0.001 * 56 / 4 + 0.999), rel=1e-9)
     assert terms.kit_factor("pfet", 0.5, 1) == 1.0
     with pytest.raises(terms.TermsError):
-        terms.kit_factor("nfet_lvt", 1, 1)
+        terms.kit_factor("nokit", 1, 1)
 
 
 def test_pelgrom_constants_and_sigmas(tmp_path):

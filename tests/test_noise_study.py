@@ -62,3 +62,13 @@ def test_output_devices_are_the_drains_on_iout():
         output_stage.output_devices(text.replace("IOUT OG VDD VDD", "OUT OG VDD VDD").replace("IOUT RK", "X RK"))
     with pytest.raises(NoiseError):
         output_stage.output_devices("XPOUT_0 IOUT OG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1\n")
+
+
+def test_mirror_devices_take_their_kind_from_the_model():
+    text = "\n".join([".subckt mirrors VDD VSS IOUT OG RK",
+                      "XPO OM OG VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7 nf=1 mult=4 m=4",
+                      "XPN0 IOUT RK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 mult=1 m=1",
+                      ".ends mirrors"])
+    assert output_stage.mirror_devices(text) == {"xdut.xmr.xpo": ("OM", "pfet"), "xdut.xmr.xpn0": ("IOUT", "nfet")}
+    with pytest.raises(NoiseError):
+        output_stage.mirror_devices(text.replace("sky130_fd_pr__nfet_01v8", "sky130_nokit"))

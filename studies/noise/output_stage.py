@@ -72,12 +72,24 @@ def quadrature(values) -> float:
     return math.sqrt(sum(v * v for v in values))
 
 
-def output_devices(text: str) -> list:
-    """Instance paths under XMR of the kit devices whose drain is IOUT in the block netlist."""
+def mirror_devices(text: str) -> dict:
+    """{instance path: (drain net, kind)} of the kit devices in the block's mirrors subcircuit."""
     mirrors = re.search(r"^\.subckt mirrors .*?^\.ends mirrors", text, re.S | re.M)
     if not mirrors:
         raise NoiseError("no mirrors subcircuit in the block netlist")
-    found = [f"xdut.xmr.x{m.group(1).lower()}" for m in re.finditer(r"^X(\S+) IOUT \S+ \S+ \S+ sky130\S+ ", mirrors.group(0), re.M)]
+    kinds = {model: kind for kind, model in kit.DEVICES.items()}
+    found = {}
+    for m in re.finditer(r"^X(\S+) (\S+) \S+ \S+ \S+ (sky130\S+) ", mirrors.group(0), re.M):
+        name, drain, model = m.groups()
+        if model not in kinds:
+            raise NoiseError(f"X{name}: {model} is not a device this project uses")
+        found[f"xdut.xmr.x{name.lower()}"] = (drain, kinds[model])
+    return found
+
+
+def output_devices(text: str) -> list:
+    """Instance paths under XMR of the kit devices whose drain is IOUT in the block netlist."""
+    found = [path for path, (drain, _) in mirror_devices(text).items() if drain == "IOUT"]
     if not found:
         raise NoiseError("no device drains IOUT in the mirrors subcircuit")
     return found
@@ -99,7 +111,10 @@ def main():
     rec = sizing.load()
     text = (ROOT / "cells" / "qsmult.spice").read_text()
     outs = output_devices(text)
-    kinds = {d: ("pfet" if re.match(r"xdut\.xmr\.xp", d) else "nfet") for d in outs + [OUT_MIRROR_INPUT]}
+    every = mirror_devices(text)
+    if OUT_MIRROR_INPUT not in every:
+        raise NoiseError(f"no {OUT_MIRROR_INPUT} in the mirrors subcircuit")
+    kinds = {d: every[d][1] for d in outs + [OUT_MIRROR_INPUT]}
     devices = [(d, kinds[d]) for d in [OUT_MIRROR_INPUT] + outs]
     netlist.write_block(rec, RUNS)
     log = spice.run(deck(devices), RUNS, "noise")
