@@ -27,7 +27,7 @@ Referred to the input, the tt figure is 21.0 pA/rtHz, since the gain from Iin at
 
 ## Where the noise comes from
 
-`python studies/noise/output_stage.py` at c90b352 repeats the tt point with a summary of every
+`python studies/noise/output_stage.py` at 587300e repeats the tt point with a summary of every
 noise generator. The device totals sum in quadrature to 17.21 pA/rtHz, the bench's figure.
 Flicker noise gives 13.0 pA/rtHz and thermal noise 11.2 pA/rtHz. The noise is spread over the
 squarers' loop devices and the bias sinks, none above 5.6 pA/rtHz (M1CP of the loop group,
