@@ -1,5 +1,6 @@
 """sprygm.layout.checks: clean cells pass; a cut ring, a moved centroid, a missing end dummy and
-unreadable inputs fail."""
+unreadable inputs fail; the density line's gate area is the netlist's."""
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from sprygm import area
 from sprygm.layout import checks as C
 from sprygm.layout import rules as R
 
@@ -170,3 +172,60 @@ def test_mirror_centroid_offset_equals_hand_calculation(gds):
     # Pitch by hand: 2 x 0.285 um (contact, licon-to-gate) + L 4 um + 0.6 um gap = 5.17 um.
     ex = C.read(gds["pmirror"])
     assert abs(C.centroid_offset(ex, {"A": "IN", "B": "OUT"}) - 5170) < 1
+
+
+@pytest.mark.parametrize("cell", ["qsq_pair", "pmirror", "qsq_loop", "qsq_bias", "qsq_read", "qsq_reg"])
+def test_gate_area_of_the_gds_equals_its_netlist_with_dummies(gds, cell):
+    netlist = area.area([ROOT / "cells" / f"{cell}.spice"], top=cell)
+    got = C.density(C.read(gds[cell]))
+    assert got["gate_um2"] == pytest.approx(netlist["total_um2"], rel=0.01)
+    assert got["percent"] == pytest.approx(100 * got["gate_um2"] / got["box_um2"])
+
+
+def test_bias_density_by_hand(gds):
+    # 33 pfet fingers of 1.5/14 um, six of them dummies; the n-well around the n+ ring spans the box
+    ex = C.read(gds["qsq_bias"])
+    layout = db.Layout()
+    layout.read(str(gds["qsq_bias"]))
+    ring = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*R.LAYERS["nwell"]))).bbox()
+    got = C.density(ex)
+    assert got["gate_um2"] == pytest.approx(33 * 1.5 * 14, rel=1e-9)
+    assert got["box_um2"] == pytest.approx(ring.width() * ring.height() * 1e-6, rel=1e-9)
+    assert C.density_line(ex) == (f"qsq_bias: gate 693 um2 in a {got['box_um2']:,.0f} um2 box, "
+                                  f"{got['percent']:.1f} %")
+
+
+def test_cli_prints_a_density_line_per_cell(gds):
+    r = cli(gds["qsq_pair"], gds["pmirror"])
+    lines = [l for l in r.stdout.splitlines() if " um2 box, " in l]
+    assert r.returncode == 0 and [l.split(":")[0] for l in lines] == ["qsq_pair", "pmirror"]
+
+
+@pytest.mark.parametrize("layer", ["tap", "diff", "poly"])
+def test_gds_without_a_layer_fails_density(gds, tmp_path, layer):
+    def drop(layout, top):
+        layout.delete_layer(layout.find_layer(*R.LAYERS[layer]))
+    p = edited_copy(gds["qsq_bias"], tmp_path / f"no_{layer}.gds", drop)
+    if layer == "tap":
+        with pytest.raises(C.CheckError, match="no tap layer"):
+            C.density(C.read(p))
+    else:
+        with pytest.raises(C.CheckError, match="no transistors"):
+            C.read(p)
+    r = cli(p)
+    assert r.returncode != 0 and " um2 box, " not in r.stdout
+    assert ("FAIL qsq_bias density: " if layer == "tap" else "FAIL ") in r.stdout
+
+
+def test_gds_without_a_cell_prints_no_density(tmp_path):
+    p = tmp_path / "empty.gds"
+    db.Layout().write(str(p))
+    r = cli(p)
+    assert r.returncode != 0 and " um2 box, " not in r.stdout
+
+
+def test_density_without_gate_or_box_fails(gds):
+    ex = C.read(gds["qsq_reg"])
+    for changes in ({"regions": {**ex.regions, "poly": db.Region()}}, {"box": db.Box()}, {"box": None}):
+        with pytest.raises(C.CheckError, match="of gate in a"):
+            C.density(dataclasses.replace(ex, **changes))

@@ -9,6 +9,9 @@
 - dummies: each row of fingers ends at both ends in a finger with gate, source and drain on the
   supply (VSS for NMOS, VDD for PMOS).
 
+Each cell's density is printed as well: its gate area (poly over diffusion, dummies included) in
+its bounding box.
+
 Devices come from KLayout's MOS4 extractor with the kit's connectivity, so a device is known by
 the nets its terminals reach, and nets by the labels on met1 and met2.
 
@@ -37,6 +40,7 @@ MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "ce
 KIND = {"NMOS": "nfet", "PMOS": "pfet"}
 SUPPLY = {"nfet": "VSS", "pfet": "VDD"}
 GDS_MAGIC = b"\x00\x06\x00\x02"      # the HEADER record every GDSII stream starts with
+DENSITY_LAYERS = ("poly", "diff", "tap")
 
 
 class CheckError(Exception):
@@ -68,6 +72,8 @@ class Extracted:
     name: str           # the top cell
     regions: dict       # layer name -> flat merged Region
     devices: list
+    box: db.Box = None  # the top cell's bounding box, nm
+    layers: frozenset = frozenset()     # names of the layers the GDS holds
 
 
 def read(path) -> Extracted:
@@ -88,6 +94,7 @@ def read(path) -> Extracted:
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, need exactly one")
     top = layout.cell(tops[0])
+    box = top.bbox()
     idx = {n: layout.find_layer(*ld) for n, ld in R.LAYERS.items()}
     # The bulk of NMOS devices is the substrate: a layer of the cell's extent minus the n-well.
     sub_idx = layout.layer()
@@ -97,7 +104,7 @@ def read(path) -> Extracted:
     devices = _extract(layout, top, idx, sub_idx, flat)
     if not devices:
         raise CheckError(f"{path}: no transistors in {top.name}")
-    return Extracted(path, top.name, flat, devices)
+    return Extracted(path, top.name, flat, devices, box, frozenset(n for n, i in idx.items() if i is not None))
 
 
 def _extract(layout, top, idx, sub_idx, flat) -> list:
@@ -326,6 +333,29 @@ def dummies(ex: Extracted) -> list:
     return fails
 
 
+def density(ex: Extracted) -> dict:
+    """Gate area (poly over diffusion, tap excluded) and the bounding box of the top cell in um2, and
+    the one in % of the other."""
+    missing = [n for n in DENSITY_LAYERS if n not in ex.layers]
+    if missing:
+        raise CheckError(f"{ex.path}: no {', '.join(missing)} layer in the GDS")
+    r = ex.regions
+    gate = ((r["poly"] & r["diff"]) - r["tap"]).area() * R.DBU_UM ** 2
+    box = ex.box.width() * ex.box.height() * R.DBU_UM ** 2 if ex.box is not None and not ex.box.empty() else 0.0
+    if not (gate > 0 and box > 0):
+        raise CheckError(f"{ex.path}: {ex.name} has {gate:g} um2 of gate in a {box:g} um2 box")
+    return {"gate_um2": gate, "box_um2": box, "percent": 100 * gate / box}
+
+
+def um2(value: float) -> str:
+    return f"{value:,.0f}" if value >= 100 else f"{value:.3g}"
+
+
+def density_line(ex: Extracted) -> str:
+    d = density(ex)
+    return f"{ex.name}: gate {um2(d['gate_um2'])} um2 in a {um2(d['box_um2'])} um2 box, {d['percent']:.1f} %"
+
+
 def series(cell: str, rec: dict):
     """The record's series units of a cell, or None where its devices are single fingers."""
     from .. import netlist
@@ -375,6 +405,11 @@ def main(argv) -> int:
                 print(f"FAIL {ex.name} {name}: {'; '.join(fails)}")
             else:
                 print(f"PASS {ex.name} {name}" + (f": {note}" if note else ""))
+        try:
+            print(density_line(ex))
+        except CheckError as e:
+            bad += 1
+            print(f"FAIL {ex.name} density: {e}")
     return 1 if bad else 0
 
 
