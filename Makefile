@@ -1,9 +1,10 @@
 # Sprygm: sizing, netlists, layout and sign-off of qsmult (SKY130).
 #   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks,
-#                 device tables and their proof, plots, the gain cell's fit, the mapping solver,
-#                 the target-law check, the read-out probe and margins, signoff)
-#   make test     the tables and their proof, the target-law check, the read-out checks, pytest, then
-#                 `signoff run signoff/qsmult.toml`, whole
+#                 the gate-area report and the area allocation, device tables and their proof, plots,
+#                 the gain cell's fit, the mapping solver, the target-law check, the read-out probe
+#                 and margins, signoff)
+#   make test     the tables and their proof, the gate-area report, the target-law check, the
+#                 read-out checks, pytest, then `signoff run signoff/qsmult.toml`, whole
 # Tools used from the machine: ngspice, magic, netgen, klayout, signoff (see README).
 
 PYTHON   ?= python3
@@ -13,9 +14,9 @@ STAMP    := $(VENV)/.installed
 PACKAGES := numpy scipy matplotlib pytest klayout
 CONFIG   := signoff/qsmult.toml
 
-.PHONY: all venv lock size netlist layout check-layout tables check-tables plots fit map chain check-law check-readout signoff test pending clean
+.PHONY: all venv lock size netlist layout check-layout area terms allocate tables check-tables plots fit map chain check-law check-readout signoff test pending clean
 
-all: netlist layout check-layout tables check-tables plots fit map chain check-law check-readout signoff
+all: netlist layout check-layout area allocate tables check-tables plots fit map chain check-law check-readout signoff
 
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +52,22 @@ check-layout: layout
 	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds \
 		build/gds/qsq_read.gds build/gds/qsq_reg.gds
 	$(PY) -m sprygm.layout.readback
+
+# The gate area of the committed cells/qsmult.spice and its drawn groups, W x L x mult by subcircuit,
+# group and label, with the dummies on their own line and the totals with and without them.
+area: $(STAMP)
+	$(PY) -m sprygm.area
+
+# Each unit table's mismatch term at the sigma point and the dead-band step at nine corners, from
+# threshold steps on the committed block (about 4 minutes on 6 workers), written to
+# design/area.terms.toml (committed); the allocation reads it with design/area.request.toml.
+terms: $(TABLES)
+	$(PY) -m sprygm.terms
+
+# Gate area per unit table for the least total under the sigma and dead-band bounds, written to
+# design/area.allocation.toml (committed).
+allocate: $(STAMP)
+	$(PY) -m sprygm.allocate
 
 tables: $(TABLES)
 
@@ -95,7 +112,7 @@ pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: layout check-layout tables check-tables check-law check-readout
+test: layout check-layout area tables check-tables check-law check-readout
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 

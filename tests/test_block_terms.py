@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "blo
 import mc300  # noqa: E402
 import terms  # noqa: E402
 from sprygm import mismatch  # noqa: E402
+from sprygm.area import AreaError  # noqa: E402
 
 GROUP = """* loop: generated; do not edit.
 
@@ -79,20 +80,20 @@ def test_flatten_gives_paths_groups_and_drops_dummies():
     "R1 A B 1k",
 ])
 def test_a_garbled_device_line_fails(line):
-    with pytest.raises(terms.TermsError):
+    with pytest.raises(AreaError):
         terms.parse_cells([GROUP.replace("XM1_0 A A M1_1 VSS sky130_fd_pr__nfet_01v8 W=6 L=16 nf=1", line)])
 
 
 def test_a_missing_or_broken_netlist_fails():
-    with pytest.raises(terms.TermsError, match="no subcircuit qsmult"):
+    with pytest.raises(AreaError, match="no subcircuit qsmult"):
         terms.flatten(terms.parse_cells([GROUP]))
-    with pytest.raises(terms.TermsError, match="not defined"):
+    with pytest.raises(AreaError, match="not defined"):
         terms.flatten(terms.parse_cells([TOP]))
-    with pytest.raises(terms.TermsError, match="no .ends"):
+    with pytest.raises(AreaError, match="no .ends"):
         terms.parse_cells([GROUP.replace(".ends loop", "")])
-    with pytest.raises(terms.TermsError, match="ports"):
+    with pytest.raises(AreaError, match="ports"):
         terms.flatten(terms.parse_cells([GROUP, TOP.replace("XL A B VSS loop", "XL A VSS loop")]))
-    with pytest.raises(terms.TermsError, match="no kit devices"):
+    with pytest.raises(AreaError, match="no kit devices"):
         terms.flatten(terms.parse_cells([".subckt qsmult A\n.ends qsmult\n"]))
 
 

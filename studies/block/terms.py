@@ -8,7 +8,6 @@ import argparse
 import csv
 import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from sprygm import fit, kit, mismatch, netlist, sizing, spice  # noqa: E402
+from sprygm.area import AreaError, flatten, parse_cells  # noqa: E402
+from sprygm.terms import TermsError, kit_factor, kit_nfet_line, kit_sigma_vt  # noqa: E402,F401
 
 RUNS = ROOT / "build" / "block" / "terms"
 RESULTS = Path(__file__).resolve().parent / "results"
@@ -32,121 +33,6 @@ STEP_V = 1e-3
 BETA_STEP = 0.01
 LARGEST = 10
 INPUTS = ("cells", "design", "benches", "sprygm")
-
-# the kit's delvto of nfet_01v8 scales its drawn Vt by these factors of L, W and W L (um); pfet_01v8
-# applies its like factors to the corner shift only, so its mismatch is the bare constant
-NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
-
-KIT_LINE = re.compile(r"^X(\S+)((?:\s+\S+){4})\s+(sky130_fd_pr__\w+)((?:\s+\w+=\S+)+)\s*$", re.I)
-CELL_LINE = re.compile(r"^X(\S+)((?:\s+\S+)+?)\s+(\w+)\s*$", re.I)
-
-
-class TermsError(ValueError):
-    """A netlist, bench or result cannot give the terms."""
-
-
-def parse_cells(texts) -> dict:
-    """{subcircuit: {"ports", "devices", "instances"}} from netlist texts.
-
-    A device is (name, nets, kind, W, L, mult, label), with label the comment line above it; an
-    instance is (name, nets, subcircuit).
-    """
-    kinds = {model: kind for kind, model in kit.DEVICES.items()}
-    cells, current, label = {}, None, ""
-    for text in texts:
-        for number, raw in enumerate(text.splitlines(), 1):
-            line = raw.strip()
-            if not line:
-                continue
-            if line.startswith("*"):
-                label = line[1:].split(":")[0].strip()
-                continue
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                if current is not None or len(words) < 2:
-                    raise TermsError(f"line {number}: .subckt inside {current} or without a name")
-                current = words[1].lower()
-                if current in cells:
-                    raise TermsError(f"subcircuit {current} defined twice")
-                cells[current] = {"ports": [w.lower() for w in words[2:]], "devices": [], "instances": []}
-                label = ""
-            elif head == ".ends":
-                if current is None:
-                    raise TermsError(f"line {number}: .ends outside a subcircuit")
-                current = None
-            elif current is None:
-                raise TermsError(f"line {number}: {line[:60]!r} outside a subcircuit")
-            elif device := KIT_LINE.match(line):
-                name, nets, model, params = device.groups()
-                if model.lower() not in kinds:
-                    raise TermsError(f"line {number}: {model} is not a device of this project")
-                values = dict(p.split("=", 1) for p in params.split())
-                values = {k.lower(): v for k, v in values.items()}
-                try:
-                    w, l = float(values["w"]), float(values["l"])
-                    mult = int(values.get("mult", 1))
-                    if "m" in values and int(values["m"]) != mult:
-                        raise TermsError(f"line {number}: m={values['m']} but mult={mult}; the kit draws by mult")
-                except (KeyError, ValueError):
-                    raise TermsError(f"line {number}: W, L or mult missing or not a number") from None
-                if not (w > 0 and l > 0 and mult >= 1):
-                    raise TermsError(f"line {number}: W, L and mult must be positive")
-                cells[current]["devices"].append((name.lower(), nets.lower().split(), kinds[model.lower()],
-                                                  w, l, mult, label))
-            elif instance := CELL_LINE.match(line):
-                name, nets, cell = instance.groups()
-                cells[current]["instances"].append((name.lower(), nets.lower().split(), cell.lower()))
-            else:
-                raise TermsError(f"line {number}: {line[:60]!r} cannot be read")
-    if current is not None:
-        raise TermsError(f"subcircuit {current} has no .ends")
-    return cells
-
-
-def device_name(instance: str) -> str:
-    """The device a kit instance belongs to: its unit and segment suffixes dropped."""
-    return re.sub(r"(_\d+)+$", "", instance).upper()
-
-
-def flatten(cells: dict, top: str = TOP, path: str = INSTANCE) -> list:
-    """Every kit device under `top` as a dict, dummies (all terminals on one net) left out."""
-    if top not in cells:
-        raise TermsError(f"no subcircuit {top}")
-    out = []
-
-    def walk(cell, prefix, chain):
-        if cell in chain:
-            raise TermsError(f"subcircuit {cell} instantiates itself")
-        for name, nets, kind, w, l, mult, label in cells[cell]["devices"]:
-            if len(set(nets)) == 1:
-                continue
-            out.append({"path": f"{prefix}.x{name}", "model": f"m.{prefix}.x{name}.m{kit.device(kind)}",
-                        "subcircuit": (chain + (cell,))[1] if chain else cell,
-                        "group": "/".join((chain + (cell,))[1:]) or cell, "label": label,
-                        "device": device_name(name), "kind": kind, "w_um": w, "l_um": l, "mult": mult,
-                        "area_um2": w * l * mult})
-        for name, nets, sub in cells[cell]["instances"]:
-            if sub not in cells:
-                raise TermsError(f"{cell} instantiates {sub}, which is not defined")
-            if len(nets) != len(cells[sub]["ports"]):
-                raise TermsError(f"{cell}.{name}: {len(nets)} nets on {sub}'s {len(cells[sub]['ports'])} ports")
-            walk(sub, f"{prefix}.x{name}", chain + (cell,))
-
-    walk(top, path, ())
-    if not out:
-        raise TermsError(f"no kit devices under {top}")
-    return out
-
-
-def kit_factor(kind: str, w: float, l: float) -> float:
-    """The kit's scale on its Vt mismatch constant for a device of W x L um."""
-    if kind == "pfet":
-        return 1.0
-    if kind != "nfet":
-        raise TermsError(f"unknown device kind {kind!r}")
-    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
-
 
 def pelgrom_constants(path=None) -> dict:
     """{kind: {"avt_mv_um", "abeta_pct_um"}} from the Pelgrom file; a constant that is not positive fails."""
@@ -164,12 +50,6 @@ def pelgrom_sigmas(device: dict, pelgrom: dict) -> tuple:
     record = pelgrom[device["kind"]]
     root = math.sqrt(device["area_um2"])
     return record["avt_mv_um"] * 1e-3 / root, record["abeta_pct_um"] * 1e-2 / root
-
-
-def kit_sigma_vt(device: dict, constants: dict) -> float:
-    """Sigma Vt in V of one kit device as the kit's model draws it."""
-    factor = kit_factor(device["kind"], device["w_um"], device["l_um"])
-    return constants[device["kind"]] * 1e-3 * factor / math.sqrt(device["area_um2"])
 
 
 def quadrature(values) -> float:
@@ -286,16 +166,6 @@ def block_texts(rec: dict, folder: Path) -> list:
     return texts
 
 
-def kit_nfet_line() -> None:
-    """The kit's nfet_01v8 must still scale its mismatch as kit_factor does."""
-    path = kit.pdk_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-    text = path.read_text() if path.is_file() else ""
-    start = text.find(f".subckt  {kit.NFET} ")
-    body = text[start:text.find(".ends", start)] if start >= 0 else ""
-    if NFET_DELVTO not in body.replace("+ ", ""):
-        raise TermsError(f"{path}: {kit.NFET}'s delvto is not the one kit_factor follows")
-
-
 def git(*words) -> str:
     return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
 
@@ -313,7 +183,7 @@ def main(argv=None):
         pelgrom = pelgrom_constants()
         kit_avt = {kind: mismatch.kit_avt(kind) for kind in kit.DEVICES}
         kit_nfet_line()
-        devices = flatten(parse_cells(block_texts(rec, RUNS / "netlist")))
+        devices = flatten(parse_cells(block_texts(rec, RUNS / "netlist")), TOP, INSTANCE)
         circuit = bench_circuit(BENCH.read_text())
         mc300 = json.loads((RESULTS / "mc300.json").read_text())
         signoff_values = mc300["iout_300_ua"]
@@ -324,7 +194,7 @@ def main(argv=None):
             jobs[seed] = lambda seed=seed: run_check(rec, RUNS / f"sample{seed}", seed, circuit, devices)
         got = spice.run_all(jobs, args.j)
     except (sizing.SizingError, mismatch.MismatchError, kit.KitError, spice.SpiceError, fit.FitError,
-            TermsError, OSError, KeyError, json.JSONDecodeError) as error:
+            AreaError, TermsError, OSError, KeyError, json.JSONDecodeError) as error:
         sys.exit(f"block terms: FAIL: {error}")
 
     # per kit device

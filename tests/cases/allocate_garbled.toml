@@ -1,0 +1,4 @@
+[figure.sigma]
+bound = 0.06
+[group."loop"
+fixed = true
