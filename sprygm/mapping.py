@@ -16,7 +16,8 @@ and the four conditions of the target law (C3 = 0.59264 /uA, C1 = 0.074, C2 = C0
 I0c, b11 and I0o once b1, bc and I01 are chosen (the record's spans and I01). Ik lifts the current
 into the output mirror at Iin = 0 to standing_sigmas x sigma_out_ua / bo at every corner, at Io = 0
 and at 2.5 uA (second review, case S1). Every gain is a ratio of whole unit counts and every offset
-a ratio of IBIAS, each side at most max_units.
+a ratio of IBIAS, each side at most max_units: the one with the fewest units whose effect on the
+coefficient it sets stays inside that coefficient's share at every corner.
 """
 import argparse
 import math
@@ -40,9 +41,14 @@ IIN_MAX, IO_MAX = 5.0, 2.5
 FULL_SCALE = 7.778
 VOUT = 0.9              # the IOUT pin in every bench
 NOMINAL = "tt"
+SHARES = {"c3": "c3_share_pct", "c1": "c1_share_pct", "c2": "c2_share_pct_fs", "c0": "c0_share_pct_fs"}
 SETTINGS = ("max_units", "sigma_out_ua", "standing_sigmas", "supply_budget_ua", "references",
-            "output_sigma_pct")
+            "output_sigma_pct") + tuple(SHARES.values())
 COEFFICIENTS = ("c0", "c1", "c2", "c3")
+SCALES = {"c3": K_PRODUCT, "c1": K_IIN, "c2": FULL_SCALE / IO_MAX, "c0": FULL_SCALE}
+SETS = {"bo": "c3", "i0c": "c1", "b11": "c2", "ik": "c0", "i0o": "c0"}
+SHOWN = {"c3": "c3", "c1": "c1", "c2": "c2 x 2.5 uA", "c0": "c0"}
+SCALE_NAMES = {"c3": "of 0.59264 /uA", "c1": "of 0.074", "c2": "FS", "c0": "FS"}
 OFFSETS = ("i01", "i0c", "ik", "i0o")
 SPAN_TOLERANCE = 1e-9
 
@@ -55,33 +61,52 @@ def _number(v) -> bool:
     return not isinstance(v, bool) and isinstance(v, (int, float)) and math.isfinite(v)
 
 
-def ratio(value: float, max_units: int, up: bool = False) -> Fraction:
-    """The unit-count ratio p/q (1 <= q <= max_units, 0 <= p <= max_units) nearest to value, or the
-    least one not below it (up). The fewest units win a tie."""
-    if not _number(value) or value < 0:
-        raise MappingError(f"a ratio of unit counts cannot be {value!r}")
+def least_outputs(lo: float, hi: float, q: int, max_units: int):
+    """The fewest output units p (at most max_units) with lo <= p/q <= hi, or None."""
+    slack = 1e-12 * max(1.0, abs(hi))
+    p = max(0, math.ceil((lo - slack) * q))
+    return p if p <= max_units and p <= (hi + slack) * q else None
+
+
+def fewest(value: float, within: float, max_units: int) -> tuple:
+    """(p, q): the ratio p/q with the fewest units p + q (0 <= p, 1 <= q, each at most max_units) that
+    lies within `within` of value.
+
+    p + q is the pair's whole gate. The simplest fraction inside a window has both the least p and
+    the least q, so it is the only one with the fewest units, and counting the larger side alone
+    would pick it too."""
+    if not (_number(value) and value >= 0 and _number(within) and within >= 0):
+        raise MappingError(f"a ratio of unit counts cannot be {value!r} within {within!r}")
     best = None
     for q in range(1, max_units + 1):
-        p = math.ceil(value * q - 1e-12) if up else round(value * q)
-        if p > max_units:
-            continue
-        f = Fraction(p, q)
-        error = abs(float(f) - value)
-        if best is None or error < best[0] - 1e-15:
-            best = (error, f)
+        p = least_outputs(value - within, value + within, q, max_units)
+        if p is not None and (best is None or p + q < sum(best)):
+            best = (p, q)
     if best is None:
-        raise MappingError(f"{value:g} is past {max_units} units")
-    return best[1]
+        raise MappingError(f"no ratio of at most {max_units} units lies within {within:.4g} of {value:.6g}")
+    return best
 
 
 def exact_ratio(what: str, value: float, max_units: int) -> Fraction:
     """A design choice that must already be a unit-count ratio."""
-    f = ratio(value, max_units)
-    if abs(float(f) - value) > SPAN_TOLERANCE:
-        raise MappingError(f"{what} = {value:g} is no ratio of at most {max_units} units (nearest {f})")
+    try:
+        f = Fraction(*fewest(value, SPAN_TOLERANCE, max_units))
+    except MappingError:
+        raise MappingError(f"{what} = {value:g} is no ratio of at most {max_units} units") from None
     if f == 0:
         raise MappingError(f"{what} must be above zero")
     return f
+
+
+def window(fit: dict, m: dict, key: str, share_pct: float) -> float:
+    """How far m[key] may move before its effect on the coefficient it sets leaves share_pct of that
+    coefficient's scale at some corner. Every block coefficient is linear in each quantity."""
+    term = SETS[key]
+    slope = max(abs(coefficients(fit[c], {**m, key: m[key] + 1.0})[term] - coefficients(fit[c], m)[term])
+                for c in kit.SIGNOFF_CORNERS)
+    if not slope > 0:
+        raise MappingError(f"{key} does not move {term}: no share to hold it to")
+    return share_pct / 100 * SCALES[term] / slope
 
 
 def settings(rec: dict) -> dict:
@@ -203,29 +228,62 @@ def solve(rec: dict, fit: dict) -> dict:
          "i01": exact_ratio("I01 / IBIAS", g["i01_ua"] / ibias, units)}
     b1, bc, i01 = float(f["b1"]), float(f["bc"]), float(f["i01"]) * ibias
 
-    # the four conditions in turn, each from the values already rounded: b11, Ik and I0o take up the
-    # rounding of bo and I0c where they can; C3 and C1 keep it (the predicted coefficients show it)
-    f["bo"] = ratio(K_PRODUCT / (a * b1 * bc), units)
-    bo = float(f["bo"])
-    f["i0c"] = ratio((IO_OFFSET * bc - y) / ibias, units)
-    i0c = float(f["i0c"]) * ibias
-    b11 = bo * a * bc * (i01 + x)
+    # the four conditions and the standing leg in turn, each from the values already rounded, so that
+    # b11, Ik and I0o take up the rounding of bo and I0c where they can; C3 and C1 keep it
+    m = {"b1": b1, "bc": bc, "bo": 0.0, "i01": i01, "i0c": 0.0, "b11": 0.0, "ik": 0.0, "i0o": 0.0}
+    pairs, shares = {}, {}
+
+    def take(key, value, scale=1.0):
+        share = s[SHARES[SETS[key]]]
+        m[key] = value
+        within = window(fit, m, key, share)
+        pairs[key] = fewest(value / scale, within / scale, units)
+        m[key] = pairs[key][0] / pairs[key][1] * scale
+        shares[key] = {"exact": value, "term": SETS[key], "share_pct": share,
+                       "effect_pct": share * abs(m[key] - value) / within}
+
+    take("bo", K_PRODUCT / (a * b1 * bc))
+    take("i0c", IO_OFFSET * bc - y, ibias)
+    b11 = m["bo"] * a * bc * (i01 + x)
     if b11 < 0:
         raise MappingError(f"b11 = {b11:.4g} < 0 (I01 + x = {i01 + x:.4g} uA): the Io term would need a source; "
                            "raise I01")
-    f["b11"] = ratio(b11, units)
-    m = {"b1": b1, "bc": bc, "bo": bo, "i01": i01, "i0c": i0c, "b11": float(f["b11"]), "ik": 0.0, "i0o": 0.0}
+    take("b11", b11)
+    bo, i0c = m["bo"], m["i0c"]
 
     # the standing leg: the least current into the output mirror at Iin = 0, at every corner
     need = s["standing_sigmas"] * s["sigma_out_ua"] / bo
     short = max(need - standing(fit[c], m) for c in kit.SIGNOFF_CORNERS)
-    f["ik"] = ratio(max(short, 0.0) / ibias, units, up=True)
-    m["ik"] = float(f["ik"]) * ibias
-    i0o = bo * (tt["c0"] + tt["c1"] * i01 + tt["c2"] * i0c + tt["c3"] * i01 * i0c + m["ik"])
-    if i0o < 0:
-        raise MappingError(f"I0o = {i0o:.4g} uA < 0: the constant term would need a source")
-    f["i0o"] = ratio(i0o / ibias, units)
-    m["i0o"] = float(f["i0o"]) * ibias
+    ik = max(short, 0.0)
+    i0o = bo * (tt["c0"] + tt["c1"] * i01 + tt["c2"] * i0c + tt["c3"] * i01 * i0c)
+    if i0o + bo * ik < 0:
+        raise MappingError(f"I0o = {i0o + bo * ik:.4g} uA < 0: the constant term would need a source")
+
+    # Ik and I0o on one diode, so that their errors cancel in c0 and one IBIAS branch feeds both. The
+    # diode takes the input count with the fewest units in all, I0o taking up Ik's rounding on each.
+    # Ik moves no coefficient once I0o takes it up, so its excess over the need is held to c0's share
+    # as though I0o did not.
+    m["ik"], m["i0o"] = ik, i0o + bo * ik
+    within = {key: window(fit, m, key, s[SHARES["c0"]]) / ibias for key in ("ik", "i0o")}
+    best = None
+    for q in range(1, units + 1):
+        pk = least_outputs(ik / ibias, ik / ibias + within["ik"], q, units)
+        if pk is None:
+            continue
+        centre = (i0o + bo * pk / q * ibias) / ibias
+        po = least_outputs(centre - within["i0o"], centre + within["i0o"], q, units)
+        if po is not None and (best is None or q + pk + po < sum(best)):
+            best = (pk, po, q)
+    if best is None:
+        raise MappingError(f"no input count of at most {units} units holds Ik and I0o in c0's share")
+    pk, po, q = best
+    pairs["ik"], pairs["i0o"] = (pk, q), (po, q)
+    for key, exact, count in (("ik", ik, pk), ("i0o", i0o + bo * pk / q * ibias, po)):
+        m[key] = count / q * ibias
+        shares[key] = {"exact": exact, "term": "c0", "share_pct": s[SHARES["c0"]],
+                       "effect_pct": s[SHARES["c0"]] * abs(m[key] - exact) / (within[key] * ibias)}
+    f.update((key, Fraction(*pairs[key])) for key in pairs)
+    pairs.update((key, (f[key].numerator, f[key].denominator)) for key in ("b1", "bc", "i01"))
 
     # constraints
     made = fit["made_at"]
@@ -253,7 +311,8 @@ def solve(rec: dict, fit: dict) -> dict:
         if corners[c]["supply_ua"] > s["supply_budget_ua"]:
             raise MappingError(f"{c}: supply estimate {corners[c]['supply_ua']:.4g} uA past the budget of "
                                f"{s['supply_budget_ua']:g} uA")
-    return {"ratios": f, "values": m, "fit": {"a": a, "x": x, "y": y}, "ranges": ranges,
+    return {"ratios": f, "units": pairs, "shares": shares, "values": m, "fit": {"a": a, "x": x, "y": y},
+            "ranges": ranges,
             "checked": {k: tuple(made[f"{k}_checked"]) for k in ranges},
             "need_out_ua": need * bo, "corners": corners}
 
@@ -288,7 +347,7 @@ def output_mirror(result: dict, rec: dict, tables=size.table) -> dict:
 
 
 def record(result: dict, out_mirror: dict, fit_path: Path, record_path: Path) -> str:
-    f, m = result["ratios"], result["values"]
+    pairs = result["units"]
     lines = [f"# generated by `python -m sprygm.mapping` from design/{record_path.name} and "
              f"design/{fit_path.name}; do not edit",
              "# The block's mappings: I1 = b1 Iin + I01, Ic = bc Io + I0c, Ialpha6 = bo (Iom + Ik) - I0o - b11 Io.",
@@ -297,7 +356,7 @@ def record(result: dict, out_mirror: dict, fit_path: Path, record_path: Path) ->
              "# prints the constraints and the predicted block coefficients at every corner.",
              "[mapping.solved]"]
     for key in ("b1", "bc", "bo", "b11", "i01", "i0c", "ik", "i0o"):
-        lines.append(f"{key} = [{f[key].numerator}, {f[key].denominator}]")
+        lines.append(f"{key} = [{pairs[key][0]}, {pairs[key][1]}]")
     lines += ["", "# the output mirror's unit (output compliance at IOUT = 0.9 V), from the device tables",
               "[mapping.output_mirror]"]
     for key in ("kind", "unit_ua", "counts", "w_finger_um", "fingers", "l_um", "vdsat_worst_v", "worst_corner"):
@@ -308,12 +367,16 @@ def record(result: dict, out_mirror: dict, fit_path: Path, record_path: Path) ->
 
 
 def report(result: dict, out_mirror: dict) -> str:
-    f, m, fit = result["ratios"], result["values"], result["fit"]
+    pairs, m, fit = result["units"], result["values"], result["fit"]
     out = [f"fit at tt: a = {fit['a']:.5f} /uA, x = {fit['x']:.5f} uA, y = {fit['y']:.5f} uA",
            "mapping (gains as output/input units; offsets as IBIAS x out/in):"]
     for key, unit in (("b1", ""), ("bc", ""), ("bo", ""), ("b11", ""), ("i01", " uA"), ("i0c", " uA"),
                       ("ik", " uA"), ("i0o", " uA")):
-        out.append(f"  {key:4} = {str(f[key]):>6} = {m[key]:.5g}{unit}")
+        ratio = f"{pairs[key][0]}/{pairs[key][1]}"
+        share = result["shares"].get(key)
+        used = (f"   from {share['exact']:.5g}{unit}, moves {SHOWN[share['term']]} by {share['effect_pct']:.3f} of "
+                f"{share['share_pct']:g} % {SCALE_NAMES[share['term']]}" if share else "")
+        out.append(f"  {key:4} = {ratio:>6} = {m[key]:.5g}{unit}{used}")
     out.append(f"ranges: I1 {result['ranges']['i1'][0]:.4g} .. {result['ranges']['i1'][1]:.4g} uA, "
                f"Ic {result['ranges']['ic'][0]:.4g} .. {result['ranges']['ic'][1]:.4g} uA")
     out.append(f"standing output at Iin = 0 held to {result['need_out_ua']:.4g} uA")
@@ -353,18 +416,29 @@ if __name__ == "__main__":
 
 def markdown(result: dict, out_mirror: dict, rec: dict) -> str:
     """The mapping's section of the design chain report."""
-    f, m, fit = result["ratios"], result["values"], result["fit"]
+    pairs, m, fit = result["units"], result["values"], result["fit"]
     s = settings(rec)
     names = {"b1": "b1, Iin to I1", "bc": "bc, Io to Ic", "bo": "bo, Iom + Ik to IOUT", "b11": "b11, Io removed at IOUT",
              "i01": "I01 (uA)", "i0c": "I0c (uA)", "ik": "Ik, the standing leg (uA)", "i0o": "I0o (uA)"}
+    terms = {"c3": "c3, % of 0.59264 /uA", "c1": "c1, % of 0.074", "c2": "c2 x 2.5 uA, % FS", "c0": "c0, % FS"}
     out = ["## The mapping", "",
            f"The gain cell's bilinear fit at tt gives a = c3 = {fit['a']:.5f} /uA, x = c2 / c3 = {fit['x']:.5f} uA "
-           f"and y = c1 / c3 = {fit['y']:.5f} uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o "
-           "are solved from the four conditions and the standing-current constraint, each rounded to a ratio of "
-           f"at most {s['max_units']} units (offsets as ratios of IBIAS = {gaincell.check(rec)['ib_ua']:g} uA) "
-           "before the next is solved.", "",
-           "| quantity | ratio (units out / in) | value |", "|---|---|---|"]
-    out += [f"| {names[k]} | {f[k].numerator} / {f[k].denominator} | {m[k]:.5g} |" for k in names]
+           f"and y = c1 / c3 = {fit['y']:.5f} uA. b1, bc and I01 are the record's choices. bo, I0c, b11, Ik and I0o "
+           "are solved in that order from the four conditions and the standing-current constraint, each from the "
+           "values already rounded. Each takes the ratio with the fewest units (output plus input, at most "
+           f"{s['max_units']} on either side, offsets as ratios of IBIAS = {gaincell.check(rec)['ib_ua']:g} uA) whose "
+           "effect on the coefficient it sets stays inside that coefficient's share at every corner: "
+           f"c3 within {s['c3_share_pct']:g} %, c1 within {s['c1_share_pct']:g} %, c2 x 2.5 uA within "
+           f"{s['c2_share_pct_fs']:g} % and c0 within {s['c0_share_pct_fs']:g} % of 7.778 uA. Ik is rounded up and "
+           "held to c0's share as though I0o did not take it up. Ik and I0o stand on one diode, whose input count "
+           "gives the two the fewest units in all.", "",
+           "| quantity | ratio (units out / in) | value | unrounded | sets | rounding's effect | share |",
+           "|---|---|---|---|---|---|---|"]
+    for k in names:
+        row = f"| {names[k]} | {pairs[k][0]} / {pairs[k][1]} | {m[k]:.5g} |"
+        share = result["shares"].get(k)
+        out.append(row + (f" {share['exact']:.5g} | {terms[share['term']]} | {share['effect_pct']:.3f} | "
+                          f"{share['share_pct']:g} |" if share else " | | | |"))
     r = result["ranges"]
     worst_supply = max(result["corners"], key=lambda c: result["corners"][c]["supply_ua"])
     least_standing = min(result["corners"], key=lambda c: result["corners"][c]["standing_out_ua"])

@@ -67,11 +67,11 @@ def test_the_gain_cell_parts_are_the_cells(rec):
 
 
 def test_unit_counts_follow_the_mapping(rec):
-    # b1 = 1/4 with one-unit copies; bc = 1/2 and b11 = 3/19 on one converter of 38 units;
+    # b1 = 1/4 with one-unit copies; bc = 1/2 and b11 = 1/6 on one converter of 6 units;
     # I01 = 1/16: IBIAS into 16 units and 4 (= 1/16 x 4) into IIN's converter
     n = block.counts(rec)
-    assert rec["mapping"]["solved"]["b1"] == [1, 4] and rec["mapping"]["solved"]["b11"] == [3, 19]
-    assert (n["iin"], n["io"], n["bc"], n["b11"]) == (4, 38, 19, 6)
+    assert rec["mapping"]["solved"]["b1"] == [1, 4] and rec["mapping"]["solved"]["b11"] == [1, 6]
+    assert (n["iin"], n["io"], n["bc"], n["b11"]) == (4, 6, 3, 1)
     assert (n["i01_in"], n["i01_out"]) == (16, 4)
     assert (n["nb_ref"], n["vpb_ref"]) == (4, 4)
     assert (n["bo_in"], n["bo_out"]) == (1, 9)
@@ -82,9 +82,13 @@ def test_nets_of_the_mappings(rec):
     assert current_units(d, "IIN", "IIN")[0] == 4
     assert current_units(d, ".XMR.R01", ".XMR.R01")[0] == 16
     assert current_units(d, "IIN", ".XMR.R01")[0] == 4
-    assert current_units(d, "IO", "IO")[0] == 38
-    assert current_units(d, ".PC", "IO")[0] == 19
-    assert current_units(d, "IOUT", "IO")[0] == 6
+    # IO's converter and its copies: each unit a lower device under a cascode, both gates on IO
+    assert current_units(d, ".XCV.IOD", "IO")[0] == 6 and current_units(d, "IO", "IO")[0] == 6
+    assert current_units(d, ".XMR.BCD", "IO")[0] == 3 and current_units(d, ".PC", "IO")[0] == 3
+    assert current_units(d, ".XMR.B11D", "IO")[0] == 1 and current_units(d, "IOUT", "IO")[0] == 1
+    lower = {x[1] for x in d if x[2] == "IO" and x[6] == 20}
+    assert lower == {".XCV.IOD", ".XMR.BCD", ".XMR.B11D"}
+    assert {x[3] for x in d if x[2] == "IO" and x[1] not in lower} == lower
     # Ik and I0o on one diode of 18 units
     assert current_units(d, ".XMR.RK", ".XMR.RK")[0] == 18
     assert current_units(d, "IOUT", ".XMR.RK")[0] == 11
@@ -109,7 +113,8 @@ def test_every_device_has_a_tabled_finger_width(rec):
     assert not [x for x in d if x[5] not in tables.WIDTHS_UM[kinds[x[4]]]]
 
 
-@pytest.mark.parametrize("damage", ["b1_half_unit", "bo_against_mirror", "no_block", "no_io"])
+@pytest.mark.parametrize("damage", ["b1_half_unit", "bo_against_mirror", "no_block", "no_io", "no_cascode",
+                                    "cascode_without_length"])
 def test_a_record_that_cannot_be_drawn_fails(rec, damage):
     r = copy.deepcopy(rec)
     if damage == "b1_half_unit":
@@ -118,6 +123,10 @@ def test_a_record_that_cannot_be_drawn_fails(rec, damage):
         r["mapping"]["solved"]["bo"] = [8, 1]
     elif damage == "no_block":
         del r["block"]
+    elif damage == "no_cascode":
+        del r["io_cascode"]
+    elif damage == "cascode_without_length":
+        del r["io_cascode"]["l_um"]
     else:
         del r["block"]["io"]
     with pytest.raises(sizing.SizingError):

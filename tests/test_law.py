@@ -136,12 +136,12 @@ def test_ideal_mappings_agree_with_the_solvers_prediction(fits):
 
 
 def test_block_agrees_with_its_ideal_mappings(fits):
-    # the block's own mirrors against ideal ones: bc's copy has its drain on PC, 0.12 V above its
-    # converter at tt, and gives 0.7 % more than bc Io, which lifts c1 by about 6 % (4.5 nA more Ic at
-    # Io = 1.25 uA, made once by op at tt)
+    # the block's own mirrors against ideal ones. bc's copy drains into PC, up to 0.2 V away from its
+    # converter; uncascoded it lifted c1 by 0.0044 at tt (3.8 nA more Ic at 38 units, 1.8 nA at 6),
+    # cascoded the block's c1 lies 0.00015 from the ideal mappings'
     block, ideal = fits["block"], fits["ideal"]
     assert block["c3"] == pytest.approx(ideal["c3"], rel=0.01)
-    assert block["c1"] == pytest.approx(ideal["c1"], abs=0.006)
+    assert block["c1"] == pytest.approx(ideal["c1"], abs=0.0015)
     assert block["c0"] == pytest.approx(ideal["c0"], abs=0.01)
     assert block["c2"] == pytest.approx(ideal["c2"], abs=0.004)
 

@@ -32,23 +32,96 @@ A, X, Y, EXTRA = 0.5, -0.02, -0.01, 0.003
 HAND = dict(c0=A * X * Y + EXTRA, c1=A * Y, c2=A * X, c3=A)
 
 
-def test_ratio_nearest_and_up():
-    assert mapping.ratio(0.25, 40) == Fraction(1, 4)
-    assert mapping.ratio(9.19, 60) == Fraction(46, 5)
-    assert mapping.ratio(9.19, 40) == Fraction(37, 4)      # 46 units are past 40
-    assert mapping.ratio(9.19, 10) == Fraction(9, 1)
-    assert mapping.ratio(0.0726, 40) == Fraction(1, 14)
-    assert mapping.ratio(0.0735, 40) == Fraction(2, 27)
-    assert mapping.ratio(0.0726, 40, up=True) == Fraction(2, 27)   # 1/14 lies below
-    assert mapping.ratio(0.0742, 40, up=True) == Fraction(3, 40)
-    assert mapping.ratio(0.0, 40) == 0
-    assert mapping.ratio(0.5, 40) == Fraction(1, 2)      # the fewest units of equal ratios
+# shares so small that every ratio comes out at its unrounded value, for the hand solutions
+EXACT = dict(max_units=3000, c3_share_pct=1e-3, c1_share_pct=1e-3, c2_share_pct_fs=1e-3, c0_share_pct_fs=1e-3)
+
+
+def test_fewest_units_just_inside_and_just_past_the_window():
+    # 1/3 lies 0.0333 above 0.3: taken with that much room, refused with a hair less (2/7, 9 units)
+    room = 1 / 3 - 0.3
+    assert mapping.fewest(0.3, room * (1 + 1e-6), 40) == (1, 3)
+    assert mapping.fewest(0.3, room * (1 - 1e-6), 40) == (2, 7)
+    assert mapping.fewest(0.25, 1e-9, 40) == (1, 4)
+    assert mapping.fewest(9.19, 0.2, 40) == (9, 1)
+    assert mapping.fewest(0.0, 0.01, 40) == (0, 1)
+
+
+@pytest.mark.parametrize("value, nearer", [(0.30, (2, 7)), (0.3667, (3, 8))])
+def test_fewest_units_beat_a_nearer_ratio_above_or_below(value, nearer):
+    # 1/3 lies above 0.30 and below 0.3667; the nearer ratio on the other side has more units
+    assert abs(Fraction(*nearer) - value) < abs(Fraction(1, 3) - value)
+    assert mapping.fewest(value, 0.04, 40) == (1, 3)
+    assert mapping.fewest(value, 0.03, 40) == nearer
+
+
+def test_least_outputs_on_a_given_input_count():
+    assert mapping.least_outputs(0.054, 0.056, 18, 40) == 1         # 1/18
+    assert mapping.least_outputs(0.054, 0.055, 18, 40) is None
+    assert mapping.least_outputs(0.57, 0.63, 18, 40) == 11          # 3/5 would have fewer, on 5 inputs
+    assert mapping.least_outputs(-0.01, 0.01, 18, 40) == 0
+    assert mapping.least_outputs(2.3, 2.4, 18, 40) is None          # 42 outputs, past 40
+
+
+def test_a_window_that_no_ratio_within_max_units_meets_fails():
+    assert mapping.fewest(0.0753, 0.0004, 40) == (3, 40)
+    with pytest.raises(mapping.MappingError, match="no ratio of at most 40 units"):
+        mapping.fewest(0.0753, 0.00025, 40)
+    assert mapping.fewest(0.0753, 0.00025, 60) == (4, 53)
 
 
 @pytest.mark.parametrize("bad", [-0.1, float("nan"), 41.0, "1"])
-def test_ratio_refuses(bad):
+def test_fewest_refuses(bad):
     with pytest.raises(mapping.MappingError):
-        mapping.ratio(bad, 40)
+        mapping.fewest(bad, 0.001, 40)
+
+
+def test_unit_counts_of_the_committed_fit_beat_the_nearest_ratios():
+    # the nearest ratios of at most 40 units gave b11 = 3/19 (IO's converter 38 units) and
+    # I0c = 3/40; the shares take 1/6 (6 units) and 1/14
+    rec = sizing.load()
+    result = mapping.solve(rec, mapping.read_fit(mapping.FIT))
+    assert result["units"]["b11"] == (1, 6) and result["units"]["i0c"] == (1, 14)
+    assert result["units"]["i0o"][1] == result["units"]["ik"][1]
+    for key, share in result["shares"].items():
+        assert share["effect_pct"] <= share["share_pct"], key
+
+
+@pytest.mark.parametrize("term", ["c3", "c1", "c2", "c0"])
+def test_each_share_just_inside_and_just_past(term):
+    # the share that the committed fit's ratios use: a hair more keeps them, a hair less refuses them
+    # for ratios with more units whose effect fits (c0's share holds both Ik and I0o)
+    rec = record(max_units=400)
+    fit = mapping.read_fit(mapping.FIT)
+    keys = [key for key, sets in mapping.SETS.items() if sets == term]
+    committed = mapping.solve(rec, fit)
+    used = max(committed["shares"][key]["effect_pct"] for key in keys)
+    setting = mapping.SHARES[term]
+    kept = mapping.solve(record(max_units=400, **{setting: used * (1 + 1e-6)}), fit)
+    assert [kept["units"][key] for key in keys] == [committed["units"][key] for key in keys]
+    refused = mapping.solve(record(max_units=400, **{setting: used * (1 - 1e-6)}), fit)
+    assert sum(sum(refused["units"][key]) for key in keys) > sum(sum(kept["units"][key]) for key in keys)
+    assert max(refused["shares"][key]["effect_pct"] for key in keys) <= used * (1 - 1e-6)
+
+
+@pytest.mark.parametrize("steep", ["ss_cold", "fs_hot"])
+def test_the_share_holds_at_the_steepest_corner_in_either_order(steep):
+    # one corner's c3 is 30 % higher: I0c moves c1 most there, and the share must hold there
+    rec = record(max_units=400)
+    fit = fit_for(rec, **HAND, corners={steep: {"c3": A * 1.3}})
+    result = mapping.solve(rec, fit)
+    m = result["values"]
+    exact = result["shares"]["i0c"]["exact"]
+    moved = {c: 100 * abs(mapping.coefficients(fit[c], m)["c1"]
+                          - mapping.coefficients(fit[c], dict(m, i0c=exact))["c1"]) / 0.074 for c in fit if c != "made_at"}
+    assert max(moved, key=moved.get) == steep
+    assert moved[steep] == pytest.approx(result["shares"]["i0c"]["effect_pct"])
+    assert moved[steep] <= rec["mapping"]["c1_share_pct"]
+
+
+def test_a_share_that_no_ratio_within_max_units_meets_fails():
+    rec = record(c1_share_pct=1e-4)
+    with pytest.raises(mapping.MappingError, match="no ratio of at most 40 units"):
+        mapping.solve(rec, fit_for(rec, **HAND))
 
 
 def test_hand_solution_of_the_four_conditions():
@@ -59,15 +132,15 @@ def test_hand_solution_of_the_four_conditions():
     #   standing at Iin = 0, Io = 0: 0.5 x 0.0425 x 0.0624325 + 0.003 = 0.0043267 uA (least at Io = 0)
     #   Ik  = 4 x 0.13 / 9.48224 - 0.0043267                   = 0.0505127 uA
     #   I0o = 9.48224 x (0.0043267 + 0.0505127)                = 0.52 uA
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     got = mapping.solve(rec, fit_for(rec, **HAND))["values"]
     for key, hand in (("bo", 9.48224), ("i0c", 0.0724325), ("b11", 0.1007488), ("ik", 0.0505127), ("i0o", 0.52)):
-        assert got[key] == pytest.approx(hand, rel=2e-4), key
+        assert got[key] == pytest.approx(hand, rel=5e-4), key
     assert (got["b1"], got["bc"], got["i01"]) == (0.25, 0.5, 0.0625)
 
 
 def test_predicted_coefficients_meet_the_law_and_follow_the_cell():
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     result = mapping.solve(rec, fit_for(rec, **HAND))
     c = result["corners"]["tt"]
     assert c["c3"] == pytest.approx(0.59264, rel=1e-4)
@@ -86,7 +159,7 @@ def test_predicted_coefficients_meet_the_law_and_follow_the_cell():
 @pytest.mark.parametrize("low_first", [True, False])
 def test_standing_leg_covers_the_worst_corner_in_either_order(low_first):
     # one corner's constant is 0.01 uA lower: Ik must cover that corner, wherever it stands
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     low = "ss_cold" if low_first else "fs_hot"
     result = mapping.solve(rec, fit_for(rec, **HAND, corners={low: {"c0": HAND["c0"] - 0.01}}))
     assert result["values"]["ik"] == pytest.approx(0.0505127 + 0.01, rel=2e-4)
@@ -97,7 +170,7 @@ def test_standing_leg_covers_the_worst_corner_in_either_order(low_first):
 
 def test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point():
     # case S1: with I01 + x > 0 the standing current grows with Io, so Io = 0 binds
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     result = mapping.solve(rec, fit_for(rec, **HAND))
     m = result["values"]
     at_zero = result["values"]["bo"] * (mapping.cell_iom(HAND, m["i01"], m["i0c"]) + m["ik"])
@@ -107,17 +180,17 @@ def test_standing_current_is_held_at_io_zero_not_only_at_the_sigma_point():
 
 
 def test_no_standing_leg_when_the_cell_already_stands():
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     result = mapping.solve(rec, fit_for(rec, **dict(HAND, c0=HAND["c0"] + 0.1)))
     assert result["values"]["ik"] == 0
 
 
 def test_supply_budget_just_past_fails():
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
     top = max(c["supply_ua"] for c in mapping.solve(rec, fit_for(rec, **HAND))["corners"].values())
-    mapping.solve(record(max_units=3000, supply_budget_ua=top * (1 + 1e-6)), fit_for(rec, **HAND))
+    mapping.solve(record(**EXACT, supply_budget_ua=top * (1 + 1e-6)), fit_for(rec, **HAND))
     with pytest.raises(mapping.MappingError, match="supply estimate"):
-        mapping.solve(record(max_units=3000, supply_budget_ua=top * (1 - 1e-6)), fit_for(rec, **HAND))
+        mapping.solve(record(**EXACT, supply_budget_ua=top * (1 - 1e-6)), fit_for(rec, **HAND))
 
 
 def test_supply_estimate_by_hand():
@@ -183,7 +256,7 @@ def test_missing_or_garbled_fit_fails(tmp_path, damage):
         mapping.solve(rec, mapping.read_fit(path))
 
 
-@pytest.mark.parametrize("key", ["max_units", "sigma_out_ua", "supply_budget_ua"])
+@pytest.mark.parametrize("key", ["max_units", "sigma_out_ua", "supply_budget_ua", "c1_share_pct"])
 def test_missing_setting_fails(key):
     rec = record()
     del rec["mapping"][key]
@@ -226,7 +299,7 @@ def test_output_mirror_is_saturated_at_the_output_pin():
 def test_output_mirror_input_just_past_zero_fails():
     # one corner whose Iom falls with I1 (c1 strongly negative) takes the output mirror's input to
     # zero at Iin = 5 uA, Io = 0 while the standing current at Iin = 0 still holds
-    rec = record(max_units=3000)
+    rec = record(**EXACT)
 
     def solve(c1):
         return mapping.solve(rec, fit_for(rec, **HAND, corners={"ss_cold": {"c1": c1}}))
