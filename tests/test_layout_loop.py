@@ -40,7 +40,7 @@ def test_loop_reads_back_as_the_record(gds, rec):
 def test_loop_devices_sizes_and_nets(gds, rec):
     ex = C.read(gds["qsq_loop"])
     assert len(ex.devices) == len(sizing.letters(rec["qsq_loop"])) == 39
-    assert all(d.kind == "nfet" and round(d.w) == 6000 and round(d.l) == 16000 for d in ex.devices)
+    assert all(d.kind == "nfet" and round(d.w) == 4000 and round(d.l) == 10665 for d in ex.devices)
     assert all(d.nets["b"] == "VSS" for d in ex.devices)
     fingers = C.matched(ex, netlist.group_nets("qsq_loop", rec), C.series("qsq_loop", rec))
     assert {k: len(f) for k, f in fingers.items()} == {dev["letter"]: 3 for dev in rec["qsq_loop"]["devices"]}
@@ -119,7 +119,7 @@ def test_broken_chain_is_no_device(rec, tmp_path):
     ly = db.Layout()
     ly.dbu = 0.001
     g = rec["qsq_loop"]
-    top = matched_group(ly, "qsq_loop", "nfet", 6000, 16000, g["pattern"], nets, "VSS", netlist.ports("qsq_loop", rec))
+    top = matched_group(ly, "qsq_loop", "nfet", 4000, 10665, g["pattern"], nets, "VSS", netlist.ports("qsq_loop", rec))
     write_gds(top, tmp_path / "broken.gds")
     ex = C.read(tmp_path / "broken.gds")
     assert fail_messages(ex, rec)["common_centroid"] == ["no finger of device A (D=G1P G=G1P S=T)"]
@@ -225,7 +225,7 @@ def test_finger_nets_that_do_not_fit_the_pattern_refused(rec):
     nets = netlist.finger_nets("qsq_loop", rec)
     nets[2].pop()
     with pytest.raises(ValueError, match="do not fit the pattern"):
-        matched_group(ly, "t", "nfet", 6000, 16000, rec["qsq_loop"]["pattern"], nets, "VSS")
+        matched_group(ly, "t", "nfet", 4000, 10665, rec["qsq_loop"]["pattern"], nets, "VSS")
 
 
 # sizing record
@@ -235,8 +235,9 @@ def test_record_loop_section_passes(rec):
 
 
 def test_record_loop_is_the_studys_t4_with_the_m_copies(rec):
+    # the study's W/L of 6/48 um at the area allocation's 4 um finger width (Area and matching)
     g = rec["qsq_loop"]
-    assert (g["w_finger_um"], g["l_um"], g["segments"]) == (6.0, 16.0, 3)
+    assert (g["w_finger_um"], g["l_um"], g["segments"]) == (4.0, 10.665, 3)
     assert [dev["name"] for dev in g["devices"]] == ["M1P", "M2P", "M3P", "M3CP", "M1CP", "M1M", "M2M", "M3M", "M4",
                                                      "M1CM", "M3CM"]
     assert all("units" not in dev for dev in g["devices"])

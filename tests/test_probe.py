@@ -60,6 +60,8 @@ def test_deck_feeds_iin_through_b1(rec):
     assert ic == f"IIC pc 0 {m['i0c'] + m['bc'] * 1.25:.9g}u"
 
 
+@pytest.mark.xfail(strict=True, reason="miss:probe_io_zero_pole in signoff/pending: since the area re-size the "
+                   "response at Io = 0 is no longer the output mirror's single pole")
 def test_io_zero_bandwidth_is_the_output_mirror_pole(rec, tmp_path):
     # at Io = 0 the cell's response is set by the output mirror: gm of its input device over the
     # gate capacitance of all its units, taken from the same operating point

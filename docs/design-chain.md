@@ -51,47 +51,47 @@ Where they agree and where they do not:
 
 ## The mapping
 
-The gain cell's bilinear fit at tt gives a = c3 = 0.52503 /uA, x = c2 / c3 = 0.00403 uA and y = c1 / c3 = -0.01287 uA. b1, bc and I01 are the record's choices; bo, I0c, b11, Ik and I0o are solved from the four conditions and the standing-current constraint, each rounded to a ratio of at most 40 units (offsets as ratios of IBIAS = 1 uA) before the next is solved.
+The gain cell's bilinear fit at tt gives a = c3 = 0.52543 /uA, x = c2 / c3 = 0.00441 uA and y = c1 / c3 = -0.01126 uA. b1, bc and I01 are the record's choices. bo, I0c, b11, Ik and I0o are solved in that order from the four conditions and the standing-current constraint, each from the values already rounded. Each takes the ratio with the fewest units (output plus input, at most 40 on either side, offsets as ratios of IBIAS = 1 uA) whose effect on the coefficient it sets stays inside that coefficient's share at every corner: c3 within 2 %, c1 within 5 %, c2 x 2.5 uA within 0.5 % and c0 within 0.5 % of 7.778 uA. Ik is rounded up and held to c0's share as though I0o did not take it up. Ik and I0o stand on one diode, whose input count gives the two the fewest units in all.
 
-| quantity | ratio (units out / in) | value |
-|---|---|---|
-| b1, Iin to I1 | 1 / 4 | 0.25 |
-| bc, Io to Ic | 1 / 2 | 0.5 |
-| bo, Iom + Ik to IOUT | 9 / 1 | 9 |
-| b11, Io removed at IOUT | 3 / 19 | 0.15789 |
-| I01 (uA) | 1 / 16 | 0.0625 |
-| I0c (uA) | 3 / 40 | 0.075 |
-| Ik, the standing leg (uA) | 1 / 18 | 0.055556 |
-| I0o (uA) | 11 / 18 | 0.61111 |
+| quantity | ratio (units out / in) | value | unrounded | sets | rounding's effect | share |
+|---|---|---|---|---|---|---|
+| b1, Iin to I1 | 1 / 4 | 0.25 | | | | |
+| bc, Io to Ic | 1 / 2 | 0.5 | | | | |
+| bo, Iom + Ik to IOUT | 9 / 1 | 9 | 9.0233 | c3, % of 0.59264 /uA | 0.265 | 2 |
+| b11, Io removed at IOUT | 1 / 6 | 0.16667 | 0.1582 | c2 x 2.5 uA, % FS | 0.272 | 0.5 |
+| I01 (uA) | 1 / 16 | 0.0625 | | | | |
+| I0c (uA) | 1 / 14 | 0.071429 | 0.073688 | c1, % of 0.074 | 3.708 | 5 |
+| Ik, the standing leg (uA) | 1 / 18 | 0.055556 | 0.054034 | c0, % FS | 0.176 | 0.5 |
+| I0o (uA) | 11 / 18 | 0.61111 | 0.62075 | c0, % FS | 0.124 | 0.5 |
 
 Constraints:
 
-- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0750 .. 1.3250 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0453 .. 1.3553 uA).
-- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5333 uA at fs_hot.
-- Supply: the estimate below is at most 32.64 uA (sf_cold) against a budget of 36 uA.
-- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.145 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.329 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
+- Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0714 .. 1.3214 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0453 .. 1.3553 uA).
+- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5337 uA at fs_hot.
+- Supply: the estimate below is at most 32.61 uA (sf_cold) against a budget of 36 uA.
+- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.125 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.329 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
 
 Predicted block coefficients (exact for a bilinear cell; each corner's own cell fit with the tt mapping): c3 and c1 against the law's 0.59264 /uA and 0.074, c0 and c2 x 2.5 uA in % of 7.778 uA.
 
 | corner | c3 (1/uA) | c3 error | c1 | c1 error | c0 (% FS) | c2 x 2.5 uA (% FS) | standing out (uA) | supply estimate (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.59066 | -0.33 % | 0.07339 | -0.82 % | 0.005 | 0.022 | 0.6115 | 32.34 |
-| ss_cold | 0.60328 | +1.79 % | 0.07510 | +1.48 % | 0.784 | 0.285 | 0.6721 | 32.55 |
-| ss_hot | 0.58289 | -1.65 % | 0.07123 | -3.75 % | 0.386 | 0.178 | 0.5811 | 32.19 |
-| ff_cold | 0.60402 | +1.92 % | 0.07704 | +4.10 % | 0.631 | 0.298 | 0.6602 | 32.60 |
-| ff_hot | 0.58492 | -1.30 % | 0.07335 | -0.88 % | 0.527 | 0.166 | 0.5701 | 32.25 |
-| sf_cold | 0.60437 | +1.98 % | 0.07529 | +1.75 % | 1.486 | 0.391 | 0.7267 | 32.64 |
-| sf_hot | 0.58531 | -1.24 % | 0.07197 | -2.74 % | 0.100 | 0.101 | 0.6189 | 32.28 |
-| fs_cold | 0.60279 | +1.71 % | 0.07725 | +4.39 % | 0.015 | 0.221 | 0.6099 | 32.52 |
-| fs_hot | 0.58242 | -1.72 % | 0.07268 | -1.78 % | 1.001 | 0.227 | 0.5333 | 32.16 |
+| tt | 0.59111 | -0.26 % | 0.07114 | -3.87 % | 0.124 | 0.272 | 0.6207 | 32.30 |
+| ss_cold | 0.60644 | +2.33 % | 0.07297 | -1.39 % | 0.940 | 0.072 | 0.6842 | 32.51 |
+| ss_hot | 0.58149 | -1.88 % | 0.06865 | -7.23 % | 0.294 | 0.440 | 0.5883 | 32.13 |
+| ff_cold | 0.60655 | +2.35 % | 0.07518 | +1.59 % | 0.768 | 0.077 | 0.6709 | 32.57 |
+| ff_hot | 0.58349 | -1.54 % | 0.07118 | -3.82 % | 0.456 | 0.437 | 0.5756 | 32.21 |
+| sf_cold | 0.60740 | +2.49 % | 0.07357 | -0.58 % | 1.696 | 0.186 | 0.7430 | 32.61 |
+| sf_hot | 0.58413 | -1.44 % | 0.06981 | -5.66 % | 0.255 | 0.357 | 0.6310 | 32.24 |
+| fs_cold | 0.60543 | +2.16 % | 0.07505 | +1.42 % | 0.065 | 0.009 | 0.6162 | 32.47 |
+| fs_hot | 0.58072 | -2.01 % | 0.07035 | -4.93 % | 0.995 | 0.503 | 0.5337 | 32.10 |
 
 Supply estimate at sf_cold, branch by branch (full scale; the cell's figure is simulated, the rest computed from the mapping; the block's supply bench measures the whole):
 
 | branch | uA |
 |---|---|
-| cell, largest over the grid (simulated) | 18.301 |
+| cell, largest over the grid (simulated) | 18.211 |
 | I01 / b1 into IIN's converter | 0.250 |
-| output mirror input Iom + Ik | 1.009 |
-| output mirror output bo (Iom + Ik) | 9.083 |
+| output mirror input Iom + Ik | 1.015 |
+| output mirror output bo (Iom + Ik) | 9.135 |
 | references of the offsets, 3 x IBIAS | 3.000 |
 | IBIAS | 1.000 |
