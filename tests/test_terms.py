@@ -133,3 +133,26 @@ def test_written_table_reads_back():
 def test_unknown_corner_fails(capsys):
     assert terms.main(["--corners", "nokit_cold", "--out", "/nonexistent/terms.toml"]) == 1
     assert "terms: FAIL" in capsys.readouterr().err
+
+
+def test_committed_term_table_is_of_the_committed_block():
+    # every unit table's area in design/area.terms.toml is the committed netlist's, so a re-size
+    # without `make terms` fails here
+    cells = parse_cells([(terms.ROOT / "cells" / f"{c}.spice").read_text() for c in terms.CELLS])
+    areas = {}
+    for d in flatten(cells, terms.TOP, terms.INSTANCE):
+        areas[terms.unit_table(d)] = areas.get(terms.unit_table(d), 0.0) + d["area_um2"]
+    table = tomllib.loads(terms.OUT.read_text())
+    assert set(table["group"]) == set(areas)
+    for name, g in table["group"].items():
+        assert g["area_um2"] == pytest.approx(areas[name], rel=1e-5), name
+
+
+def test_committed_allocation_is_of_the_committed_terms_and_request():
+    from sprygm import allocate
+    table = allocate.read_terms(allocate.TERMS)
+    result = allocate.allocate(table, allocate.read_request(allocate.REQUEST, table))
+    committed = tomllib.loads(allocate.OUT.read_text())
+    assert committed["total_after_um2"] == pytest.approx(result["total_after_um2"], rel=1e-5)
+    for name, g in committed["group"].items():
+        assert g["area_um2"] == pytest.approx(result["groups"][name]["area_um2"], rel=1e-5), name

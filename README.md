@@ -22,7 +22,8 @@ pytest) that writes every view of the block from one sizing record, `design/qsmu
 
 IIN and IO enter nfet diodes (the converters). A copy of IIN's converter at b1 = 1/4 and I01 gives
 I1, and a copy of IO's converter at bc = 1/2 and I0c gives Ic, drawn from the summer-subtractor's
-diode PC. The summer-subtractor sources Ic + I1 into one squarer and Ic - I1 into the other. The
+diode PC. Every unit of IO's converter and of its copies carries a cascode, so that the copies'
+drains follow the converter's. The summer-subtractor sources Ic + I1 into one squarer and Ic - I1 into the other. The
 two up-down translinear squarers subtract their sums onto OM, the regulated input of the 1 : 9
 output mirror, which carries Iom + Ik. I0o and b11 Io are drawn from IOUT. The unit counts are the
 mapping's (`design/mapping.sizing.toml`, *Design chain*).
@@ -35,36 +36,41 @@ The dcgrid and ac benches take IBIAS from `ibias_ua` (1 uA in every signoff run)
 `--at ibias_ua=0.9` gives the datasheet's sensitivity, and `--at vdd=1.62` moves the supply.
 
 Until the block is drawn, `signoff run` holds each row on the schematic. Every row with a bench is
-met there. Worst corner and margin, from `signoff run` in the `.ci/run` of commit 41f7a38:
+met there. Worst corner and margin, from `signoff run` in the `.ci/run` of commit ba81ab4, after
+the area re-size (*Area and matching*):
 
 | row | limit | worst figure | corner | margin |
 |---|---|---|---|---|
-| supply | at most 40 uA | 32.39 uA | sf -40 C | 7.61 uA |
-| fit | at most 2 % FS | 0.684 % FS | ff -40 C | 1.316 % FS |
-| coefficient | 0.503744 to 0.681536 /uA | 0.6031 /uA (highest), 0.5858 /uA (lowest) | sf -40 C, fs 85 C | 0.0784, 0.0821 /uA |
-| sigma | at most 0.15556 uA over 40 samples | 0.0655 uA | tt (the row's one corner) | 0.0900 uA |
-| bandwidth | at least 100 kHz | 260.6 kHz | fs 85 C, Io = 0 | 160.6 kHz |
+| supply | at most 40 uA | 32.37 uA | sf -40 C | 7.63 uA |
+| fit | at most 2 % FS | 0.608 % FS | ff -40 C | 1.392 % FS |
+| coefficient | 0.503744 to 0.681536 /uA | 0.6100 /uA (highest), 0.5814 /uA (lowest) | sf -40 C, fs 85 C | 0.0715, 0.0776 /uA |
+| sigma | at most 0.15556 uA over 40 samples | 0.0751 uA | tt (the row's one corner) | 0.0805 uA |
+| bandwidth | at least 100 kHz | 338.7 kHz | fs 85 C, Io = 0 | 238.7 kHz |
 | pin_voltage | at most 1.45 V | 0.903 V | fs 85 C | 0.547 V |
-| deadband | at least 0.5 in each of 40 samples | 0.904 | tt, sample 9 | 0.404 |
-| noise (stretch) | none | 18.11 pA/rtHz | ff -40 C | |
-| psrr (stretch) | none | 19.9 dB | sf -40 C | |
-| iin_term (stretch) | 0.0629 to 0.0851 | 0.0802 | ff -40 C | 0.0049 |
-| zero_terms (stretch) | at most 2 % FS | 1.467 % FS | sf -40 C | 0.533 % FS |
+| deadband | at least 0.5 in each of 40 samples | 0.801 | tt, sample 30 | 0.301 |
+| noise (stretch) | none | 23.57 pA/rtHz | ff -40 C | |
+| psrr (stretch) | none | 16.1 dB | sf -40 C | |
+| iin_term (stretch) | 0.0629 to 0.0851 | 0.0686 (lowest), 0.0743 (highest) | ss 85 C, ff -40 C | 0.0057, 0.0108 |
+| zero_terms (stretch) | at most 2 % FS | 1.687 % FS | sf -40 C | 0.313 % FS |
 
-The faults `doubled_square_w` (4.80 to 5.04 % FS at the nine corners) and `m_path_pole` (18.4 kHz
-at ss 85 C, Io = 0) are caught by the fit and bandwidth rows. Over 300 samples outside CI the sigma
-is 0.0583 uA, against a design target of 0.13 uA (*Block mismatch*). Area and vamodel need the
-layout, and the rows stand in `signoff/pending` until the block is drawn and extracted.
+The faults `doubled_square_w` (4.66 to 5.04 % FS at the nine corners) and `m_path_pole` (17.5 kHz
+at ss 85 C, Io = 0) are caught by the fit and bandwidth rows. Outside CI, 100 samples give 0.0703 uA
+at tt and 0.0847 uA at ff -40 C against a Pelgrom estimate of 0.0780 and 0.0941 uA, the largest of
+the nine corners (*Area and matching*). `make area` gives the schematic's gate area: 8,601 um2, or
+9,517 um2 with the drawn groups' dummies (17,275 um2 before the re-size), against the 7,500 um2
+that the plan sets for a 21,400 um2 box at 35 % gate density. Area and vamodel need the layout, and
+the rows stand in `signoff/pending` until the block is drawn and extracted.
 
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
 
     make          # creates the venv in build/, installs numpy, scipy, matplotlib, pytest and klayout
-                  # from PyPI, and runs the main job: netlists, layouts, layout checks, device tables,
-                  # their proof and plots, the gain cell's fit, the mapping solver, the design chain's
+                  # from PyPI, and runs the main job: netlists, layouts, layout checks, the gate-area
+                  # report and the area allocation, device tables, their proof and plots, the gain cell's fit, the mapping solver, the design chain's
                   # report, the target-law check, the read-out checks, signoff
-    make test     # device tables and their proof, the target-law check, the read-out checks, pytest, then
+    make test     # device tables and their proof, the gate-area report, the target-law check, the
+                  # read-out checks, pytest, then
                   # `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
@@ -83,6 +89,12 @@ device read-back against the sizing record), `make tables` (characterises both d
 corners and every listed finger width into `build/tables/`, with the Pelgrom coefficients),
 `make check-tables` (the tables against direct ngspice at 2,080 random bias points),
 `make plots` (gm/ID plots in `build/plots/`),
+`make area` (the gate-area report: W x L x mult of `cells/qsmult.spice` and its drawn groups by
+subcircuit, group and label, dummies apart), `make terms` (every unit table's mismatch term at the
+sigma point and the dead-band step at nine corners, by 1 mV threshold steps, into the committed
+`design/area.terms.toml`; about 2 minutes on 8 cores), `make allocate` (the least total gate area
+under the sigma and dead-band bounds from that table and `design/area.request.toml`, into the
+committed `design/area.allocation.toml`),
 `make pending` (prints `signoff/pending`).
 CI runs `.ci/run`, which checks the tools, prints the pending list and calls `make test`.
 
@@ -103,7 +115,7 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | channel router (met1 straps, met2 tracks, links, supply onto the ring) | `sprygm/layout/route.py` | drawn |
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_loop`: the up-down squarers' eleven loop devices and read-out copies (nfet, three segments of 6/16 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
+| `qsq_loop`: the up-down squarers' eleven loop devices and read-out copies (nfet, three segments of 4/10.665 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `qsq_bias`: the squarers' pfet bias sources (PB0, P2P, P2M) on a 3 x 3 common-centroid grid, n+ ring | same, `cells/qsq_bias.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `qsq_read`: the m sum's read-out mirror (PRI, PRO, two units each of three segments of 10/13.335 um), two rows common centroid, n+ ring | same, `cells/qsq_read.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `qsq_reg`: the output mirror's regulated input (MOR, 0.5/1 um) between end dummies, n+ ring | same, `cells/qsq_reg.spice` | DRC, LVS, PEX pass in `signoff run` |
@@ -122,10 +134,13 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | noise and supply rejection: every noise generator at 1 kHz, the output stage by hand, the psrr figure against DC differences | `studies/noise/output_stage.py`, `studies/psrr/dc_check.py`, *Noise and supply rejection* in docs/ | run outside CI; results committed |
 | cell study: the chosen block, the stacked loop, the paper's literal cell and a translinear multiplier-divider at nine corners | `studies/squarer/study35.py`, `studies/rival/`, *Cell study* and *Rival study* in docs/ | run outside CI; results committed |
 | fault `doubled_square_w`: a second unit of M1P in the sizing record | `tests/faults/doubled_square_w.patch` | caught by spec:fit/schematic in `signoff run` at every corner |
-| read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: least first exit 252.9 kHz (fs 85 C, Io = 0), peak 1.55 dB, least cold margin 0.086 V (`.ci/run` of commit 671df37) |
+| read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: least first exit 320.1 kHz (fs 85 C, Io = 0), peak 1.56 dB, least cold margin 0.120 V, the read-out follower's sink 0.210 V above its knee at sf -40 C (`.ci/run` of commit ba81ab4) |
 | read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping, the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
 | design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
 | target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the block's schematic at tt with the dcgrid bench; the fault is caught in `signoff run` |
+| gate-area report: W x L x mult per subcircuit, drawn group and label, dummies apart; each drawn cell's gate density from its GDS | `sprygm/area.py` (`make area`), `sprygm/layout/checks.py` | in CI; held to hand sums of sumsub and qsq_bias, and the GDS gate area of each drawn cell to its netlist within 1 % |
+| area allocation: each unit table's term at the sigma point and the dead-band step at nine corners by threshold steps, and the least total gate area under the sigma (0.10 uA) and dead-band (0.15) bounds with floors | `sprygm/terms.py` (`make terms`), `sprygm/allocate.py` (`make allocate`), `design/area.request.toml`, *Area and matching* in docs/ | term table and allocation committed; tests hold the solver against a grid search and the closed form, and the committed table and allocation to the committed block |
+| the block re-sized from the allocation, the mapping's fewest units, IO's mirror cascoded; 100-sample Monte Carlo at tt and ff -40 C beside the estimate | `design/qsmult.sizing.toml`, `sprygm/mapping.py`, `studies/area/`, *Area and matching* | gate area 8,601 um2 (9,517 with dummies), against the plan's 7,500 um2 (qsmult:spec:area in `signoff/pending`) |
 | everything else of the brief | `signoff/pending` | not built yet |
 
 The squaring pair `qsq_pair` and the mirror `pmirror` keep their first hand sizes (stated in the

@@ -3,7 +3,8 @@
 The sigma row holds the block's output current at Iin = 0, Io = 1.25 uA and tt, with IOUT at
 0.9 V, to at most 0.15556 uA over 40 fixed-seed samples. The design target for the true sigma is
 0.13 uA (*Design review of the Sprygm plan*, R13). The figures below are of the block's schematic,
-`cells/qsmult.spice` and its drawn groups, which are unchanged since 5f7bdcb. The kit draws one
+`cells/qsmult.spice` and its drawn groups as they stood from 5f7bdcb to f0ab5a6, before the area
+re-size; the re-sized block's terms and Monte Carlo are in *Area and matching*. The kit draws one
 threshold shift (delvto) per kit device, with a sigma of its constant over sqrt(W L mult). It
 scales the nfet_01v8 constant (3.356 mV um) by factors of L, W and W L that grow on small devices,
 and it gives pfet_01v8 its bare constant (5.856 mV um). It draws no beta mismatch for either
