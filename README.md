@@ -148,26 +148,28 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 
 ## Time
 
-Measured on 2026-12-23 with `.ci/run` on clean clones of main, empty HOME, venv installed from
-PyPI in the run: on this machine's 8 cores alone at commit f028f19, and pinned to 2 cores with
-`taskset -c 0,1` at commit 41f7a38, with nothing else running on those two cores. The two commits
-differ in studies, docs and 42 fast tests only. The step times are those that the run prints
-(pytest and `signoff run`'s checks). The columns for b1cb5a8 are the last measurement before the
-ac, mc, deadband, noise and psrr benches and the fault `m_path_pole`.
+Measured on 2026-12-24 with `.ci/run` on clean clones of main at commit ba81ab4 (the re-sized
+block), empty HOME, venv installed from PyPI in the run: on this machine's 8 cores alone, and
+pinned to 2 cores with `taskset -c 0,1` with nothing else on those two cores. The step times are
+those that the run prints (pytest and `signoff run`'s checks). The columns for 41f7a38 are the
+block before the area re-size, measured on 2026-12-23 the same way.
 
-| what | 8 cores | pinned to 2 cores | 8 cores at b1cb5a8 | 2 cores at b1cb5a8 |
+| what | 8 cores | pinned to 2 cores | 8 cores at 41f7a38 | 2 cores at 41f7a38 |
 |---|---|---|---|---|
-| `.ci/run`, whole | 710 s | 1763 s | 731 s | 1648 s |
-| pytest: 725 tests (683 at 41f7a38, 623 at b1cb5a8) | 194 s | 209 s | 203 s | 204 s |
-| `signoff run`: DRC, LVS and PEX of six drawn cells | 16 s | 126 s | 26 s | 57 s |
-| `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 85 s | 359 s | 92 s | 280 s |
-| `signoff run`: its four faults (three before) | 146 s | 386 s | 143 s | 376 s |
+| `.ci/run`, whole | 701 s | 1798 s | 710 s | 1763 s |
+| pytest: 833 tests and 1 listed miss (725 at 41f7a38) | 195 s | 194 s | 194 s | 209 s |
+| `signoff run`: DRC, LVS and PEX of six drawn cells | 34 s | 147 s | 16 s | 126 s |
+| `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 72 s | 340 s | 85 s | 359 s |
+| `signoff run`: its four faults | 140 s | 409 s | 146 s | 386 s |
 
-`signoff run` takes 247 s of the 710 s on 8 cores and 871 s of the 1763 s on 2 cores. The rest is
-the venv install, the layouts and their checks, the device tables, their proof, the Pelgrom Monte
-Carlo, the target-law check and the read-out checks. The tables take 1,326 MB on disk in
-`build/tables/`, and signoff's fault runs copy them.
+`signoff run` takes 246 s of the 701 s on 8 cores and 896 s of the 1798 s on 2 cores. The rest is
+the venv install, the layouts and their checks, the gate-area report, the device tables, their
+proof, the Pelgrom Monte Carlo, the target-law check and the read-out checks. The term table
+(`make terms`, about 2 minutes on 8 cores) and the Monte Carlo of *Area and matching* run outside
+CI. The tables take 1,326 MB on disk in `build/tables/`, and signoff's fault runs copy them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 29.4 minutes. The 40-sample rows run at tt only, as the specification names them.
+now takes 30.0 minutes. The 40-sample rows run at tt only, as the specification names them. The
+extracted top, which Release 3 moves the rows onto, is not drawn yet, so these figures hold the
+schematic (design review R23).
