@@ -13,6 +13,8 @@ mirrors and the output mirror). Every ratio is the mapping's, as unit counts:
 
 Each offset is IBIAS into a diode of the ratio's input units, whose output units give the offset.
 Ik and I0o share their diode where their input counts agree, so that their errors cancel in c0.
+Every unit of IO's converter and of its copies bc and b11 carries a cascode ([io_cascode]) with
+its gate on IO, so that the copies' drains follow the converter's.
 """
 import argparse
 import math
