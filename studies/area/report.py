@@ -25,15 +25,17 @@ def load(path: Path) -> dict:
 def groups_table(d: dict) -> list:
     before, allocated, now = d["terms_before"], d["allocation_before"], d["terms_now"]
     worst = allocated["figure"]["sigma"]["binding"][0]
-    lines = [f"| group | kind | status | k (uA2 um2) | floor (um2) | area before (um2) | allocated (um2) | "
+    lines = [f"| group | kind | status | k (uA² um2) | floor (um2) | area before (um2) | allocated (um2) | "
              f"drawn now (um2) | term before (uA) | allocated term (uA) | term now (uA) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, g in allocated["group"].items():
-        floor = f"{g['floor_um2']:,.1f}" if g["status"] != "fixed" else "fixed"
+        # the request's fixed groups are held at their area
+        status = "held" if g["status"] == "fixed" else g["status"]
+        floor = f"{g['floor_um2']:,.1f}" if g["status"] != "fixed" else "held"
         drawn = now["group"].get(name)
         drawn_area = f"{drawn['area_um2']:,.1f}" if drawn else "none"
         drawn_term = f"{drawn['sigma'][worst]:.4f}" if drawn else "none"
-        lines.append(f"| {name} | {g['kind']} | {g['status']} | {g['sigma']['k']:.3g} | {floor} | "
+        lines.append(f"| {name} | {g['kind']} | {status} | {g['sigma']['k']:.3g} | {floor} | "
                      f"{g['area_before_um2']:,.1f} | {g['area_um2']:,.1f} | {drawn_area} | "
                      f"{before['group'][name]['sigma'][worst]:.4f} | {g['sigma']['after'][worst]:.4f} | {drawn_term} |")
     for name, g in now["group"].items():
@@ -42,12 +44,12 @@ def groups_table(d: dict) -> list:
     total_now = sum(g["area_um2"] for g in now["group"].values())
     lines.append(f"| total | | | | | {allocated['total_before_um2']:,.1f} | {allocated['total_after_um2']:,.1f} | "
                  f"{total_now:,.1f} | | | |")
-    return [f"Terms at {worst}, the corner where the allocation binds."] + [""] + lines
+    return [f"k at each group's own worst corner; terms at {worst}, where the allocation binds."] + [""] + lines
 
 
 def corners_table(d: dict) -> list:
     before, allocated, now, again = d["terms_before"], d["allocation_before"], d["terms_now"], d["allocation_now"]
-    lines = ["| corner | sigma before | allocated | sigma now | kit's own now | allocation of now | "
+    lines = ["| corner | sigma before | allocated | sigma now | kit's own now | second allocation | "
              "dead band before | dead band now | step ratio now |", "|---|---|---|---|---|---|---|---|---|"]
     for c in now["corners"]:
         lines.append(f"| {c} | {before['figure']['sigma']['total'][c]:.4f} | {allocated['figure']['sigma']['after'][c]:.4f} | "

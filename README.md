@@ -23,9 +23,9 @@ pytest) that writes every view of the block from one sizing record, `design/qsmu
 IIN and IO enter nfet diodes (the converters). A copy of IIN's converter at b1 = 1/4 and I01 gives
 I1, and a copy of IO's converter at bc = 1/2 and I0c gives Ic, drawn from the summer-subtractor's
 diode PC. Every unit of IO's converter and of its copies carries a cascode, so that the copies'
-drains follow the converter's. The summer-subtractor sources Ic + I1 into one squarer and Ic - I1 into the other. The
-two up-down translinear squarers subtract their sums onto OM, the regulated input of the 1 : 9
-output mirror, which carries Iom + Ik. I0o and b11 Io are drawn from IOUT. The unit counts are the
+drains follow the converter's. The summer-subtractor sources Ic + I1 into one squarer and Ic - I1
+into the other. The two up-down translinear squarers subtract their sums onto OM, the regulated
+input of the 1 : 9 output mirror, which carries Iom + Ik. I0o and b11 Io are drawn from IOUT. The unit counts are the
 mapping's (`design/mapping.sizing.toml`, *Design chain*).
 
 While designing, one bench runs at one corner on the schematic with
@@ -67,11 +67,11 @@ On a fresh machine two commands do all the set-up:
 
     make          # creates the venv in build/, installs numpy, scipy, matplotlib, pytest and klayout
                   # from PyPI, and runs the main job: netlists, layouts, layout checks, the gate-area
-                  # report and the area allocation, device tables, their proof and plots, the gain cell's fit, the mapping solver, the design chain's
-                  # report, the target-law check, the read-out checks, signoff
+                  # report and the area allocation, device tables, their proof and plots, the gain
+                  # cell's fit, the mapping solver, the design chain's report, the target-law check,
+                  # the read-out checks, signoff
     make test     # device tables and their proof, the gate-area report, the target-law check, the
-                  # read-out checks, pytest, then
-                  # `signoff run signoff/qsmult.toml`, whole
+                  # read-out checks, pytest, then `signoff run signoff/qsmult.toml`, whole
 
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
 is the project's own), `make size` (sizes the gain cell's and the block's mirrors from the tables
@@ -130,7 +130,7 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | ac bench (Iin = 2.5 uA DC plus AC, Io = 0, 1.25, 2.5 uA) and its post script (first exit of \|H/H0\| from -3..+3 dB); mc bench (IOUT signed at Iin = 0, Io = 1.25 uA, one sample a run); deadband bench (the step from Iin = 0 to 0.5 uA at Io = 0 over the law's 0.037 uA); noise bench (output noise density at 1 kHz); psrr bench (the locked row's ratio at 1 kHz) | `benches/ac.sp`, `benches/mc.sp`, `benches/deadband.sp`, `benches/noise.sp`, `benches/psrr.sp`, `sprygm/measure.py` (`ac` mode) | in `signoff run`, the mc and deadband rows over 40 samples at tt; the post script is held by `tests/test_measure.py` |
 | fault `m_path_pole`: 20 pF from G1M to VSS, a pole in the m path alone (design review R14) | `tests/faults/m_path_pole.patch` | caught by spec:bandwidth/schematic in `signoff run`, all nine Io = 0 points under 100 kHz |
 | block mismatch: 300-sample mc, every kit device's term at the sigma point, the gain spread at full scale | `studies/block/mc300.py`, `studies/block/terms.py`, `studies/block/mc_fullscale.py`, *Block mismatch* in docs/ | run outside CI; results committed |
-| corner crossings: dcgrid and ac at Io = 0 at the cold corners, ff 85 C, 1.62 V, IBIAS 0.9 and 1.1 uA | `studies/crossings/run.sh`, *Corner crossings* in docs/ | run outside CI; every case inside the specification's ranges meets its rows; ss -40 C at 1.62 V misses zero_terms (miss:crossing_ss_cold_1v62) |
+| corner crossings: dcgrid and ac at Io = 0 at the cold corners, ff 85 C, 1.62 V, IBIAS 0.9 and 1.1 uA | `studies/crossings/run.sh`, *Corner crossings* in docs/ | run outside CI; ss -40 C at 1.62 V misses zero_terms (miss:crossing_ss_cold_1v62) |
 | noise and supply rejection: every noise generator at 1 kHz, the output stage by hand, the psrr figure against DC differences | `studies/noise/output_stage.py`, `studies/psrr/dc_check.py`, *Noise and supply rejection* in docs/ | run outside CI; results committed |
 | cell study: the chosen block, the stacked loop, the paper's literal cell and a translinear multiplier-divider at nine corners | `studies/squarer/study35.py`, `studies/rival/`, *Cell study* and *Rival study* in docs/ | run outside CI; results committed |
 | fault `doubled_square_w`: a second unit of M1P in the sizing record | `tests/faults/doubled_square_w.patch` | caught by spec:fit/schematic in `signoff run` at every corner |
@@ -150,14 +150,16 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 
 Measured on 2026-12-24 with `.ci/run` on clean clones of main at commit ba81ab4 (the re-sized
 block), empty HOME, venv installed from PyPI in the run: on this machine's 8 cores alone, and
-pinned to 2 cores with `taskset -c 0,1` with nothing else on those two cores. The step times are
-those that the run prints (pytest and `signoff run`'s checks). The columns for 41f7a38 are the
-block before the area re-size, measured on 2026-12-23 the same way.
+pinned to 2 cores with `taskset -c 0,1`. During the first minute of the pinned run a study ran
+pinned to the other six cores. The step times are those that the run prints (pytest and `signoff
+run`'s checks). The columns before the re-size were measured on 2026-12-23 the same way, on 8 cores
+at f028f19 and pinned to 2 cores at 41f7a38, two commits that differ in studies, docs and 42 fast
+tests only.
 
-| what | 8 cores | pinned to 2 cores | 8 cores at 41f7a38 | 2 cores at 41f7a38 |
+| what | 8 cores | pinned to 2 cores | 8 cores at f028f19 | 2 cores at 41f7a38 |
 |---|---|---|---|---|
 | `.ci/run`, whole | 701 s | 1798 s | 710 s | 1763 s |
-| pytest: 833 tests and 1 listed miss (725 at 41f7a38) | 195 s | 194 s | 194 s | 209 s |
+| pytest: 833 tests and 1 listed miss (725 at f028f19, 683 at 41f7a38) | 195 s | 194 s | 194 s | 209 s |
 | `signoff run`: DRC, LVS and PEX of six drawn cells | 34 s | 147 s | 16 s | 126 s |
 | `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 72 s | 340 s | 85 s | 359 s |
 | `signoff run`: its four faults | 140 s | 409 s | 146 s | 386 s |

@@ -1,13 +1,14 @@
 # Area and matching
 
 Before this re-size the block's schematic met every row with a bench, and its output sigma at the
-sigma point (Iin = 0, Io = 1.25 uA) was about a third of the row's 0.15556 uA. Its gate area,
-17,275 um2 with dummies, would need a 49,000 um2 box at 35 % gate density against the area row's
-30,000 um2. The re-size trades the sigma margin for area, one unit table at a time, under a Pelgrom
-estimate of 0.10 uA at every corner (*Sprygm — architecture and design plan*, section 3.8). The
-block now holds 8,601 um2 of gate, or 9,517 um2 with its dummies, and meets every schematic row at
-nine corners. Its gate area misses the plan's 7,500 um2 after the three attempts below, and the
-area row says so in `signoff/pending`.
+sigma point (Iin = 0, Io = 1.25 uA) was 0.0583 uA over 300 samples, 0.37 of the row's 0.15556 uA
+(*Block mismatch*). Its gate area, 17,275 um2 with dummies (`make area` at f0ab5a6), would need a
+49,000 um2 box at 35 % gate density against the area row's 30,000 um2. The re-size trades the sigma
+margin for area, one unit table at a time, under a Pelgrom estimate of 0.10 uA at every corner
+(*Sprygm — architecture and design plan*, section 3.8). The block now holds 8,601 um2 of gate, or
+9,517 um2 with its dummies (`make area` at c12910c), and meets every schematic row, at nine corners
+and, for sigma and the dead band, over 40 samples at tt. Its gate area misses the plan's 7,500 um2
+after the three attempts below, and the area row says so in `signoff/pending`.
 
 ## Method
 
@@ -21,26 +22,29 @@ sizing record, since a unit table changes area as one. The term table `design/ar
 gives the estimate with the kit's own per-device sigmas.
 
 `python -m sprygm.allocate` (`make allocate`) reads that table and `design/area.request.toml`. A
-group that keeps its W/L keeps k = term² × area. The allocation takes the least total area under
-sum k / A <= S² for each corner and for both figures, with S = 0.10 uA for the sigma and 0.15 for
-the dead band's step ratio. The nominal step ratio is 1.07 at least, so four sigmas of 0.15 keep
-the least of 40 samples above the row's 0.5. Groups at the least tabled finger width of their kind
-cannot shrink at their W/L and are held where they are; their areas change only with the mapping's
-unit counts. Groups sized for something else (the regulator, sinks, followers, the tail) are held as
-well, and every held group's terms stay in the sums. The request states each group's floor and
-reason.
+group that keeps its W/L keeps k = term² × area. The allocation takes the least total area under sum
+k / A <= S² for each corner and for both figures, with S = 0.10 uA for the sigma and 0.15 for the
+dead band's step ratio. The nominal step ratio of the re-sized block is 1.068 at least (ss 85 C),
+3.8 sigmas of 0.15 above the row's 0.5, and the least of 40 normal samples lies about 2.2 sigmas
+under their mean. The bound was set when the least nominal ratio was 1.118. Groups at the least
+tabled finger width of their kind cannot shrink at their W/L and are held where they are. Their
+areas change only with the mapping's unit counts. Groups sized for something else (the regulator,
+sinks, followers, the tail) are held as well, and every held group's terms stay in the sums. The
+request states each group's floor and reason.
 
-The unit counts come from the mapping solver, which now takes for each ratio the fewest units
-whose rounding stays inside its coefficient's share at the worst corner (c3 2 %, c1 5 %, c0 and c2
-x 2.5 uA 0.5 % FS). IO's converter went from 38 units to 6 (b11 = 1/6, was 3/19) and I0c's diode
-from 40 to 14 (I0c = 1/14, was 3/40). bc's copy had its drain 0.12 V above its converter and put c1
-6 % above the ideal mappings. Every unit of IO's converter and its copies now carries a 10/1 um
-cascode with its gate on IO, which holds the copies' drains within 3 mV of the converter's.
+The unit counts come from the mapping solver, which now takes for each ratio the fewest units whose
+rounding stays inside its coefficient's share at the worst corner (c3 2 %, c1 5 %, c0 and c2 x 2.5
+uA 0.5 % FS). IO's converter went from 38 units to 6 (b11 = 1/6, was 3/19) and I0c's diode from 40
+to 14 (I0c = 1/14, was 3/40). bc's copy had its drain 0.12 V above its converter and put c1 6 %
+above the ideal mappings (*Design review table*, R8). Every unit of IO's converter and its copies
+now carries a 10/1 um cascode with its gate on IO, which held the copies' drains within 3 mV of the
+converter's at nine corners in a probe that was not kept.
 
-Each re-sized group keeps its W/L at a tabled finger width. The drawn groups keep their segment
-count and pattern, so their area per device takes few values: 32, 128 or 288 um2 for a loop device
-(W 2, 4 or 6 um), 144 or 400 um2 for a read-out unit (W 6 or 10 um), 7 or 63 um2 for a bias unit
-(W 0.5 or 1.5 um).
+The re-sized loop and flips keep their W/L at a tabled finger width. The references (gaincell.ref)
+doubled theirs, since all of them are copies of one diode, and Ic's pfets took the sizer's W/L for
+gm/ID 8 at the new sigma (0.736, was 0.975). The drawn groups keep their segment count and pattern,
+so their area per device takes few values: 32, 128 or 288 um2 for a loop device (W 2, 4 or 6 um),
+144 or 400 um2 for a read-out unit (W 6 or 10 um), 7 or 63 um2 for a bias unit (W 0.5 or 1.5 um).
 
 | unit table | before | after |
 |---|---|---|
@@ -56,10 +60,10 @@ count and pattern, so their area per device takes few values: 32, 128 or 288 um2
 
 The first allocation read the block at f0ab5a6 (`python -m sprygm.terms -j 6`, 348 kit devices in
 124 stepped sets, studies/area/results/terms_f0ab5a6.toml) with the request of that block
-(studies/area/results/request_f0ab5a6.toml, allocation_f0ab5a6.toml). Both figures bind at ff
--40 C. The table gives each group's k at that corner, the area and term before, the allocation's,
-and the re-sized block's (`make terms` at c12910c, 253 kit devices in 111 sets). It was printed by
-`python studies/area/report.py`.
+(studies/area/results/request_f0ab5a6.toml, allocation_f0ab5a6.toml). Both figures bind at ff -40 C.
+The table gives each group's k at that corner, the area and term before, the allocation's, and the
+re-sized block's (`make terms` at c12910c, 253 kit devices in 111 sets). Each k is at the group's
+own worst corner. The tables were printed by `python studies/area/report.py`.
 
 | group | kind | status | k (uA² um2) | floor (um2) | area before (um2) | allocated (um2) | drawn now (um2) | term before (uA) | allocated term (uA) | term now (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -87,25 +91,25 @@ and the re-sized block's (`make terms` at c12910c, 253 kit devices in 111 sets).
 | total | | | | | 16,038.2 | 10,753.4 | 8,600.7 | | | |
 
 The loop took 128 um2 a device, under the allocation's 157, and the read-out mirror and the bias
-units kept their size, since their next smaller shapes (144 and 7 um2 a unit) lie far under
-theirs. The flips took 81 um2 a unit, above the allocation's 50, for the dead band. The held
-mirrors shrank by their unit counts alone.
+units kept their size, since their next smaller shapes (144 and 7 um2 a unit) lie far under theirs.
+The flips took 81 um2 a unit, above the allocation's 50, for the dead band. The held mirrors shrank
+by their unit counts alone, and the references by their halved segments.
 
 Per corner, the estimate of the block before, the allocation's, the re-sized block's with the
 project's and with the kit's own sigmas, what a second allocation of the re-sized block would give,
-and the dead band's sigma and nominal step ratio:
+and the dead band's sigma and nominal step ratio. Sigmas are in uA, the dead band in A/A.
 
-| corner | sigma before (uA) | allocated (uA) | sigma now (uA) | kit's own now (uA) | second allocation (uA) | dead band before | dead band now | step ratio now |
+| corner | sigma before | allocated | sigma now | kit's own now | second allocation | dead band before | dead band now | step ratio now |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.0622 | 0.0840 | 0.0780 | 0.0724 | 0.0839 | 0.0777 | 0.1055 | 1.093 |
-| ss -40 C | 0.0730 | 0.0983 | 0.0922 | 0.0854 | 0.0980 | 0.0941 | 0.1281 | 1.103 |
-| ss 85 C | 0.0549 | 0.0743 | 0.0684 | 0.0635 | 0.0742 | 0.0671 | 0.0906 | 1.068 |
-| ff -40 C | 0.0745 | 0.1000 | 0.0941 | 0.0872 | 0.1000 | 0.0965 | 0.1316 | 1.130 |
-| ff 85 C | 0.0557 | 0.0754 | 0.0695 | 0.0645 | 0.0755 | 0.0686 | 0.0931 | 1.100 |
-| sf -40 C | 0.0743 | 0.0994 | 0.0936 | 0.0867 | 0.0993 | 0.0950 | 0.1299 | 1.102 |
-| sf 85 C | 0.0555 | 0.0749 | 0.0692 | 0.0642 | 0.0749 | 0.0678 | 0.0919 | 1.080 |
-| fs -40 C | 0.0734 | 0.0989 | 0.0928 | 0.0859 | 0.0988 | 0.0956 | 0.1299 | 1.135 |
-| fs 85 C | 0.0551 | 0.0748 | 0.0688 | 0.0639 | 0.0748 | 0.0679 | 0.0918 | 1.092 |
+| ss_cold | 0.0730 | 0.0983 | 0.0922 | 0.0854 | 0.0980 | 0.0941 | 0.1281 | 1.103 |
+| ss_hot | 0.0549 | 0.0743 | 0.0684 | 0.0635 | 0.0742 | 0.0671 | 0.0906 | 1.068 |
+| ff_cold | 0.0745 | 0.1000 | 0.0941 | 0.0872 | 0.1000 | 0.0965 | 0.1316 | 1.130 |
+| ff_hot | 0.0557 | 0.0754 | 0.0695 | 0.0645 | 0.0755 | 0.0686 | 0.0931 | 1.100 |
+| sf_cold | 0.0743 | 0.0994 | 0.0936 | 0.0867 | 0.0993 | 0.0950 | 0.1299 | 1.102 |
+| sf_hot | 0.0555 | 0.0749 | 0.0692 | 0.0642 | 0.0749 | 0.0678 | 0.0919 | 1.080 |
+| fs_cold | 0.0734 | 0.0989 | 0.0928 | 0.0859 | 0.0988 | 0.0956 | 0.1299 | 1.135 |
+| fs_hot | 0.0551 | 0.0748 | 0.0688 | 0.0639 | 0.0748 | 0.0679 | 0.0918 | 1.092 |
 
 The re-sized block's Pelgrom estimate is 0.0941 uA at most (ff -40 C), under its 0.10 uA, and its
 dead band's sigma 0.132 at most, under 0.15. The second allocation (design/area.allocation.toml)
@@ -127,29 +131,31 @@ Both estimates lie inside the runs' intervals. The project's fitted constants gi
 Monte Carlo at both corners and the kit's own sigmas 1.03 times. Before the re-size these ratios
 were 1.067 and 0.991 (*Block mismatch*): the fitted nfet constant, 3.81 mV um, holds the kit's
 growth on the small devices of its fit (1 x 1 um), and the loop, now the largest term, is nfet. The
-row's own 40 samples give 0.0751 uA at tt in `signoff run`. The mean at ff -40 C is the block's
-own c0 at that corner, which the fit row does not count.
+row's own 40 samples give 0.0751 uA at tt in `signoff run` (`.ci/run` of ba81ab4). The mean at ff
+-40 C, +0.057 uA, follows the block's own offset there, c0 + 1.25 uA x c2 = 0.061 uA from the dcgrid
+fit of the same run, which the sigma row does not count.
 
 ## Attempts at 7,500 um2
 
 | attempt | gate area without dummies (um2) | with dummies (um2) | outcome |
 |---|---|---|---|
 | 1. the allocation of the block at f0ab5a6, its unit counts as they were | 10,753 | not drawn | IO's converter and the offsets' diodes at 2/20 um, 5,440 um2 together, could not shrink |
-| 2. fewest units, IO's mirror cascoded, the allocation's shapes at tabled widths (the committed block) | 8,601 | 9,517 | every schematic row met at nine corners; the estimate 0.0941 uA at most |
-| 3. the read-out mirror at its next tabled width, 6 um (576 um2), by the term table alone | 7,577 | about 8,150 | refused: the estimate reaches 0.108 uA at ff -40 C; not simulated |
+| 2. fewest units, IO's mirror cascoded, the allocation's shapes at tabled widths (the committed block) | 8,601 | 9,517 | every schematic row met, the estimate 0.0941 uA at most |
+| 3. the read-out mirror at its next tabled width, 6 um (576 um2), by the term table alone | 7,577 | about 8,150 | refused, since the estimate reaches 0.108 uA at ff -40 C (not simulated) |
 
-The plan's figure assumed every group could take its allocated area. The gap lies in the shapes
-the drawn groups can take at the tabled finger widths (loop 1,408 against 1,687 um2, read-out
-1,600 against 932, bias 1,449 against 586) and in the dummies (916 um2, a third of them the
-read-out's 10 um segments). A finger width between those tabled (a pfet table at 3 um, an nfet
-table at 1 um), two fingers a segment in the drawn groups, or shorter dummies would close most of
-it. At 35 % gate density the block as it stands needs 27,200 um2 of box, inside the area row, with
-less room for the top cell's routing than the plan's 21,400 um2 would leave.
+The plan's figure assumed every group could take its allocated area. The gap lies in the shapes the
+drawn groups can take at the tabled finger widths (loop 1,408 against 1,687 um2, read-out 1,600
+against 932, bias 1,449 against 586) and in the dummies (916 um2, 533 of them the read-out's 10 um
+segments). At their W/L the second allocation's shapes need finger widths of about 4.4 um for a loop
+device, 7.6 um for a read-out unit and 1 um for a bias unit, none of them tabled. Tables at such
+widths, two fingers a segment in the drawn groups, or shorter dummies might close much of the gap.
+None of these was tried. At 35 % gate density the block as it stands needs 27,200 um2 of box, inside
+the area row, with less room for the top cell's routing than the plan's 21,400 um2 would leave.
 
 ## What the re-size changed
 
-From `signoff run` on the schematic in the `.ci/run` of ba81ab4 (the README's rows table), against the
-block before (the `.ci/run` of 41f7a38):
+From `signoff run` on the schematic in the `.ci/run` of ba81ab4 (the README, section "The block"),
+against the block before (the `.ci/run` of 41f7a38).
 
 | figure | before | after |
 |---|---|---|
@@ -164,14 +170,16 @@ block before (the `.ci/run` of 41f7a38):
 | noise at 1 kHz | 16.7 to 18.1 pA/rtHz | 20.7 to 23.6 pA/rtHz |
 | psrr at 1 kHz | 19.9 to 29.3 dB | 16.1 to 22.3 dB |
 
-Smaller devices raise the flicker noise and lower the supply rejection, and neither row has a
-limit. The loop's box did not shrink with its devices (qsq_loop, 1,664 um2 of gate in a 10,794 um2
-box, 15.4 %), which the dense groups of the next step address. At Io = 0 the response is no longer
-the output mirror's single pole: the probe's first exit at tt is 429 kHz against 319 kHz from that
-pole by hand, with 39 degrees of lag at 100 kHz where the magnitude has fallen 0.28 dB. The test
-that compared them stands as miss:probe_io_zero_pole. The gain spread at full scale, which no row
-holds, grew from 0.181 uA (*Block mismatch*) to 0.208 uA over the same 40 seeds at Iin = 5 uA,
-Io = 2.5 uA (`python studies/block/mc_fullscale.py -j 4` at ba81ab4, its result copied to
-studies/area/results/mc_fullscale.json). No term table was made at full scale, so the share of
-the smaller loop and of IO's converter (10 units instead of 63) in that growth is not known. The
-same run gives 0.0751 uA at the sigma point, the row's figure.
+The noise rose and the supply rejection fell. Neither row has a limit, and neither was broken down
+by device again. The loop's box shrank less than its devices, from 16,502 to 10,794 um2 around 1,664
+um2 of gate (15.4 %, `make check-layout` in the `.ci/run` of ba81ab4), which the dense groups of the
+next step address. At Io = 0 the response is no longer the output mirror's single pole. The probe's
+first exit at tt is 429 kHz (`make check-readout` in the `.ci/run` of ba81ab4), against 319 kHz from
+that pole by hand (the test's own print in pytest at c12910c), and a probe of the response at
+c12910c, not kept, gave 39 degrees of lag at 100 kHz where the magnitude had fallen 0.28 dB. The
+test that compared them stands as miss:probe_io_zero_pole. The gain spread at full scale, which no
+row holds, grew from 0.181 uA (*Cell study*) to 0.208 uA over the same 40 seeds at Iin = 5 uA, Io =
+2.5 uA (`python studies/block/mc_fullscale.py -j 4` at ba81ab4, its result copied to
+studies/area/results/mc_fullscale.json). No term table was made at full scale, so the share of the
+smaller loop and of IO's converter (10 units instead of 63) in that growth is not known. The same
+run gives 0.0751 uA at the sigma point, the row's figure.
