@@ -177,9 +177,11 @@ next step address. At Io = 0 the response is no longer the output mirror's singl
 first exit at tt is 429 kHz (`make check-readout` in the `.ci/run` of ba81ab4), against 319 kHz from
 that pole by hand (the test's own print in pytest at c12910c), and a probe of the response at
 c12910c, not kept, gave 39 degrees of lag at 100 kHz where the magnitude had fallen 0.28 dB. The
-test that compared them stands as miss:probe_io_zero_pole. The gain spread at full scale, which no
-row holds, grew from 0.181 uA (*Cell study*) to 0.208 uA over the same 40 seeds at Iin = 5 uA, Io =
-2.5 uA (`python studies/block/mc_fullscale.py -j 4` at ba81ab4, its result copied to
-studies/area/results/mc_fullscale.json). No term table was made at full scale, so the share of the
-smaller loop and of IO's converter (10 units instead of 63) in that growth is not known. The same
-run gives 0.0751 uA at the sigma point, the row's figure.
+test that compared them stands as miss:probe_io_zero_pole. The corner crossings ran again on the
+re-sized block (*Corner crossings*). Every case inside the specification's ranges still meets its
+rows, and at ss -40 C and 1.62 V the zero terms grew from 3.11 to 3.47 % FS. The gain spread at full
+scale, which no row holds, grew from 0.181 uA (*Cell study*) to 0.208 uA over the same 40 seeds at
+Iin = 5 uA, Io = 2.5 uA (`python studies/block/mc_fullscale.py -j 4` at ba81ab4, its result copied
+to studies/area/results/mc_fullscale.json). No term table was made at full scale, so the share of
+the smaller loop and of IO's converter (10 units instead of 63) in that growth is not known. The
+same run gives 0.0751 uA at the sigma point, the row's figure.
