@@ -186,6 +186,22 @@ def run_part(folder: Path, corner: str, circuit: list, reps: list) -> dict:
     return {t: {"s": got[f"s{t}"], "step": (got[f"h{t}"] - got[f"z{t}"]) / (DEADBAND_STEP_UA * 1e-6)} for t in tags}
 
 
+# the decks of one corner solve the same nominal circuit, so they agree to the solver's last digits
+SAME_NOMINAL = {"s": 1e-15, "step": 1e-7}
+
+
+def agreed(nominals: list, corner: str) -> dict:
+    """The nominal point that every step deck of a corner found; decks that differ fail."""
+    if not nominals:
+        raise TermsError(f"{corner}: no step deck ran")
+    for key, tolerance in SAME_NOMINAL.items():
+        values = [n[key] for n in nominals]
+        if max(values) - min(values) > tolerance:
+            raise TermsError(f"{corner}: the step decks disagree on the nominal point ({key}: {min(values):.6g} "
+                             f"to {max(values):.6g})")
+    return nominals[0]
+
+
 def slopes(nominal: dict, stepped: dict) -> dict:
     """Output change per volt of threshold: sigma point in uA/V, step ratio in 1/V."""
     return {"sigma": (stepped["s"] - nominal["s"]) * 1e6 / STEP_V, "deadband": (stepped["step"] - nominal["step"]) / STEP_V}
@@ -262,10 +278,8 @@ def measure(corners, workers: int, runs: Path = RUNS) -> dict:
               "devices": len(devices)}
     per_corner = {}
     for corner in corners:
-        nominal = [got[(corner, k)]["n"] for k in range(parts)]
-        if max(n["s"] for n in nominal) - min(n["s"] for n in nominal) > 1e-15:
-            raise TermsError(f"{corner}: the step decks disagree on the nominal point")
-        result["nominal"][corner] = {"sigma": nominal[0]["s"] * 1e6, "deadband": nominal[0]["step"]}
+        nominal = agreed([got[(corner, k)]["n"] for k in range(parts)], corner)
+        result["nominal"][corner] = {"sigma": nominal["s"] * 1e6, "deadband": nominal["step"]}
         rows = []
         for k, chunk in enumerate(chunks):
             for j, i in enumerate(chunk):

@@ -20,21 +20,21 @@ def runs(tmp_path, corner, values):
 def test_samples_are_read_in_seed_order_at_their_corner(tmp_path):
     values = [0.01, -0.02, 0.03] + [0.0] * 8
     folder = runs(tmp_path, "ff_cold", values)
-    assert mc100.read_samples(folder, "ff_cold", 11) == pytest.approx(values)
+    assert mc100.read_samples(folder, 11, "ff_cold") == pytest.approx(values)
 
 
 def test_another_corner_or_count_fails(tmp_path):
     folder = runs(tmp_path, "tt", [0.01, 0.02])
     with pytest.raises(mc100.McError):
-        mc100.read_samples(folder, "ff_cold", 2)
+        mc100.read_samples(folder, 2, "ff_cold")
     with pytest.raises(mc100.McError):
-        mc100.read_samples(folder, "tt", 3)
+        mc100.read_samples(folder, 3, "tt")
 
 
 def test_a_garbled_sample_fails(tmp_path):
     folder = runs(tmp_path, "tt", [0.01, "nan"])
     with pytest.raises(mc100.McError):
-        mc100.read_samples(folder, "tt", 2)
+        mc100.read_samples(folder, 2, "tt")
 
 
 def test_estimate_and_its_worst_corner(tmp_path):

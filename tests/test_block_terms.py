@@ -157,8 +157,10 @@ def test_largest_picks_the_greatest_in_either_order():
 
 
 def test_bench_circuit_keeps_the_circuit_and_needs_its_probe():
-    text = "* title\nXDUT vdd 0 iin io ibias iout qsmult\nVOUT iout 0 0.9\n.control\nop\n.endc\n.end\n"
-    assert terms.bench_circuit(text) == ["XDUT vdd 0 iin io ibias iout qsmult", "VOUT iout 0 0.9"]
+    text = ("* title\nXDUT vdd 0 iin io ibias iout qsmult\nIIN vsrc iin 0\nIIO vsrc io 1.25u\nVOUT iout 0 0.9\n"
+            ".control\nop\n.endc\n.end\n")
+    assert terms.bench_circuit(text) == ["XDUT vdd 0 iin io ibias iout qsmult", "IIN vsrc iin 0", "IIO vsrc io 1.25u",
+                                         "VOUT iout 0 0.9"]
     with pytest.raises(terms.TermsError):
         terms.bench_circuit(text.replace("VOUT", "VOUTX"))
 

@@ -156,3 +156,14 @@ def test_committed_allocation_is_of_the_committed_terms_and_request():
     assert committed["total_after_um2"] == pytest.approx(result["total_after_um2"], rel=1e-5)
     for name, g in committed["group"].items():
         assert g["area_um2"] == pytest.approx(result["groups"][name]["area_um2"], rel=1e-5), name
+
+
+def test_step_decks_must_agree_on_the_nominal_point():
+    a, b = {"s": 1e-7, "step": 1.1}, {"s": 1e-7 + 0.9e-15, "step": 1.1 + 0.9e-7}
+    assert terms.agreed([a, b], "tt") is a
+    for pair in ([a, {"s": 1e-7 + 1.1e-15, "step": 1.1}], [{"s": 1e-7 + 1.1e-15, "step": 1.1}, a],
+                 [a, {"s": 1e-7, "step": 1.1 + 1.1e-7}], [{"s": 1e-7, "step": 1.1 + 1.1e-7}, a]):
+        with pytest.raises(terms.TermsError, match="disagree"):
+            terms.agreed(pair, "tt")
+    with pytest.raises(terms.TermsError):
+        terms.agreed([], "tt")

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "studies" / "block"))
 
-from mc300 import CONFIG, McError, git, run, sample_value, summary  # noqa: E402
+from mc300 import CONFIG, McError, git, read_samples, run, summary  # noqa: E402
 
 RESULTS = Path(__file__).resolve().parent / "results"
 TERMS = ROOT / "design" / "area.terms.toml"
@@ -29,21 +29,6 @@ def estimate(path: Path = TERMS) -> dict:
         return {"commit": data["commit"], "sigma_ua": {c: data["figure"]["sigma"]["total"][c] for c in data["corners"]}}
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise McError(f"{path} cannot give the estimate: {error}") from None
-
-
-def read_samples(folder: Path, corner: str, count: int) -> list:
-    """The samples 1..count of a signoff mc run at `corner`, in seed order; any other count fails."""
-    runs = Path(folder) / "spec" / "mc"
-    found = sorted(runs.glob(f"{corner}_sample_*")) if runs.is_dir() else []
-    if len(found) != count:
-        raise McError(f"{runs} holds {len(found)} samples at {corner}, not {count}")
-    values = []
-    for seed in range(1, count + 1):
-        log = runs / f"{corner}_sample_{seed}" / "run.log"
-        if not log.is_file():
-            raise McError(f"no log of sample {seed}: {log}")
-        values.append(sample_value(log.read_text()))
-    return values
 
 
 def main(argv=None):
@@ -65,7 +50,7 @@ def main(argv=None):
             words = ["signoff", "sim", CONFIG, "mc", "--schematic", "--corner", corner, "--samples",
                      str(args.samples), "-j", str(args.j), "--out", folder]
             seconds = run(words)
-            record = summary(read_samples(ROOT / folder, corner, args.samples))
+            record = summary(read_samples(ROOT / folder, args.samples, corner))
             low, high = record["sigma_95_ua"]
             out["corners"][corner] = {"command": " ".join(words), "seconds": round(seconds, 1), **record,
                                       "pelgrom_ua": pelgrom["sigma_ua"][corner],

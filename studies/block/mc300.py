@@ -53,15 +53,15 @@ def sample_value(log: str) -> float:
     return value
 
 
-def read_samples(folder: Path, count: int) -> list:
-    """The samples 1..count of a signoff mc run at tt, in seed order; any other count fails."""
+def read_samples(folder: Path, count: int, corner: str = "tt") -> list:
+    """The samples 1..count of a signoff mc run at `corner`, in seed order; any other count fails."""
     runs = Path(folder) / "spec" / "mc"
-    found = sorted(runs.glob("tt_sample_*")) if runs.is_dir() else []
+    found = sorted(runs.glob(f"{corner}_sample_*")) if runs.is_dir() else []
     if len(found) != count:
-        raise McError(f"{runs} holds {len(found)} samples, not {count}")
+        raise McError(f"{runs} holds {len(found)} samples at {corner}, not {count}")
     values = []
     for seed in range(1, count + 1):
-        log = runs / f"tt_sample_{seed}" / "run.log"
+        log = runs / f"{corner}_sample_{seed}" / "run.log"
         if not log.is_file():
             raise McError(f"no log of sample {seed}: {log}")
         values.append(sample_value(log.read_text()))

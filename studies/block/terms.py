@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from sprygm import fit, kit, mismatch, netlist, sizing, spice  # noqa: E402
 from sprygm.area import AreaError, flatten, parse_cells  # noqa: E402
-from sprygm.terms import TermsError, kit_factor, kit_nfet_line, kit_sigma_vt  # noqa: E402,F401
+from sprygm.terms import TermsError, bench_circuit, kit_factor, kit_nfet_line, kit_sigma_vt, quadrature  # noqa: E402,F401
 
 RUNS = ROOT / "build" / "block" / "terms"
 RESULTS = Path(__file__).resolve().parent / "results"
@@ -52,13 +52,6 @@ def pelgrom_sigmas(device: dict, pelgrom: dict) -> tuple:
     return record["avt_mv_um"] * 1e-3 / root, record["abeta_pct_um"] * 1e-2 / root
 
 
-def quadrature(values) -> float:
-    values = [float(v) for v in values]
-    if not all(math.isfinite(v) for v in values):
-        raise TermsError("a term is not finite")
-    return math.sqrt(sum(v * v for v in values))
-
-
 def grouped(pairs) -> dict:
     """{key: quadrature sum of its values} from (key, value) pairs, greatest first."""
     sums = {}
@@ -79,23 +72,6 @@ def largest(terms: dict, count: int = LARGEST) -> list:
     if not all(math.isfinite(v) for v in terms.values()):
         raise TermsError("a term is not finite")
     return sorted(terms.items(), key=lambda kv: (-kv[1], kv[0]))[:count]
-
-
-def bench_circuit(text: str) -> list:
-    """The mc bench's circuit lines: title, control block and .end left out."""
-    lines, control = [], False
-    for line in text.splitlines()[1:]:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            control = True
-        elif word.startswith(".endc"):
-            control = False
-        elif word and not control and word != ".end":
-            lines.append(line.strip())
-    names = {line.split()[0].upper() for line in lines}
-    if not {"XDUT", "VOUT"} <= names:
-        raise TermsError("the mc bench has no XDUT or no VOUT")
-    return lines
 
 
 def header(title: str, section: str, seed=None) -> list:
