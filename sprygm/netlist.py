@@ -152,7 +152,9 @@ def write_all(rec: dict, out: Path) -> list:
         p = out / f"{name}.spice"
         p.write_text(text)
         written.append(p)
-    return written
+    # the drawn groups' netlists, from the block just written
+    from . import groups
+    return written + groups.write_all(out)
 
 
 def write_block(rec: dict, folder: Path):
