@@ -240,7 +240,7 @@ def squarers_spice(rec: dict) -> str:
     lines.append(f"XBIAS {' '.join(BIAS_PORTS)} qsq_bias")
     lines.append("* the m sum's read-out mirror, 1:1 onto OM, drawn as one group")
     lines.append(f"XREAD {' '.join(READ_PORTS)} qsq_read")
-    lines.append("* the output mirror's regulated input: OM held at T + VSG(MOR), drawn as one group")
+    lines.append("* the output mirror's regulated input: OM held at T + VSG(MOR); MOR is drawn in qsq_out")
     lines.append(f"XREG {' '.join(REG_PORTS)} qsq_reg")
     lines.append(".ends squarers")
     return "\n".join(lines) + "\n"

@@ -28,6 +28,9 @@ PINS = ("VDD", "VSS", "IIN", "IO", "IBIAS", "IOUT")
 # its own length does not matter to that, so it is no longer than this (um). An empty slot inside a
 # row keeps the slot's full length, which holds the row's symmetry.
 END_DUMMY_L_UM = 1.0
+# A group's netlist must not overwrite the block's or another cell's.
+TAKEN_NAMES = frozenset({"qsmult", "gaincell", "sumsub", "squarers", "converters", "mirrors", "qsq_pair",
+                         "pmirror", "qsq_loop", "qsq_bias", "qsq_read", "qsq_reg"})
 
 
 class GroupError(ValueError):
@@ -43,7 +46,7 @@ class Device:
     w_um: float
     l_um: float
     mult: int
-    line: str = ""
+    cell: str = ""              # the subcircuit that holds the instance
 
 
 @dataclass
@@ -86,7 +89,7 @@ def flatten(texts: list, names: list, top: str = "qsmult") -> list:
         for name, terms, kindname, w, l, mult, _ in cells[cell]["devices"]:
             mapped = tuple(nets.get(t) or name_of(t, prefix) for t in terms)
             path = f"{prefix}.x{name}" if prefix else f"x{name}"
-            out.append(Device(path, mapped, kindname, w, l, mult))
+            out.append(Device(path, mapped, kindname, w, l, mult, cell))
         for name, terms, sub in cells[cell]["instances"]:
             if sub not in cells:
                 raise GroupError(f"{cell} instantiates {sub}, which is not defined")
@@ -109,8 +112,11 @@ def load(path: Path = GROUPS) -> list:
         except KeyError as e:
             raise GroupError(f"{path}: a group without {e}") from None
         kit.device(kind)
+        if name in {g.name for g in groups} or name in TAKEN_NAMES:
+            raise GroupError(f"{path}: group {name}: the name is taken")
         for b in blocks:
-            if not b.get("devices") or not isinstance(b.get("rows", 1), int) or b.get("rows", 1) < 1:
+            rows = b.get("rows", 1)
+            if not b.get("devices") or isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
                 raise GroupError(f"{path}: group {name} has a block without devices or rows")
         groups.append(Group(name, kind, [dict(rows=b.get("rows", 1), mirror=b.get("mirror", False),
                                               devices=list(b["devices"])) for b in blocks]))
@@ -122,7 +128,7 @@ def load(path: Path = GROUPS) -> list:
 def bind(groups: list, devices: list) -> list:
     """Each group's member devices; every selector must name at least one device, and no device may
     be in two groups."""
-    taken = {}
+    taken = {d.path: d.cell for d in devices if d.cell in RECORD_GROUPS}
     by_device = {}
     for d in devices:
         by_device.setdefault(device_of(d.path), []).append(d)
@@ -157,7 +163,8 @@ def units(g: Group, selector: str) -> list:
     # chain series segments: an inner node joins exactly two instances of this device and nothing else
     inner = {n for n, who in nets_elsewhere.items()
              if len(who) == 2 and all(device_of(p) == selector for p in who)
-             and n not in PINS and sum(d.nets[1] == n for d in g.members) == 0}
+             and n not in PINS and sum(d.nets[1] == n for d in g.members) == 0
+             and sum(d.nets[0] == n for d in members) == 1 and sum(d.nets[2] == n for d in members) == 1}
     by_path = {d.path: d for d in members}
     starts = [d for d in members if d.nets[0] not in inner]
     out = []
@@ -354,7 +361,7 @@ def main(argv) -> int:
     try:
         for p in write_all():
             print(f"wrote {p.relative_to(ROOT)}")
-    except GroupError as e:
+    except (GroupError, kit.KitError) as e:
         print(f"FAIL groups: {e}")
         return 1
     return 0

@@ -26,6 +26,9 @@ def cells() -> tuple:
     return CHANNEL + RECORD + group_names()
 
 
+CELLS = cells()
+
+
 def record_rows(cell: str, rec: dict) -> list:
     g = rec[cell]
     pattern = g["pattern"] if isinstance(g["pattern"], list) else [g["pattern"]]
