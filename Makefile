@@ -47,10 +47,10 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(PY) -m sprygm layout
 
-# The project's own layout checks (guard rings, centroids, end dummies) and the device read-back.
+# The project's own layout checks (guard rings, centroids, end dummies, density) and the device
+# read-back, both on every cell that sprygm.layout.build draws.
 check-layout: layout
-	$(PY) -m sprygm.layout.checks build/gds/qsq_pair.gds build/gds/pmirror.gds build/gds/qsq_loop.gds build/gds/qsq_bias.gds \
-		build/gds/qsq_read.gds build/gds/qsq_reg.gds
+	$(PY) -m sprygm.layout.checks --gds build/gds
 	$(PY) -m sprygm.layout.readback
 
 # The gate area of the committed cells/qsmult.spice and its drawn groups, W x L x mult by subcircuit,

@@ -28,6 +28,10 @@ PINS = ("VDD", "VSS", "IIN", "IO", "IBIAS", "IOUT")
 # its own length does not matter to that, so it is no longer than this (um). An empty slot inside a
 # row keeps the slot's full length, which holds the row's symmetry.
 END_DUMMY_L_UM = 1.0
+# A row's pitch over its finger width, and a slot's width over its gates' lengths, roughly (um): the
+# placement ranks slots by their distance from the block's centre with them.
+ROW_OVERHEAD_UM = 0.9
+SLOT_GAP_UM = 0.3
 # A group's netlist must not overwrite the block's or another cell's.
 TAKEN_NAMES = frozenset({"qsmult", "gaincell", "sumsub", "squarers", "converters", "mirrors", "qsq_pair",
                          "pmirror", "qsq_loop", "qsq_bias", "qsq_read", "qsq_reg"})
@@ -165,7 +169,6 @@ def units(g: Group, selector: str) -> list:
              if len(who) == 2 and all(device_of(p) == selector for p in who)
              and n not in PINS and sum(d.nets[1] == n for d in g.members) == 0
              and sum(d.nets[0] == n for d in members) == 1 and sum(d.nets[2] == n for d in members) == 1}
-    by_path = {d.path: d for d in members}
     starts = [d for d in members if d.nets[0] not in inner]
     out = []
     for s in starts:
@@ -184,18 +187,18 @@ def units(g: Group, selector: str) -> list:
                             s.w_um, s.l_um))
     if sum(len(u.segments) for u in out) != sum(d.mult for d in members):
         raise GroupError(f"group {g.name}: {selector}'s instances do not form whole units")
-    del by_path
     return out
 
 
-def place(counts: list, rows: int) -> list:
+def place(counts: list, rows: int, row_step: float = 3.0, col_step: float = 1.0) -> list:
     """Rows of slots (device index or None), point-symmetric about the centre where counts allow.
 
     counts: units per device, the reference first. The centre slot (rows and columns both odd) goes
     to the odd device with the fewest units; the other odd devices' single units go in twos to the
     pairs of slots mirrored through the centre nearest it (a last one leaves its mirror empty). Then
     the pairs go to the devices in turn, each in proportion to its pairs left, from the centre
-    outwards. Slots left over stay empty (inner dummies).
+    outwards. Slots left over stay empty (inner dummies). Nearness counts a row as row_step and a
+    column as col_step.
     """
     total = sum(counts)
     if total < 1 or rows < 1 or any(n < 0 for n in counts):
@@ -213,7 +216,7 @@ def place(counts: list, rows: int) -> list:
     slots = [(r, c) for r in range(rows) for c in range(cols)]
 
     def dist(s):
-        return ((s[0] - mid_r) * 3) ** 2 + (s[1] - mid_c) ** 2   # rows are flatter than columns
+        return ((s[0] - mid_r) * row_step) ** 2 + ((s[1] - mid_c) * col_step) ** 2
 
     grid = {s: None for s in slots}
     mid = (int(mid_r), int(mid_c)) if centre else None
@@ -300,8 +303,8 @@ def bound(path: Path = GROUPS, block=area.NETLISTS) -> tuple:
 
 def rows(g: Group) -> tuple:
     """(dense rows bottom up, [(W, L) um of each dummy], {device: reference device} of the mirror
-    blocks). Each block's rows come from place(); an empty slot is a dummy unit, and every row ends
-    in a dummy of its neighbour's length."""
+    blocks). Each block's rows come from place(); an empty slot is a dummy unit of the block's
+    length, and every row ends in a dummy of its neighbour's length up to END_DUMMY_L_UM."""
     from .layout.dense import Row
     out, dummies, refs = [], [], {}
     for b in g.blocks:
@@ -317,7 +320,9 @@ def rows(g: Group) -> tuple:
         if len(segs) != 1:
             raise GroupError(f"group {g.name}: a block's units differ in segments ({sorted(segs)})")
         nseg = segs.pop()
-        grid = place([len(us) for us in per], b["rows"])
+        # a slot's width and a row's pitch, roughly, so that nearness is in um
+        length = max(u.l_um for us in per for u in us)
+        grid = place([len(us) for us in per], b["rows"], w + ROW_OVERHEAD_UM, nseg * (length + SLOT_GAP_UM))
         taken = [0] * len(per)
         for slots in grid:
             fingers, letters, lengths = [], "", []

@@ -11,6 +11,7 @@ import pytest
 from sprygm import area
 from sprygm.layout import checks as C
 from sprygm.layout import rules as R
+from sprygm.layout.build import cells
 
 CELLS = ("qsq_pair", "pmirror")
 ROOT = Path(__file__).resolve().parent.parent
@@ -174,7 +175,7 @@ def test_mirror_centroid_offset_equals_hand_calculation(gds):
     assert abs(C.centroid_offset(ex, {"A": "IN", "B": "OUT"}) - 5170) < 1
 
 
-@pytest.mark.parametrize("cell", ["qsq_pair", "pmirror", "qsq_loop", "qsq_bias", "qsq_read", "qsq_reg"])
+@pytest.mark.parametrize("cell", cells())
 def test_gate_area_of_the_gds_equals_its_netlist_with_dummies(gds, cell):
     netlist = area.area([ROOT / "cells" / f"{cell}.spice"], top=cell)
     got = C.density(C.read(gds[cell]))
@@ -225,7 +226,7 @@ def test_gds_without_a_cell_prints_no_density(tmp_path):
 
 
 def test_density_without_gate_or_box_fails(gds):
-    ex = C.read(gds["qsq_reg"])
+    ex = C.read(gds["qsq_out"])
     for changes in ({"regions": {**ex.regions, "poly": db.Region()}}, {"box": db.Box()}, {"box": None}):
         with pytest.raises(C.CheckError, match="of gate in a"):
             C.density(dataclasses.replace(ex, **changes))

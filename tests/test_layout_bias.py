@@ -74,23 +74,30 @@ def test_each_unit_on_three_neighbouring_fingers(gds):
         for u in range(3):
             left, middle, right = inner[3 * u:3 * u + 3]
             assert all(n.startswith("$") for n in (left.sd() & middle.sd()) | (middle.sd() & right.sd()))
+            # inner nodes carry no contact, so the segments stand at poly space
+            assert all(abs(b.x - a.x - a.l - R.POLY_SPACE) < 1 for a, b in ((left, middle), (middle, right)))
             assert len(left.sd() & middle.sd()) == len(middle.sd() & right.sd()) == 1
             ends = (left.sd() | right.sd()) - middle.sd()
             assert len(ends) == 2 and "VDD" in ends
 
 
-def test_rows_stand_at_one_pitch(gds):
+def test_outer_rows_stand_at_one_distance_from_the_middle_row(gds):
+    # M has six segments in the middle row and three in each outer one, P six in each outer row, so
+    # their centroids meet only where the middle row lies halfway between the outer ones.
     y0, y1, y2 = rows(C.read(gds["qsq_bias"]))
     assert abs((y1 - y0) - (y2 - y1)) < 1
 
 
 def test_every_diffusion_within_latch_up_distance_of_a_tap(gds):
-    # Magic's LU rules: diffusion within 15 um of a tap of the other type; bars cross both channels
+    # Magic's LU rules: diffusion within 15 um of a tap of the other type; the ring alone reaches every row
     regions = C.read(gds["qsq_bias"]).regions
     assert (regions["diff"] - regions["tap"].sized(14000)).is_empty()
 
 
-def test_ring_cut_beside_the_middle_row_fails_that_row_only(gds, tmp_path):
+def test_ring_cut_beside_the_middle_row_fails_every_row(gds, tmp_path):
+    # the group is too low for a tap bar, so the one hole of its ring holds all three rows
+    ex = C.read(gds["qsq_bias"])
+    assert ex.regions["tap"].count() == 1 and ex.regions["tap"].holes().count() == 1
     layout = db.Layout()
     layout.read(str(gds["qsq_bias"]))
     top = layout.top_cell()
@@ -102,7 +109,9 @@ def test_ring_cut_beside_the_middle_row_fails_that_row_only(gds, tmp_path):
     shapes.insert(tap - db.Region(db.Box(b.left - 10, cy - 300, b.left + R.RING_WIDTH + 10, cy + 300)))
     layout.write(str(tmp_path / "cut.gds"))
     fails = C.guard_ring(C.read(tmp_path / "cut.gds"))
-    assert len(fails) == 11 and all("is not inside a closed n+ tap ring" in f for f in fails)
+    islands = ex.regions["diff"].interacting(ex.regions["poly"])
+    assert len({p.bbox().bottom for p in islands.each()}) == 3
+    assert len(fails) == islands.count() and all("is not inside a closed n+ tap ring" in f for f in fails)
 
 
 @pytest.mark.parametrize("pattern", [

@@ -10,7 +10,9 @@ import pytest
 from sprygm import netlist, sizing
 from sprygm.layout import checks as C
 from sprygm.layout import rules as R
-from sprygm.layout.cells import matched_group, write_gds
+from sprygm.layout.build import record_rows
+from sprygm.layout.cells import write_gds
+from sprygm.layout.dense import dense_group
 from sprygm.layout.devices import guard_ring
 from sprygm.layout.readback import readback
 from sprygm.layout.route import Channel, route
@@ -29,6 +31,18 @@ def fail_messages(ex, rec):
 
 def rows(ex):
     return sorted({round(d.y) for d in ex.devices})
+
+
+def row(ex, y):
+    return sorted((d for d in ex.devices if round(d.y) == y), key=lambda d: d.x)
+
+
+def draw(drawn_rows, rec, path):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top, _ = dense_group(ly, "qsq_loop", "nfet", drawn_rows, "VSS", netlist.ports("qsq_loop", rec), uniform=True)
+    write_gds(top, path)
+    return path
 
 
 # drawn cell
@@ -59,7 +73,7 @@ def test_read_out_copies_share_their_drain(gds, rec):
         assert sorted(n for d in fingers[letter] for n in d.sd() if not n.startswith("$")) == sorted(["XR", source])
 
 
-def test_inner_nodes_are_unlabelled_diffusion_of_two_segments(gds, rec):
+def test_inner_nodes_are_unlabelled_nets_of_two_segments(gds, rec):
     ex = C.read(gds["qsq_loop"])
     inner = {}
     for d in ex.devices:
@@ -80,22 +94,27 @@ def test_loop_centroids_coincide_with_one_segment_in_each_row(gds, rec):
     assert len(C.centroids(ex, nets, series)) == 11 and C.centroid_offset(ex, nets, series) < 1
     for fingers in C.matched(ex, nets, series).values():
         assert len({d.rows for d in fingers}) == 3
+    # so every centroid stands at the rows' mean height, whatever their pitch
+    middle = sum(rows(ex)) / 3
+    assert all(abs(y - middle) < 1 for _, y in C.centroids(ex, nets, series).values())
 
 
-def test_rows_stand_at_one_pitch(gds):
-    y0, y1, y2 = rows(C.read(gds["qsq_loop"]))
-    assert abs((y1 - y0) - (y2 - y1)) < 1
+def test_gates_stand_at_one_pitch_in_columns_every_row_shares(gds):
+    ex = C.read(gds["qsq_loop"])
+    columns = [[round(d.x) for d in row(ex, y)] for y in rows(ex)]
+    assert columns[0] == columns[1] == columns[2]
+    assert len({b - a for a, b in zip(columns[0], columns[0][1:])}) == 1
 
 
 def test_three_rows_of_thirteen_end_in_dummies(gds):
     ex = C.read(gds["qsq_loop"])
     for y in rows(ex):
-        fingers = sorted((d for d in ex.devices if round(d.y) == y), key=lambda d: d.x)
+        fingers = row(ex, y)
         assert len(fingers) == 13 and C.is_dummy(fingers[0]) and C.is_dummy(fingers[-1])
 
 
 def test_every_diffusion_within_latch_up_distance_of_a_tap(gds):
-    # Magic's LU.2: n-diff within 15 um of a p-tap; the bars between the rows keep the rows in reach.
+    # Magic's LU.2: n-diff within 15 um of a p-tap; the ring alone keeps the three rows in reach
     regions = C.read(gds["qsq_loop"]).regions
     assert (regions["diff"] - regions["tap"].sized(14000)).is_empty()
 
@@ -113,17 +132,12 @@ def test_one_segment_out_of_place_fails_centroid(build, rec, pattern):
 
 def test_broken_chain_is_no_device(rec, tmp_path):
     # M1P's middle segment drawn onto T: its unit is two segments, its last segment a stray one
-    nets = netlist.finger_nets("qsq_loop", rec)
-    middle = next(n for n in nets[1] if n and n["d"] == "M1P_1")
+    drawn_rows = record_rows("qsq_loop", rec)
+    middle = next(n for n in drawn_rows[1].fingers if n and n["d"] == "M1P_1")
     middle["s"] = "T"
-    ly = db.Layout()
-    ly.dbu = 0.001
-    g = rec["qsq_loop"]
-    top = matched_group(ly, "qsq_loop", "nfet", 4000, 10665, g["pattern"], nets, "VSS", netlist.ports("qsq_loop", rec))
-    write_gds(top, tmp_path / "broken.gds")
-    ex = C.read(tmp_path / "broken.gds")
+    ex = C.read(draw(drawn_rows, rec, tmp_path / "broken.gds"))
     assert fail_messages(ex, rec)["common_centroid"] == ["no finger of device A (D=G1P G=G1P S=T)"]
-    fails = readback(tmp_path / "broken.gds", "qsq_loop", rec)
+    fails = readback(ex.path, "qsq_loop", rec)
     assert sum("is no device of [qsq_loop]" in f for f in fails) == 3
     assert "0 fingers of A drawn, record's pattern" in fails[-1]
 
@@ -190,7 +204,7 @@ def test_three_segments_that_are_no_chain_are_no_unit(devices):
     assert all(k[2] == 0 for k in keys)
 
 
-# router and ring
+# channel router (qsq_pair, pmirror) and ring
 
 def _port(x, y0, y1):
     return db.Box(x - R.STRAP // 2, y0, x + R.STRAP // 2, y1)
@@ -219,13 +233,11 @@ def test_tap_bar_outside_the_ring_hole_refused():
         guard_ring(ly, "outside", "ptap", inner, [10000])
 
 
-def test_finger_nets_that_do_not_fit_the_pattern_refused(rec):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    nets = netlist.finger_nets("qsq_loop", rec)
-    nets[2].pop()
-    with pytest.raises(ValueError, match="do not fit the pattern"):
-        matched_group(ly, "t", "nfet", 4000, 10665, rec["qsq_loop"]["pattern"], nets, "VSS")
+def test_finger_nets_that_do_not_fit_the_pattern_refused(rec, tmp_path):
+    drawn_rows = record_rows("qsq_loop", rec)
+    drawn_rows[2].fingers.pop()
+    with pytest.raises(ValueError, match="do not fit its letters"):
+        draw(drawn_rows, rec, tmp_path / "short.gds")
 
 
 # sizing record

@@ -8,6 +8,7 @@ import pytest
 
 from sprygm import netlist, sizing
 from sprygm.layout import checks as C
+from sprygm.layout import rules as R
 from sprygm.layout.readback import readback
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +74,8 @@ def test_each_unit_on_three_neighbouring_fingers(gds):
         for u in range(2):
             left, middle, right = inner[3 * u:3 * u + 3]
             assert all(n.startswith("$") for n in (left.sd() & middle.sd()) | (middle.sd() & right.sd()))
+            # inner nodes carry no contact, so the segments stand at poly space
+            assert all(abs(b.x - a.x - a.l - R.POLY_SPACE) < 1 for a, b in ((left, middle), (middle, right)))
             ends = (left.sd() | right.sd()) - middle.sd()
             assert len(ends) == 2 and "VDD" in ends
 

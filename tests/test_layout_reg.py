@@ -1,74 +1,133 @@
-"""qsq_reg: the output mirror's regulator MOR, one short pfet finger between two dummies, read back
-from the GDS."""
+"""The output mirror's regulator MOR: one short pfet finger drawn in the group qsq_out with the mirror
+it holds (design review R26), read back from the GDS, and its schematic section [qsq_reg] of the
+sizing record."""
 import copy
 import shutil
+from collections import Counter
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sprygm import netlist, sizing
+from sprygm import area, groups, netlist, sizing
 from sprygm.layout import checks as C
-from sprygm.layout.readback import readback
+from sprygm.layout.build import build_cell
+from sprygm.layout.cells import write_gds
+from sprygm.layout.dense import Row, dense_group
 
 ROOT = Path(__file__).resolve().parent.parent
-CLEAN = {"guard_ring": [], "dummies": [], "common_centroid": []}
+MOR = "xsq.xreg.xmor"
 
 
-def fail_messages(ex, rec):
-    return {name: fails for name, fails, _ in C.check(ex, rec)}
+def is_mor(d):
+    return d.nets["g"] == "T" and d.sd() == {"OG", "OM"}
 
 
-# drawn cell
-
-def test_reg_reads_back_as_the_record(gds, rec):
-    assert readback(gds["qsq_reg"], "qsq_reg", rec) == []
-
-
-def test_reg_device_size_and_nets(gds):
-    ex = C.read(gds["qsq_reg"])
-    assert len(ex.devices) == 3
-    assert all(d.kind == "pfet" and round(d.w) == 500 and round(d.l) == 1000 for d in ex.devices)
-    assert all(d.nets["b"] == "VDD" for d in ex.devices)
-    left, mor, right = sorted(ex.devices, key=lambda d: d.x)
-    assert C.is_dummy(left) and C.is_dummy(right)
-    assert mor.nets["g"] == "T" and mor.sd() == {"OG", "OM"}
+def drawn_fingers(ex):
+    """(gate, source and drain, W nm, L nm) of every drawn finger, counted."""
+    return Counter((d.nets["g"], frozenset(d.sd()), round(d.w), round(d.l)) for d in ex.devices)
 
 
-def test_reg_passes_every_check(gds, rec):
-    assert fail_messages(C.read(gds["qsq_reg"]), rec) == CLEAN
+def netlist_fingers(text):
+    """The same from a group's netlist: a kit instance of mult k is k fingers."""
+    out = Counter()
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        d, g, s = words[1:4]
+        size = dict(p.split("=") for p in words[6:])
+        key = (g, frozenset({d, s}), sizing.nm(float(size["W"])), sizing.nm(float(size["L"])))
+        out[key] += int(size.get("mult", 1))
+    return out
 
 
-def test_one_device_is_its_own_centroid(gds, rec):
-    ex = C.read(gds["qsq_reg"])
-    nets = netlist.group_nets("qsq_reg", rec)
-    assert list(C.centroids(ex, nets, C.series("qsq_reg", rec))) == ["G"]
-    assert C.centroid_offset(ex, nets, C.series("qsq_reg", rec)) == 0
+def qsq_out(bound=None):
+    gs, devices = bound or groups.bound()
+    return next(g for g in gs if g.name == "qsq_out"), devices
+
+
+def draw_rows(rows, devices, g, path):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top, _ = dense_group(ly, "qsq_out", "pfet", rows, "VDD", groups.group_ports(g, devices))
+    write_gds(top, path)
+    return path
+
+
+# drawn in qsq_out
+
+def test_mor_drawn_at_the_records_size_on_its_nets(gds, rec):
+    ex = C.read(gds["qsq_out"])
+    mor = [d for d in ex.devices if is_mor(d)]
+    assert len(mor) == 1
+    w, l = sizing.nm(rec["qsq_reg"]["w_finger_um"]), sizing.nm(rec["qsq_reg"]["l_um"])
+    assert (w, l) == (500, 1000)
+    assert mor[0].kind == "pfet" and (round(mor[0].w), round(mor[0].l)) == (w, l) and mor[0].nets["b"] == "VDD"
+
+
+def test_mor_stands_in_a_row_of_its_own_between_two_dummies(gds):
+    ex = C.read(gds["qsq_out"])
+    mor = next(d for d in ex.devices if is_mor(d))
+    row = sorted((d for d in ex.devices if d.rows == mor.rows), key=lambda d: d.x)
+    assert len(row) == 3 and row[1] is mor and C.is_dummy(row[0]) and C.is_dummy(row[2])
+
+
+def test_qsq_out_reads_back_as_its_netlist(gds):
+    assert drawn_fingers(C.read(gds["qsq_out"])) == netlist_fingers((ROOT / "cells" / "qsq_out.spice").read_text())
+
+
+def test_qsq_out_passes_ring_and_dummy_checks(gds):
+    ex = C.read(gds["qsq_out"])
+    assert C.guard_ring(ex) == [] and C.dummies(ex) == []
 
 
 @pytest.mark.parametrize("w_um,drawable", [(0.42, True), (0.415, False)], ids=["least_width", "just_under"])
-def test_finger_at_and_under_the_least_width(build, rec, w_um, drawable):
+def test_record_at_and_under_the_least_width(rec, tmp_path, w_um, drawable):
+    # the record's MOR reaches qsq_out through the block's netlist, as make netlist writes it
     r = copy.deepcopy(rec)
     r["qsq_reg"]["w_finger_um"] = w_um
+    netlist.write_all(r, tmp_path)
+    bound = groups.bound(block=[tmp_path / p.name for p in area.NETLISTS])
     if not drawable:
         with pytest.raises(ValueError, match="not drawable"):
-            build("qsq_reg", w_finger_um=w_um)
+            build_cell("qsq_out", r, bound)
         return
-    p = build("qsq_reg", w_finger_um=w_um)
-    assert readback(p, "qsq_reg", r) == []
-    assert fail_messages(C.read(p), r) == CLEAN
+    _, top = build_cell("qsq_out", r, bound)
+    write_gds(top, tmp_path / "qsq_out.gds")
+    ex = C.read(tmp_path / "qsq_out.gds")
+    assert [round(d.w) for d in ex.devices if is_mor(d)] == [420]
+    assert drawn_fingers(ex) == netlist_fingers((tmp_path / "qsq_out.spice").read_text())
+    assert C.guard_ring(ex) == [] and C.dummies(ex) == []
 
 
-@pytest.mark.parametrize("pattern,message", [
-    (["DGGD"], "2 fingers of G drawn, record's pattern ['DGD'] gives 1"),
-    (["DGDD"], "3 dummies drawn, record's pattern ['DGD'] gives 2"),
+def mor_row(g, rows, pattern):
+    """The MOR row drawn as `pattern` (G for MOR, D for a dummy)."""
+    mor = next(f for f in rows[-1].fingers if f)
+    assert rows[-1].letters == "D" + g.letters[MOR] + "D"
+    return Row(rows[-1].w, rows[-1].lengths()[1], [mor if k == "G" else None for k in pattern],
+               pattern.replace("G", g.letters[MOR]))
+
+
+@pytest.mark.parametrize("pattern,extra", [
+    ("DGGD", ("T", frozenset({"OG", "OM"}))),
+    ("DGDD", ("VDD", frozenset({"VDD"}))),
 ], ids=["finger_twice", "dummy_more"])
-def test_wrong_pattern_fails_readback(build, rec, pattern, message):
-    assert readback(build("qsq_reg", pattern=pattern), "qsq_reg", rec) == [message]
+def test_wrong_mor_row_fails_readback(tmp_path, pattern, extra):
+    g, devices = qsq_out()
+    rows, _, _ = groups.rows(g)
+    rows[-1] = mor_row(g, rows, pattern)
+    ex = C.read(draw_rows(rows, devices, g, tmp_path / "wrong.gds"))
+    want = netlist_fingers((ROOT / "cells" / "qsq_out.spice").read_text())
+    assert drawn_fingers(ex) - want == Counter({extra + (500, 1000): 1}) and not want - drawn_fingers(ex)
 
 
-def test_row_without_end_dummy_refused(build):
+def test_row_without_end_dummy_refused(tmp_path):
+    g, devices = qsq_out()
+    rows, _, _ = groups.rows(g)
+    rows[-1] = mor_row(g, rows, "DG")
     with pytest.raises(ValueError, match="must end in dummies"):
-        build("qsq_reg", pattern=["DG"])
+        draw_rows(rows, devices, g, tmp_path / "open.gds")
 
 
 # sizing record
@@ -78,6 +137,14 @@ def test_record_reg_is_the_repairs(rec):
     assert (g["kind"], g["w_finger_um"], g["l_um"], g["segments"]) == ("pfet", 0.5, 1.0, 1)
     assert [(dev["name"], dev["d"], dev["g"], dev["s"]) for dev in g["devices"]] == [("MOR", "OG", "T", "OM")]
     assert sizing.check_loop("qsq_reg", copy.deepcopy(g)) == ["G"]
+
+
+def test_qsq_out_holds_the_records_mor(rec):
+    g, _ = qsq_out()
+    mor = [d for d in g.members if groups.device_of(d.path) == MOR]
+    section = rec["qsq_reg"]
+    assert [(d.nets, d.kind, d.w_um, d.l_um, d.mult) for d in mor] == [
+        (("OG", "T", "OM", "VDD"), "pfet", section["w_finger_um"], section["l_um"], 1)]
 
 
 @pytest.mark.parametrize("change,message", [

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sprygm import netlist, sizing
+from sprygm import groups, netlist, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -111,10 +111,12 @@ def test_finger_nets_take_segments_in_reading_order():
                  {"d": "M1P_2", "g": "G1P", "s": "T"}]
 
 
-def test_write_all_writes_the_loop(tmp_path):
-    written = netlist.write_all(sizing.load(), tmp_path)
-    assert [p.name for p in written] == ["qsq_pair.spice", "pmirror.spice", "qsq_loop.spice", "qsq_bias.spice",
-                                         "qsq_read.spice", "qsq_reg.spice", "gaincell.spice", "qsmult.spice"]
+def test_write_all_writes_the_record_cells_the_block_and_its_groups(tmp_path):
+    written = [p.name for p in netlist.write_all(sizing.load(), tmp_path)]
+    assert written[:8] == ["qsq_pair.spice", "pmirror.spice", "qsq_loop.spice", "qsq_bias.spice",
+                           "qsq_read.spice", "qsq_reg.spice", "gaincell.spice", "qsmult.spice"]
+    assert written[8:] == [f"{g.name}.spice" for g in groups.load()] and "qsq_out.spice" in written
+    assert all((tmp_path / name).is_file() for name in written)
 
 
 def test_committed_read_and_reg_netlists_equal_generated():

@@ -34,15 +34,9 @@ def test_every_drawn_cell_has_a_matching_style():
     assert set(MATCHING) == set(CELLS)
 
 
-def test_check_layout_checks_every_drawn_cell():
-    make = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    line = next(l for l in make.splitlines() if "sprygm.layout.checks" in l)
-    assert sorted(w for w in line.split() if w.endswith(".gds")) == sorted(f"build/gds/{c}.gds" for c in CELLS)
-
-
 def test_planted_wrong_finger_w_fails(tmp_path):
     """tests/faults/wrong_finger_w.patch draws the diffusion taller than W; the record is unchanged."""
-    for d in ("sprygm", "design"):
+    for d in ("sprygm", "design", "cells"):
         shutil.copytree(ROOT / d, tmp_path / d, ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / "wrong_finger_w.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)

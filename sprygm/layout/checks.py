@@ -4,25 +4,29 @@
   right kind (NMOS: p+ tap outside any n-well; PMOS: n+ tap inside the n-well), and its bulk
   reaches the supply through the tap;
 - matching: the named devices of a common-centroid group (the pair, the squarer loops, their bias
-  sources, the read-out mirror and the regulator) share one gate-area centroid, or the mirror's
-  named devices alternate along their row (interdigitated);
+  sources and the read-out mirror) share one gate-area centroid, or the mirror's named devices
+  alternate along their row (interdigitated); in the groups of design/groups.toml, each copy of a
+  ratioed mirror lies within offset_limit_nm of its reference's centroid, the devices known
+  from the group's netlist cells/<group>.spice;
 - dummies: each row of fingers ends at both ends in a finger with gate, source and drain on the
-  supply (VSS for NMOS, VDD for PMOS).
-
-Each cell's density is printed as well: its gate area (poly over diffusion, dummies included) in
-its bounding box.
+  supply (VSS for NMOS, VDD for PMOS);
+- density: each cell's gate area (poly over diffusion, dummies included) in its bounding box; a
+  group of the block with DENSITY_GATE_UM2 of gate or more holds DENSITY_MIN_PERCENT, and the
+  block's groups' boxes sum to GROUP_BOXES_MAX_UM2 or less.
 
 Devices come from KLayout's MOS4 extractor with the kit's connectivity, so a device is known by
 the nets its terminals reach, and nets by the labels on met1 and met2.
 
-    python -m sprygm.layout.checks GDS [GDS ...]
+    python -m sprygm.layout.checks [--gds DIR] [GDS ...]
 """
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import area, groups, sizing
 from . import rules as R
 
 # Centroid tolerance, nm. A symmetric drawing on the 5 nm grid puts both centroids on the same
@@ -32,10 +36,12 @@ from . import rules as R
 CENTROID_TOL_NM = 10
 
 # How each cell's named devices must be matched (plan 3.6): the squaring pair, the squarer loops,
-# their bias sources, the read-out mirror and the regulator are common centroid (the regulator's one
-# device trivially), the 1:1 mirror is interdigitated.
-MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "centroid", "qsq_bias": "centroid",
-            "qsq_read": "centroid", "qsq_reg": "centroid"}
+# their bias sources and the read-out mirror are common centroid, the 1:1 mirror is interdigitated,
+# and the groups of design/groups.toml hold each ratioed mirror's copies to their reference.
+RECORD_MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "centroid",
+                   "qsq_bias": "centroid", "qsq_read": "centroid"}
+MATCHING = {**RECORD_MATCHING, **{g.name: "mirrors" for g in groups.load()}}
+NETLISTS = sizing.ROOT / "cells"
 
 KIND = {"NMOS": "nfet", "PMOS": "pfet"}
 SUPPLY = {"nfet": "VSS", "pfet": "VDD"}
@@ -44,7 +50,8 @@ DENSITY_LAYERS = ("poly", "diff", "tap")
 
 
 class CheckError(Exception):
-    """The GDS cannot be checked: missing, not GDS, garbled, no single top cell, no devices."""
+    """The GDS cannot be checked: missing, not GDS, garbled, a cell placed but not defined, no single
+    top cell, no devices."""
 
 
 @dataclass
@@ -90,6 +97,9 @@ def read(path) -> Extracted:
         raise CheckError(f"{path}: unreadable GDS: {e}") from None
     if abs(layout.dbu - R.DBU_UM) > 1e-12:
         raise CheckError(f"{path}: database unit {layout.dbu} um, Sprygm's GDS is in {R.DBU_UM} um")
+    ghosts = sorted(c.name for c in layout.each_cell() if c.is_ghost_cell())
+    if ghosts:
+        raise CheckError(f"{path}: {', '.join(ghosts)} placed but not defined in the GDS")
     tops = list(layout.each_top_cell())
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, need exactly one")
@@ -204,7 +214,13 @@ class Series:
 def units(ex: Extracted, series: Series) -> dict:
     """{id(device): (gate nets, end nets, segment count)} of the unit each finger belongs to: the
     fingers that share a source or drain net other than a port."""
-    parent = {id(d): id(d) for d in ex.devices}
+    return unit_map(ex.devices, series.ports)
+
+
+def unit_map(devices: list, ports) -> dict:
+    """units() of any list of Devices, drawn or read from a netlist."""
+    ports = frozenset(ports)
+    parent = {id(d): id(d) for d in devices}
 
     def root(i):
         while parent[i] != i:
@@ -212,22 +228,22 @@ def units(ex: Extracted, series: Series) -> dict:
             i = parent[i]
         return i
     by_net = {}
-    for d in ex.devices:
+    for d in devices:
         for n in d.sd():
-            if n not in series.ports:
+            if n not in ports:
                 by_net.setdefault(n, []).append(id(d))
     for ids in by_net.values():
         for i in ids[1:]:
             parent[root(i)] = root(ids[0])
-    groups = {}
-    for d in ex.devices:
-        groups.setdefault(root(id(d)), []).append(d)
+    chains = {}
+    for d in devices:
+        chains.setdefault(root(id(d)), []).append(d)
     out = {}
-    for members in groups.values():
+    for members in chains.values():
         gates = frozenset(d.nets["g"] for d in members)
-        ends = frozenset(n for d in members for n in d.sd() if n in series.ports)
+        ends = frozenset(n for d in members for n in d.sd() if n in ports)
         for d in members:
-            out[id(d)] = (gates, ends, len(members) if _chain(members, series.ports) else 0)
+            out[id(d)] = (gates, ends, len(members) if _chain(members, ports) else 0)
     return out
 
 
@@ -356,6 +372,144 @@ def density_line(ex: Extracted) -> str:
     return f"{ex.name}: gate {um2(d['gate_um2'])} um2 in a {um2(d['box_um2'])} um2 box, {d['percent']:.1f} %"
 
 
+def density_bar(d: dict) -> list:
+    """A group of the block with DENSITY_GATE_UM2 of gate or more holds DENSITY_MIN_PERCENT gate in
+    its box; d is density()'s."""
+    if d["gate_um2"] >= R.DENSITY_GATE_UM2 and d["percent"] < R.DENSITY_MIN_PERCENT:
+        return [f"{d['percent']:.2f} % gate in its box with {um2(d['gate_um2'])} um2 of gate, under "
+                f"{R.DENSITY_MIN_PERCENT} % (the bar on groups of {R.DENSITY_GATE_UM2} um2 of gate or more)"]
+    return []
+
+
+def group_sum(densities: dict, names) -> tuple:
+    """(summary line, failures) of the block's groups `names` from {cell: density()}: their gate and
+    box areas summed, the boxes held to GROUP_BOXES_MAX_UM2. A group without its density fails."""
+    if not densities:
+        raise CheckError("no group of the block to sum")
+    missing = [n for n in names if n not in densities]
+    gate = sum(d["gate_um2"] for d in densities.values())
+    boxes = sum(d["box_um2"] for d in densities.values())
+    line = (f"block's groups ({len(densities)}): gate {um2(gate)} um2 in boxes summing to {um2(boxes)} um2, "
+            f"{100 * gate / boxes:.1f} %")
+    fails = [f"no density of {n}" for n in missing]
+    if boxes > R.GROUP_BOXES_MAX_UM2:
+        fails.append(f"boxes sum to {boxes:,.1f} um2, over {R.GROUP_BOXES_MAX_UM2:,} um2")
+    return line, fails
+
+
+def block_groups(specs: list) -> tuple:
+    """The block's drawn groups: the record's and those of design/groups.toml."""
+    return groups.RECORD_GROUPS + tuple(g.name for g in specs)
+
+
+@dataclass
+class GroupNetlist:
+    """A group's netlist cells/<group>.spice: one Device per finger (a kit instance of mult k gives
+    k), named by the label above it (the device's name in design/groups.toml)."""
+    cell: str
+    ports: frozenset
+    devices: list
+    path: Path
+
+    def signatures(self) -> dict:
+        """{label: its units' (gate nets, end nets, segment count)}, dummies left out."""
+        of = unit_map(self.devices, self.ports)
+        out = {}
+        for d in self.devices:
+            if not is_dummy(d):
+                out.setdefault(d.name, set()).add(of[id(d)])
+        for label, sigs in out.items():
+            if len(sigs) != 1:
+                raise CheckError(f"{self.path}: the units of {label} differ in their nets")
+            if any(count == 0 for _, _, count in sigs):
+                raise CheckError(f"{self.path}: {label}'s instances form no chain of series segments")
+        return {label: sigs.pop() for label, sigs in out.items()}
+
+
+def group_netlist(cell: str, folder=NETLISTS) -> GroupNetlist:
+    path = Path(folder) / f"{cell}.spice"
+    try:
+        cells = area.parse_cells([path.read_text()], [str(path)])
+    except (OSError, UnicodeDecodeError, area.AreaError) as e:
+        raise CheckError(f"{path}: {e}") from None
+    sub = cells.get(cell)
+    if sub is None or sub["instances"] or not sub["devices"]:
+        raise CheckError(f"{path}: no subcircuit {cell} of kit devices alone")
+    devices = []
+    for _, nets, kind, w, l, mult, label in sub["devices"]:
+        d, g, s, b = (n.upper() for n in nets)
+        for _ in range(mult):
+            devices.append(Device(label, kind, 0, 0, w * 1000, l * 1000, {"d": d, "g": g, "s": s, "b": b}, (0, 0)))
+    return GroupNetlist(cell, frozenset(p.upper() for p in sub["ports"]), devices, path)
+
+
+def offset_limit_nm(kind: str, copy_um2: float, reference_um2: float) -> float:
+    """The largest centroid offset (nm) of a copy from its reference: GRADIENT_SHARE of their random
+    dVt sigma over the assumed gradient (rules.py)."""
+    if copy_um2 <= 0 or reference_um2 <= 0:
+        raise CheckError(f"gate areas {copy_um2} and {reference_um2} um2 give no mismatch sigma")
+    sigma_uv = 1000 * R.AVT_MV_UM[kind] * (1 / copy_um2 + 1 / reference_um2) ** 0.5
+    return 1000 * R.GRADIENT_SHARE * sigma_uv / R.GRADIENT_UV_PER_UM
+
+
+def mirror_offsets(ex: Extracted, net: GroupNetlist, block: list) -> tuple:
+    """({copy: distance in nm of its gate-area centroid from the reference's}, failures,
+    {copy: its limit in nm}) of one mirror block, the reference first. A drawn finger belongs to a
+    device when its unit has the device's gate and end nets and segment count."""
+    sigs = net.signatures()
+    fails = [f"no device {k} in {net.path}" for k in block if k not in sigs]
+    if fails:
+        return {}, fails, {}
+    for i, a in enumerate(block):
+        for b in block[i + 1:]:
+            if sigs[a] == sigs[b]:
+                fails.append(f"{a} and {b} have the same nets, so they cannot be told apart")
+    drawn = unit_map(ex.devices, net.ports)
+    where, gate, kinds = {}, {}, set()
+    for k in block:
+        fingers = [d for d in ex.devices if not is_dummy(d) and drawn[id(d)] == sigs[k]]
+        a = sum(d.w * d.l for d in fingers)
+        if not a:
+            fails.append(f"no finger of {k} (gate {'/'.join(sorted(sigs[k][0]))}, "
+                         f"ends {'/'.join(sorted(sigs[k][1]))})")
+            continue
+        kinds |= {d.kind for d in fingers}
+        gate[k] = a * 1e-6
+        where[k] = (sum(d.w * d.l * d.x for d in fingers) / a, sum(d.w * d.l * d.y for d in fingers) / a)
+    if not fails and len(kinds) != 1:
+        fails.append(f"the block's devices are of kinds {sorted(kinds)}")
+    if fails:
+        return {}, fails, {}
+    kind = kinds.pop()
+    ref = block[0]
+    x0, y0 = where[ref]
+    offsets = {k: ((x - x0) ** 2 + (y - y0) ** 2) ** 0.5 for k, (x, y) in where.items() if k != ref}
+    limits = {k: offset_limit_nm(kind, gate[k], gate[ref]) for k in offsets}
+    fails = [f"{k}'s centroid {v:,.0f} nm from {ref}'s, over its {limits[k]:,.0f} nm" for k, v in offsets.items()
+             if v > limits[k]]
+    return offsets, fails, limits
+
+
+def mirror_checks(ex: Extracted, spec, netlists=NETLISTS) -> list:
+    """[(check name, failures, note)] of each mirror block of a design/groups.toml group."""
+    try:
+        net = group_netlist(spec.name, netlists)
+    except CheckError as e:
+        return [("centroid_offset", [str(e)], "")]
+    blocks = [b["devices"] for b in spec.blocks if b["mirror"]]
+    if not blocks:
+        return [("centroid_offset", [], "no ratioed mirror in the group")]
+    out = []
+    for block in blocks:
+        try:
+            offsets, fails, limits = mirror_offsets(ex, net, block)
+        except CheckError as e:
+            offsets, fails, limits = {}, [str(e)], {}
+        note = ", ".join(f"{k} {v:,.0f} nm (limit {limits[k]:,.0f})" for k, v in offsets.items()) + f" from {block[0]}"
+        out.append((f"centroid_offset {block[0]}", fails, note))
+    return out
+
+
 def series(cell: str, rec: dict):
     """The record's series units of a cell, or None where its devices are single fingers."""
     from .. import netlist
@@ -363,12 +517,20 @@ def series(cell: str, rec: dict):
     return Series(g["segments"], frozenset(netlist.ports(cell, rec))) if "segments" in g else None
 
 
-def check(ex: Extracted, rec: dict) -> list:
-    """[(check name, failures, note)] for one cell, the matched devices named by the record."""
+def check(ex: Extracted, rec: dict, specs: list = None, netlists=NETLISTS) -> list:
+    """[(check name, failures, note)] for one cell, the matched devices named by the record or, for
+    the groups of design/groups.toml (specs: groups.load()'s), by their netlists in `netlists`."""
     from .. import netlist
     out = [("guard_ring", guard_ring(ex), ""), ("dummies", dummies(ex), "")]
-    style = MATCHING.get(ex.name)
-    if style is None or ex.name not in rec:
+    if ex.name not in RECORD_MATCHING:
+        spec = {g.name: g for g in (groups.load() if specs is None else specs)}.get(ex.name)
+        if spec is None:
+            out.append(("matching", [f"cell {ex.name} is neither a record cell with a matching style nor a group "
+                                        "of design/groups.toml"], ""))
+            return out
+        return out + mirror_checks(ex, spec, netlists)
+    style = RECORD_MATCHING[ex.name]
+    if ex.name not in rec:
         out.append(("matching", [f"cell {ex.name} is not in the sizing record"], ""))
         return out
     nets = netlist.group_nets(ex.name, rec)
@@ -381,35 +543,68 @@ def check(ex: Extracted, rec: dict) -> list:
     return out
 
 
+def report(name: str, fails: list, note: str = "") -> int:
+    """Print one check's line; 1 where it failed."""
+    if fails:
+        print(f"FAIL {name}: {'; '.join(fails)}")
+        return 1
+    print(f"PASS {name}" + (f": {note}" if note else ""))
+    return 0
+
+
 def main(argv) -> int:
-    from .. import sizing
-    if not argv:
-        print("usage: python -m sprygm.layout.checks GDS [GDS ...]", file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(prog="python -m sprygm.layout.checks")
+    ap.add_argument("files", nargs="*", type=Path, metavar="GDS")
+    ap.add_argument("--gds", type=Path, metavar="DIR", help="check <cell>.gds of every drawn cell in DIR")
+    a = ap.parse_args(argv)
+    if not a.files and a.gds is None:
+        ap.error("no GDS given")
     try:
         rec = sizing.load()
     except sizing.SizingError as e:
         print(f"FAIL record: {e}")
         return 1
-    bad = 0
-    for p in argv:
+    try:
+        specs = groups.load()
+    except groups.GroupError as e:
+        print(f"FAIL groups: {e}")
+        return 1
+    paths = list(a.files)
+    if a.gds is not None:
+        from .build import cells
+        paths += [a.gds / f"{c}.gds" for c in cells()]
+    block = block_groups(specs)
+    bad, found = 0, {}
+    for p in paths:
         try:
             ex = read(p)
         except CheckError as e:
             print(f"FAIL {p} read: {e}")
             bad += 1
             continue
-        for name, fails, note in check(ex, rec):
-            if fails:
-                bad += 1
-                print(f"FAIL {ex.name} {name}: {'; '.join(fails)}")
-            else:
-                print(f"PASS {ex.name} {name}" + (f": {note}" if note else ""))
+        for name, fails, note in check(ex, rec, specs):
+            bad += report(f"{ex.name} {name}", fails, note)
         try:
-            print(density_line(ex))
+            d = density(ex)
         except CheckError as e:
-            bad += 1
-            print(f"FAIL {ex.name} density: {e}")
+            bad += report(f"{ex.name} density", [str(e)])
+            continue
+        line = density_line(ex)
+        if ex.name not in block:
+            print(line)
+        elif ex.name in found:
+            bad += report(f"{ex.name} density", [f"{ex.name} given twice ({p})"])
+        elif d["gate_um2"] < R.DENSITY_GATE_UM2:
+            found[ex.name] = d
+            print(f"{line} (no bar under {R.DENSITY_GATE_UM2} um2 of gate)")
+        else:
+            found[ex.name] = d
+            print(line)
+            bad += report(f"{ex.name} density", density_bar(d), f"{R.DENSITY_MIN_PERCENT} % or more")
+    if found:
+        line, fails = group_sum(found, block)
+        print(line)
+        bad += report("block's groups box_sum", fails, f"{R.GROUP_BOXES_MAX_UM2:,} um2 or less")
     return 1 if bad else 0
 
 

@@ -37,6 +37,8 @@ BAR_CLEAR = R.RING_CLEAR               # tap bar to any device diffusion or row 
 LINK_GAP = R.LINK_CLEAR                 # row end to the first link
 # Magic's latch-up rule LU.2 asks every diffusion within 15 um of a tap of its well; 1 um is kept.
 LATCHUP_NM = 14000
+# The widest row that the taps above and below it keep within reach: bars stand only between rows.
+MAX_ROW_W = 2 * LATCHUP_NM - (R.POLY_ENDCAP + 2 * BAR_CLEAR + HEAD_RISE + R.LICON + R.MET1_ENC_MCON1)
 
 
 @dataclass
@@ -110,6 +112,13 @@ def _terminal_count(rows: list, supply: str) -> dict:
     return count
 
 
+def inner_gap(l: int) -> int:
+    """Gate edge to gate edge across an uncontacted inner node: poly space, or more for short gates,
+    whose heads' npc boxes would stand closer than npc.2."""
+    npc = R.LICON + 2 * R.NPC_ENC_POLY_LICON
+    return R.snap(max(R.POLY_SPACE, R.NPC_SPACE + npc - l))
+
+
 def break_gap(l: int) -> int:
     """Gate edge to gate edge across a diffusion break: two end regions and the diff space."""
     return 2 * end_region(l) + R.DIFFTAP_SPACE
@@ -136,7 +145,7 @@ def _plan_row(row: Row, supply: str, count: dict, ports: set, uniform: bool = Fa
             lmin = min(ls[i - 1], ls[i])
             if prev_right == left:
                 if left not in ports and left != supply and count.get(left, 0) == 2:
-                    x += break_gap(lmin) if uniform else R.POLY_SPACE   # the inner node of series segments
+                    x += break_gap(lmin) if uniform else inner_gap(lmin)   # the inner node of series segments
                 else:
                     gap = break_gap(lmin) if uniform else contacted_gap(lmin)
                     contacts.append((x + gap // 2 - (gap // 2) % R.GRID, left, "shared"))
@@ -206,6 +215,9 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
         for l in r.lengths():
             if r.w < R.MOS_W_MIN or r.w % R.GRID or l % R.GRID or l < 2 * HEAD_PAD:
                 raise ValueError(f"{name}: finger W={r.w} nm, L={l} nm is not drawable here")
+        if r.w > MAX_ROW_W:
+            raise ValueError(f"{name}: a row of W={r.w} nm leaves its middle further than {LATCHUP_NM} nm "
+                             f"from the taps above and below it")
     cell = layout.create_cell(name)
     placed = Placed()
     count = _terminal_count(rows, supply)

@@ -1,21 +1,25 @@
-"""Read a built cell's GDS back and compare its devices with the sizing record.
+"""Read a built cell's GDS back and compare its devices with the sizing record, or for the groups
+of design/groups.toml with their netlists cells/<group>.spice.
 
 Each extracted transistor is named by its terminal nets as sprygm.netlist.group_nets names the
 record's devices (a dummy has gate, source and drain on the supply), or, in a group of series
 units, by the gate and end nets of the chain it lies in; then its kind, W per finger
 and L must be the record's, and each device must have as many fingers as the record's pattern
-gives it, dummies included.
+gives it, dummies included. A group of design/groups.toml is read the same way against its
+netlist: each unit by its gate and end nets and segment count, each device's fingers counted
+(a kit instance of mult k is k units), and the dummies matched one for one by W and L.
 
     python -m sprygm.layout.readback [--gds DIR] [--record FILE] [CELL ...]
 """
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 from .. import netlist, sizing
 from . import rules as R
-from .build import CELLS
-from .checks import CheckError, is_dummy, read, series, units
+from .build import CHANNEL, RECORD, cells
+from .checks import NETLISTS, CheckError, group_netlist, is_dummy, read, series, unit_map, units
 
 # Sizes are drawn on the 5 nm grid, so a drawn size either equals the record's or is at least one
 # grid step off: half a step separates the two whatever the extractor's float rounding.
@@ -36,8 +40,11 @@ def identify(dev, nets: dict, unit: tuple = None, segments: int = None) -> str:
     return ""
 
 
-def readback(gds, cell: str, rec: dict) -> list:
-    """Failure strings (empty = the drawn cell is the record's)."""
+def readback(gds, cell: str, rec: dict, netlists=NETLISTS) -> list:
+    """Failure strings (empty = the drawn cell is the record's, or its netlist's in `netlists` for
+    a group of design/groups.toml)."""
+    if cell not in CHANNEL + RECORD:
+        return group_readback(gds, cell, netlists)
     try:
         ex = read(gds)
     except CheckError as e:
@@ -70,13 +77,66 @@ def readback(gds, cell: str, rec: dict) -> list:
     return fails
 
 
+def _grid(v: float) -> int:
+    return R.GRID * round(v / R.GRID)
+
+
+def group_readback(gds, cell: str, netlists=NETLISTS) -> list:
+    """Failure strings (empty = the drawn group is its netlist's)."""
+    try:
+        ex = read(gds)
+        net = group_netlist(cell, netlists)
+        sigs = net.signatures()
+    except CheckError as e:
+        return [str(e)]
+    fails = [] if ex.name == cell else [f"top cell is {ex.name}, expected {cell}"]
+    want = {}
+    for d in net.devices:
+        if not is_dummy(d):
+            want.setdefault(sigs[d.name], []).append(d)
+    for sig, parts in want.items():
+        if len({(d.kind, d.w, d.l) for d in parts}) != 1:
+            names = sorted({d.name for d in parts})
+            fails.append(f"{' and '.join(names)} in {net.path} share their nets but not their size")
+    if fails:
+        return fails
+    drawn = unit_map(ex.devices, net.ports)
+    count = Counter()
+    for d in ex.devices:
+        if is_dummy(d):
+            continue
+        parts = want.get(drawn[id(d)])
+        if parts is None:
+            fails.append(f"{d.describe()} is no device of {net.path} (its unit's nets and segments fit none)")
+            continue
+        count[drawn[id(d)]] += 1
+        ref = parts[0]
+        if d.kind != ref.kind:
+            fails.append(f"{d.describe()} is {d.kind}, {net.path} says {ref.kind}")
+        for what, got, size in (("W", d.w, ref.w), ("L", d.l, ref.l)):
+            if abs(got - size) > SIZE_TOL_NM:
+                fails.append(f"{d.describe()} {what} = {got / 1000:.4f} um, {net.path} says {size / 1000:.4f} um")
+    for sig, parts in want.items():
+        if count[sig] != len(parts):
+            names = " and ".join(sorted({d.name for d in parts}))
+            fails.append(f"{count[sig]} fingers of {names} drawn, {net.path} gives {len(parts)}")
+    got = Counter((d.kind, _grid(d.w), _grid(d.l)) for d in ex.devices if is_dummy(d))
+    need = Counter((d.kind, _grid(d.w), _grid(d.l)) for d in net.devices if is_dummy(d))
+    for (kind, w, l), n in sorted((got - need).items()):
+        fails.append(f"{n} {kind} dummies of {w / 1000:g}/{l / 1000:g} um drawn that {net.path} does not list")
+    for (kind, w, l), n in sorted((need - got).items()):
+        fails.append(f"{n} {kind} dummies of {w / 1000:g}/{l / 1000:g} um of {net.path} not drawn")
+    return fails
+
+
 def main(argv) -> int:
     ap = argparse.ArgumentParser(prog="python -m sprygm.layout.readback")
     ap.add_argument("--gds", type=Path, default=sizing.ROOT / "build" / "gds", help="folder of <cell>.gds")
     ap.add_argument("--record", type=Path, default=sizing.RECORD)
     ap.add_argument("cells", nargs="*", help="cells to read back (default: every drawn cell)")
     a = ap.parse_args(argv)
-    unknown = sorted(set(a.cells) - set(CELLS))
+    drawn = cells()
+    unknown = sorted(set(a.cells) - set(drawn))
     if unknown:
         ap.error(f"no such cell: {' '.join(unknown)}")
     try:
@@ -85,7 +145,7 @@ def main(argv) -> int:
         print(f"FAIL record: {e}")
         return 1
     bad = 0
-    for cell in a.cells or CELLS:
+    for cell in a.cells or drawn:
         fails = readback(a.gds / f"{cell}.gds", cell, rec)
         bad += bool(fails)
         print(f"FAIL {cell} readback: {'; '.join(fails)}" if fails else f"PASS {cell} readback")

@@ -67,6 +67,7 @@ LICON_GATE_SPACE = 55             # licon.11: diff licon to gate
 LICON_POLY_DIFF_SPACE = 190       # licon.14: poly licon to diff
 NPC_ENC_POLY_LICON = 100          # licon.15: npc enclosure of poly licon
 NPC_WIDTH = 270                   # npc.1
+NPC_SPACE = 270                   # npc.2
 NPC_GATE_SPACE = 90               # npc.4: npc to gate
 
 # implants
@@ -113,6 +114,24 @@ RING_GAP = 600                    # tap ring to any device diff or channel metal
 RING_CLEAR = 300                  # dense groups: ring or bar tap to diff and row metal (>= difftap.3, which
                                   # holds both implants' enclosures, and >= m1.2)
 LINK_CLEAR = 300                  # dense groups: diffusion end to a link's met1 (the end contact's met1 + m1.2)
+
+
+# Layout checks' bars.
+# A copy's centroid offset from its mirror's reference is held against the copy's own random term.
+# The kit's models carry no gradient term, so a threshold gradient of 10 uV/um is assumed (an
+# assumption, not a kit figure); the gradient's share over the offset may be a tenth of the random
+# dVt sigma of the copy against its reference, A_VT sqrt(1/A_copy + 1/A_ref) with the kit's
+# per-device constants (plan 1.4). For a 2/20 um nfet unit against four such units that is 0.59 mV,
+# so 5.9 um of offset.
+GRADIENT_UV_PER_UM = 10.0
+GRADIENT_SHARE = 0.1
+AVT_MV_UM = {"nfet": 3.356, "pfet": 5.856}
+# Gate density of the block's groups (plan 3.6, Density; design review R18 and R26): 35 % gate in
+# the box for every group of 500 um2 of gate or more, and the groups' boxes summed held to
+# 19,000 um2 (issue "Release 3, step 2").
+DENSITY_MIN_PERCENT = 35
+DENSITY_GATE_UM2 = 500
+GROUP_BOXES_MAX_UM2 = 19000
 
 
 def snap(value_nm: float) -> int:
