@@ -84,8 +84,8 @@ the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the
 the dcgrid bench on the block's schematic at tt, its c0..c3 held to the whole law), `make check-readout` (the gain cell's small-signal probe at
 nine corners and three Io points, the read-out mirror's own peak, and every saturation margin over
 the grid), `make layout` (builds
-`build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid and dummy checks and the
-device read-back against the sizing record), `make tables` (characterises both devices at 13
+`build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid, dummy and density checks
+and the device read-back against the sizing record and the groups' netlists, on every drawn cell), `make tables` (characterises both devices at 13
 corners and every listed finger width into `build/tables/`, with the Pelgrom coefficients),
 `make check-tables` (the tables against direct ngspice at 2,080 random bias points),
 `make plots` (gm/ID plots in `build/plots/`),
@@ -115,17 +115,15 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | channel router (met1 straps, met2 tracks, links, supply onto the ring) | `sprygm/layout/route.py` | drawn |
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_loop`: the up-down squarers' eleven loop devices and read-out copies (nfet, three segments of 4/10.665 um each), three rows common centroid, p+ ring with tap bars | same, `cells/qsq_loop.spice` | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_bias`: the squarers' pfet bias sources (PB0, P2P, P2M) on a 3 x 3 common-centroid grid, n+ ring | same, `cells/qsq_bias.spice` | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_read`: the m sum's read-out mirror (PRI, PRO, two units each of three segments of 10/13.335 um), two rows common centroid, n+ ring | same, `cells/qsq_read.spice` | DRC, LVS, PEX pass in `signoff run` |
-| `qsq_reg`: the output mirror's regulated input (MOR, 0.5/1 um) between end dummies, n+ ring | same, `cells/qsq_reg.spice` | DRC, LVS, PEX pass in `signoff run` |
-| layout checks and device read-back | `sprygm/layout/checks.py`, `sprygm/layout/readback.py` | in `make check-layout` and pytest |
+| dense group generator: rows on shared diffusion (series inner nodes uncontacted), gate heads at the row edge, met1 verticals and met2 tracks over the devices, met1 links beside the rows, one ring per group, tap bars where the latch-up distance asks | `sprygm/layout/dense.py` | drawn; `tests/test_dense.py` |
+| the block's twelve drawn groups, one device kind each, every device of `cells/qsmult.spice` in exactly one: `qsq_loop` (eleven loop devices and copies, three rows common centroid), `qsq_bias`, `qsq_read` from the sizing record's patterns; `qsq_cin`, `qsq_cio`, `qsq_offn`, `qsq_refn`, `qsq_auxn` (nfet), `qsq_refp`, `qsq_ssp`, `qsq_flip`, `qsq_out` (pfet, with the regulator MOR) from `design/groups.toml`, ratioed mirrors point-symmetric from their unit counts | `sprygm/layout/build.py`, `sprygm/groups.py` (writes `cells/<group>.spice` from the block's netlist), *Dense groups* in docs/ | DRC, LVS, PEX pass in `signoff run`; 9,786 um2 of gate in boxes summing to 18,057 um2, 54.2 % (`make check-layout` at cc3f084) |
+| layout checks and device read-back: guard rings, end dummies, common centroids of the record groups, each ratioed mirror's copy centroid against its own limit, gate density (35 % on groups of 500 um2 of gate or more, the groups' boxes summed to 19,000 um2 at most), every finger against the record or the group's netlist | `sprygm/layout/checks.py`, `sprygm/layout/readback.py`, bars in `sprygm/layout/rules.py` | in `make check-layout` and pytest |
 | device tables of nfet_01v8 and pfet_01v8 per finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um) at 13 corners (tt, ss, ff at -40, 27, 85 C; sf, fs at -40, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (104 tables, 1,326 MB on disk, not committed) |
 | table proof: 20 random bias points per device, corner and width (2,080) against direct ngspice, ID, gm and Vdsat within 10 %, worst error per width | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run`. The tenfold run outside CI misses at 2 of 62,400 comparisons under L = 0.158 um (miss:tables_shortest_l) |
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
 | sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` and `design/block.request.toml` into the generated `design/gaincell.sizing.toml` and `design/block.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
 | gain cell: the summer-subtractor (`sumsub`) and the two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input (`squarers`), from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
-| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; every row with a bench met on it in `signoff run` (nine corners, the sigma and deadband rows over 40 samples at tt); no layout |
+| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; every row with a bench met on it in `signoff run` (nine corners, the sigma and deadband rows over 40 samples at tt); its devices are drawn in groups, and the top cell is not drawn |
 | dcgrid bench (121 points, IOUT at 0.9 V) and its post script (bilinear fit: fit_dev_pct, k_ioiin, k_iin, k_zero_pct; vpin_max); supply bench (largest current into VDD plus IBIAS, every branch at full scale in its log) | `benches/dcgrid.sp`, `benches/supply.sp`, `sprygm/measure.py` | in `signoff run`; the post script is held by `tests/test_dcgrid.py`, the supply figure by `tests/test_supply.py` |
 | ac bench (Iin = 2.5 uA DC plus AC, Io = 0, 1.25, 2.5 uA) and its post script (first exit of \|H/H0\| from -3..+3 dB); mc bench (IOUT signed at Iin = 0, Io = 1.25 uA, one sample a run); deadband bench (the step from Iin = 0 to 0.5 uA at Io = 0 over the law's 0.037 uA); noise bench (output noise density at 1 kHz); psrr bench (the locked row's ratio at 1 kHz) | `benches/ac.sp`, `benches/mc.sp`, `benches/deadband.sp`, `benches/noise.sp`, `benches/psrr.sp`, `sprygm/measure.py` (`ac` mode) | in `signoff run`, the mc and deadband rows over 40 samples at tt; the post script is held by `tests/test_measure.py` |
 | fault `m_path_pole`: 20 pF from G1M to VSS, a pole in the m path alone (design review R14) | `tests/faults/m_path_pole.patch` | caught by spec:bandwidth/schematic in `signoff run`, all nine Io = 0 points under 100 kHz |
