@@ -183,7 +183,7 @@ def test_uniform_row_of_two_lengths_refused(tmp_path):
     ("nfet", [D.Row(1000, 1000, [finger("X", "G", "VSS"), finger("X", "G", "VSS"), None], "AAD")], "end in dummies"),
     ("nfet", [D.Row(1000, 1000, [None, finger("X", "G", "VSS"), finger("X", "G", "VSS")], "DAA")], "end in dummies"),
     ("nfet", [D.Row(415, 1000, [None, finger("X", "G", "VSS"), None], "DAD")], "not drawable"),
-    ("nfet", [D.Row(1000, 2 * D.HEAD_PAD - R.GRID, [None, finger("X", "G", "VSS"), None], "DAD")], "not drawable"),
+    ("nfet", [D.Row(1000, D.HEAD_LEAST_L - R.GRID, [None, finger("X", "G", "VSS"), None], "DAD")], "not drawable"),
     ("nfet", [D.Row(1002, 1000, [None, finger("X", "G", "VSS"), None], "DAD")], "not drawable"),
     ("nfet", [D.Row(1000, 1000, [None, finger("X", "G", "VSS"), None], "DAAD")], "do not fit its letters"),
     ("nfet", [D.Row(1000, 1000, [], "")], "do not fit its letters"),
@@ -196,7 +196,7 @@ def test_bad_row_refused(tmp_path, kind, rows, message):
         draw(tmp_path, rows, kind=kind)
 
 
-@pytest.mark.parametrize("w,l", [(R.MOS_W_MIN, 1000), (1000, 2 * D.HEAD_PAD)], ids=["least_width", "least_length"])
+@pytest.mark.parametrize("w,l", [(R.MOS_W_MIN, 1000), (1000, D.HEAD_LEAST_L)], ids=["least_width", "least_length"])
 def test_least_finger_drawn(tmp_path, w, l):
     ex, _ = draw(tmp_path, [D.Row(w, l, [None, finger("X", "G", "VSS"), None], "DAD")])
     assert [(round(d.w), round(d.l)) for d in ex.devices] == [(w, l)] * 3

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from sprygm.layout.build import CELLS
-from sprygm.layout.checks import MATCHING
+from sprygm import groups
+from sprygm.layout.checks import RECORD_MATCHING
 from sprygm.layout.readback import readback
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +32,7 @@ def test_cli_passes_clean_cells(gds):
 
 
 def test_every_drawn_cell_has_a_matching_style():
-    assert set(MATCHING) == set(CELLS)
+    assert set(RECORD_MATCHING) | {g.name for g in groups.load()} == set(CELLS)
 
 
 def test_planted_wrong_finger_w_fails(tmp_path):

@@ -40,11 +40,10 @@ CENTROID_TOL_NM = 10
 # and the groups of design/groups.toml hold each ratioed mirror's copies to their reference.
 RECORD_MATCHING = {"qsq_pair": "centroid", "pmirror": "interdigitated", "qsq_loop": "centroid",
                    "qsq_bias": "centroid", "qsq_read": "centroid"}
-MATCHING = {**RECORD_MATCHING, **{g.name: "mirrors" for g in groups.load()}}
 NETLISTS = sizing.ROOT / "cells"
 
 KIND = {"NMOS": "nfet", "PMOS": "pfet"}
-SUPPLY = {"nfet": "VSS", "pfet": "VDD"}
+SUPPLY = groups.SUPPLY
 GDS_MAGIC = b"\x00\x06\x00\x02"      # the HEADER record every GDSII stream starts with
 DENSITY_LAYERS = ("poly", "diff", "tap")
 

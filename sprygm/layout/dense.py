@@ -1,42 +1,31 @@
-"""Dense groups: rows of fingers on shared diffusion, routed over the devices on li1, met1 and met2.
-
-A group is a stack of rows of one device kind inside one ring of its tap (plan 3.6, Density).
-
-- Within a row, neighbouring fingers share one diffusion wherever the net between them is the same;
-  a shared region whose net reaches no other terminal and no port (the inner node of series
-  segments) carries no contact, so series units sit at poly space.
-- Gate contacts stand at the row's upper edge, one poly head per gate.
-- Every contacted source/drain column and every gate gets a met1 vertical over the whole row; met2
-  tracks run along the row over the devices, one via where each vertical meets its net's track.
-  Tracks of different nets share a level where their spans leave the met2 space (left-edge packing).
-- A net with tracks in more than one row is joined by a met1 link beside the rows, on the side its
-  terminals lean to; the supply's tracks run onto the ring's left side and drop a via there.
-- Tap bars cross the group between rows where a diffusion would lie further than LATCHUP_NM from
-  any tap; rows need no routing channel, so the row pitch is set by the devices and their tracks.
-
-met3 and met4 are left to the block router (design review R25).
-"""
+"""Dense groups: rows of fingers on shared diffusion inside one ring of their tap, routed over the
+devices on li1, met1 and met2 only, so that met3 and met4 stay free for the block router."""
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from . import rules as R
-from .devices import _row, box, guard_ring, layer, sd_extension
+from .cells import label
+from .devices import _down, _row, box, guard_ring, sd_extension
+from .route import _via
 
-# Geometry, nm, each legal by construction against the rules module.
+# geometry, nm
 VERT = R.STRAP                          # met1 vertical width: holds a via with MET1_ENC_VIA each side
-VERT_SPACE = VERT + R.MET1_SPACE        # least centre distance of two verticals (met1.2)
+VERT_SPACE = VERT + R.MET1_SPACE        # least centre distance of two verticals (m1.2)
 TRACK = R.TRACK                         # met2 track height
-TRACK_PITCH = R.TRACK + R.MET2_SPACE    # met2 level pitch (m2.2)
+LEVEL_PITCH = R.TRACK + R.MET2_SPACE    # met2 level pitch (m2.2)
 TRACK_END = R.VIA // 2 + R.MET2_ENC_VIA1  # track end past the centre of its last via (m2.5)
-VIA_MARGIN = 40                         # lowest track's edge above its verticals' ends: the via keeps MET1_ENC_VIA1
+# The lowest track's edge stands this far above its verticals' ends, so that the via keeps via.5a's
+# enclosure along the vertical.
+VIA_MARGIN = R.MET1_ENC_VIA1 - (R.TRACK - R.VIA) // 2 + 10
 HEAD_RISE = R.GATE_CONTACT_RISE         # diffusion top edge to the poly licon (>= licon.14)
 HEAD_PAD = R.MCON // 2 + R.MET1_ENC_MCON1   # half-width of the gate's met1 pad over its contact
+HEAD_LEAST_L = R.LICON + 2 * R.LICON_POLY_ENC1  # the head's licon inside the gate (licon.8a)
+HEAD_LI_OVER = 20                       # head li past its licon across the gate (li.5 asks none there)
 ROW_GAP = R.POLY_SPACE                  # poly head of one row to the next row's end cap (poly.2)
-BAR_CLEAR = R.RING_CLEAR               # tap bar to any device diffusion or row metal
+BAR_CLEAR = R.RING_CLEAR                # tap bar to any device diffusion or row metal
 LINK_GAP = R.LINK_CLEAR                 # row end to the first link
-# Magic's latch-up rule LU.2 asks every diffusion within 15 um of a tap of its well; 1 um is kept.
-LATCHUP_NM = 14000
+LATCHUP_NM = R.LATCHUP_REACH
 # The widest row that the taps above and below it keep within reach: bars stand only between rows.
 MAX_ROW_W = 2 * LATCHUP_NM - (R.POLY_ENDCAP + 2 * BAR_CLEAR + HEAD_RISE + R.LICON + R.MET1_ENC_MCON1)
 
@@ -167,14 +156,6 @@ def _plan_row(row: Row, supply: str, count: dict, ports: set, uniform: bool = Fa
     return strips, contacts, gates
 
 
-def _snap_down(v: float) -> int:
-    return int(v // R.GRID) * R.GRID
-
-
-def _floor(v: float) -> int:
-    return int(v // R.GRID) * R.GRID
-
-
 def _ceil(v: float) -> int:
     return -int(-v // R.GRID) * R.GRID
 
@@ -213,7 +194,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
         if r.letters[0] != "D" or r.letters[-1] != "D":
             raise ValueError(f"{name}: row {r.letters!r} must end in dummies at both ends")
         for l in r.lengths():
-            if r.w < R.MOS_W_MIN or r.w % R.GRID or l % R.GRID or l < 2 * HEAD_PAD:
+            if r.w < R.MOS_W_MIN or r.w % R.GRID or l % R.GRID or l < HEAD_LEAST_L:
                 raise ValueError(f"{name}: finger W={r.w} nm, L={l} nm is not drawable here")
         if r.w > MAX_ROW_W:
             raise ValueError(f"{name}: a row of W={r.w} nm leaves its middle further than {LATCHUP_NM} nm "
@@ -229,7 +210,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     # Terminals per row: (x, net) of every met1 vertical.
     terms = []
     for (strips, contacts, gates) in plans:
-        t = [(x, n) for x, n, _ in contacts] + [(_snap_down((g0 + g1) / 2), n) for g0, g1, n, _ in gates]
+        t = [(x, n) for x, n, _ in contacts] + [(_down((g0 + g1) / 2), n) for g0, g1, n, _ in gates]
         terms.append(sorted(t))
     rows_of = {}
     for r, t in enumerate(terms):
@@ -279,7 +260,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     for r, row in enumerate(rows):
         n_levels = max(levels[r][0].values()) + 1
         natural = R.POLY_ENDCAP + row.w + HEAD_RISE + R.LICON + HEAD_PAD - R.MCON // 2
-        zone = max(natural, 2 * VIA_MARGIN + TRACK + (n_levels - 1) * TRACK_PITCH)
+        zone = max(natural, 2 * VIA_MARGIN + TRACK + (n_levels - 1) * LEVEL_PITCH)
         # the tap above this row (a bar or the ring) stands at least BAR_CLEAR over its zone
         if r and (y - R.POLY_ENDCAP + zone + BAR_CLEAR) - last_tap > 2 * LATCHUP_NM:
             bar_y = y - R.POLY_ENDCAP - ROW_GAP + BAR_CLEAR + R.RING_WIDTH // 2
@@ -305,7 +286,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
         li_y0, li_y1 = ys[0] - R.LI_ENC_LICON1, ys[-1] + R.LICON + R.LI_ENC_LICON1
         ms = _row(li_y0, li_y1, R.MCON, R.MCON + R.MCON_SPACE)
         for cx, net, _ in contacts:
-            cx0 = R.snap(cx - R.LICON // 2) if (cx - R.LICON // 2) % R.GRID else cx - R.LICON // 2
+            cx0 = cx - R.LICON // 2
             for yy in ys:
                 box(cell, "licon", cx0, yy, cx0 + R.LICON, yy + R.LICON)
             box(cell, "li", cx0, li_y0, cx0 + R.LICON, li_y1)
@@ -315,26 +296,25 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
         ly0 = y0 + w + HEAD_RISE
         for g0, g1, net, letter in gates:
             box(cell, "poly", g0, y0 - R.POLY_ENDCAP, g1, ly0 + R.LICON + R.LICON_POLY_ENC)
-            gc = _snap_down((g0 + g1) / 2)
+            gc = _down((g0 + g1) / 2)
             lx = gc - R.LICON // 2
-            lx = lx - lx % R.GRID
             box(cell, "licon", lx, ly0, lx + R.LICON, ly0 + R.LICON)
             box(cell, "mcon", lx, ly0, lx + R.MCON, ly0 + R.MCON)
             box(cell, "npc", lx - R.NPC_ENC_POLY_LICON, ly0 - R.NPC_ENC_POLY_LICON,
                 lx + R.LICON + R.NPC_ENC_POLY_LICON, ly0 + R.LICON + R.NPC_ENC_POLY_LICON)
-            box(cell, "li", lx - R.LI_ENC_LICON1, ly0 - 20, lx + R.LICON + R.LI_ENC_LICON1, ly0 + R.LICON + 20)
+            box(cell, "li", lx - R.LI_ENC_LICON1, ly0 - HEAD_LI_OVER, lx + R.LICON + R.LI_ENC_LICON1,
+                ly0 + R.LICON + HEAD_LI_OVER)
             placed.gates.append((letter, (g0 + g1) / 2, y0 + w / 2))
         # verticals and their vias
         where, intervals = levels[r]
-        level_y = {n: z0 + VIA_MARGIN + k * TRACK_PITCH for n, k in where.items()}
-        t = [(cx, n) for cx, n, _ in contacts] + [(_snap_down((g0 + g1) / 2), n) for g0, g1, n, _ in gates]
+        level_y = {n: z0 + VIA_MARGIN + k * LEVEL_PITCH for n, k in where.items()}
+        t = [(cx, n) for cx, n, _ in contacts] + [(_down((g0 + g1) / 2), n) for g0, g1, n, _ in gates]
         for x, n in t:
-            x = x - x % R.GRID
             box(cell, "met1", x - VERT // 2, z0, x + VERT // 2, z1)
             _via(cell, x, level_y[n] + TRACK // 2)
         for x0, x1, n in intervals:
             ty = level_y[n]
-            box(cell, "met2", _floor(x0), ty, _ceil(x1), ty + TRACK)
+            box(cell, "met2", _down(x0), ty, _ceil(x1), ty + TRACK)
             if n in link_x:
                 _via(cell, link_x[n], ty + TRACK // 2)
         tracks_drawn += len(set(where.values()))
@@ -342,21 +322,24 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
 
     # links beside the rows
     for n, x in link_x.items():
-        ys_ = []
-        for r in sorted(rows_of[n]):
-            ys_.append(row_y[r][1] + VIA_MARGIN + levels[r][0][n] * TRACK_PITCH)
-        box(cell, "met1", x - VERT // 2, min(ys_) - VIA_MARGIN, x + VERT // 2, max(ys_) + TRACK + VIA_MARGIN)
+        heights = [row_y[r][1] + VIA_MARGIN + levels[r][0][n] * LEVEL_PITCH for r in sorted(rows_of[n])]
+        box(cell, "met1", x - VERT // 2, min(heights) - VIA_MARGIN, x + VERT // 2, max(heights) + TRACK + VIA_MARGIN)
 
     # the ring, with its bars, around everything
     inner = db.Box(left_edge, row_y[0][1], right_edge, top)
     inner = inner.enlarged(R.RING_CLEAR, R.RING_CLEAR)
-    inner = db.Box(*(R.snap(v) if v >= 0 else -R.snap(-v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
     ring = guard_ring(layout, f"{name}_ring", "ptap" if kind == "nfet" else "ntap", inner, bars)
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    # each bar also carries met1 over the rows' span, so that its middle is not reached through li1 alone
+    for b in bars:
+        y0 = R.snap(b - R.RING_WIDTH / 2) + (R.RING_WIDTH - R.MCON) // 2
+        for x in _row(0, right, R.MCON, R.MCON + R.MCON_SPACE):
+            box(cell, "mcon", x, y0, x + R.MCON, y0 + R.MCON)
+        box(cell, "met1", 0, y0 - R.MET1_ENC_MCON1, right, y0 + R.MCON + R.MET1_ENC_MCON1)
     ring_x = inner.left - R.RING_WIDTH // 2
     for r in range(len(rows)):
         if supply in levels[r][0]:
-            ty = row_y[r][1] + VIA_MARGIN + levels[r][0][supply] * TRACK_PITCH
+            ty = row_y[r][1] + VIA_MARGIN + levels[r][0][supply] * LEVEL_PITCH
             box(cell, "met2", inner.left - R.RING_WIDTH, ty, inner.left, ty + TRACK)
             _via(cell, ring_x, ty + TRACK // 2)
 
@@ -368,8 +351,8 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
             if n in done or n == supply or n not in port_set:
                 continue
             done.add(n)
-            ty = row_y[r][1] + VIA_MARGIN + where[n] * TRACK_PITCH
-            lx = _floor(x0)
+            ty = row_y[r][1] + VIA_MARGIN + where[n] * LEVEL_PITCH
+            lx = _down(x0)
             label(cell, "met2", db.Box(lx, ty, lx + TRACK, ty + TRACK), n)
     _, rb = ring.ports["ring"]
     label(cell, "met1", db.Box(rb.left, rb.center().y - 200, rb.right, rb.center().y + 200), supply)
@@ -379,12 +362,3 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     return cell, placed
 
 
-def _via(cell, x_center: int, y_center: int):
-    h = R.VIA // 2
-    box(cell, "via", x_center - h, y_center - h, x_center + h, y_center + h)
-
-
-def label(cell: db.Cell, metal: str, b: db.Box, text: str):
-    cell.shapes(layer(cell.layout(), f"{metal}_pin")).insert(b)
-    c = b.center()
-    cell.shapes(layer(cell.layout(), f"{metal}_label")).insert(db.Text(text, db.Trans(c.x, c.y)))

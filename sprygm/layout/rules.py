@@ -111,9 +111,12 @@ TRACK = 260                       # met2 track width: holds a via with MET2_ENC_
 TRACK_PITCH = 560                 # met2 track pitch (TRACK + 300 space >= MET2_SPACE)
 RING_WIDTH = 410                  # guard-ring tap width: licon plus LICON_TAP_ENC1 on both sides
 RING_GAP = 600                    # tap ring to any device diff or channel metal (>= DIFFTAP_SPACE + implants)
-RING_CLEAR = 300                  # dense groups: ring or bar tap to diff and row metal (>= difftap.3, which
-                                  # holds both implants' enclosures, and >= m1.2)
-LINK_CLEAR = 300                  # dense groups: diffusion end to a link's met1 (the end contact's met1 + m1.2)
+RING_CLEAR = 300                  # dense groups: ring or bar tap to diff and row metal (> difftap.3, 270, and
+                                  # the two implants' enclosures, 250; > m1.2)
+LINK_CLEAR = 300                  # dense groups: diffusion end to a link's met1 (the end contact's met1 ends
+                                  # 15 nm inside the diffusion, so m1.2 alone would take 125)
+# Magic's latch-up rules LU.2 (n-diff to p-tap) and LU.3 (p-diff to n-tap) ask 15 um; 1 um is kept.
+LATCHUP_REACH = 14000
 
 
 # Layout checks' bars.
