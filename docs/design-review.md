@@ -36,7 +36,7 @@ signoff/pending until then.
 |---|---|---|
 | R16 | the read-out's direct copy of Ic - I1 sets the bandwidth at Io = 0 to half its row | *Squarer study*, section "The read-out": the m sum is read by copies of M1M and M3M (M1CM, M3CM in `qsq_loop`) into a follower-driven pfet mirror (`qsq_read`) 1:1 onto OM, and no input current reaches OM except through a squarer (`tests/test_gaincell.py::test_only_the_squarers_read_out_reaches_om`, `::test_the_m_sum_is_read_by_copies_of_m1m_and_m3m`). The probe (`make check-readout`, `sprygm.probe`, in CI) gives the first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25 and 2.5 uA: at least 252.9 kHz (fs 85 C, Io = 0), against 45.8 to 58.0 kHz for the read-out before the repair probed the same way (`studies/readout/old_readout.py`). Its post script `sprygm.measure` is held by `tests/test_measure.py` (single pole against 1/(2 pi R C) within 2 %, a Q = 2 peak's +3 dB crossing, a response that never leaves the band, missing and garbled files), and the Io = 0 figure against the output mirror's gm over its gate capacitance (`tests/test_probe.py::test_io_zero_bandwidth_is_the_output_mirror_pole`, 310.6 against 315.5 kHz before the area re-size; since it, 429 against 319 kHz, a listed miss, miss:probe_io_zero_pole). The probe prints the -3 dB frequency of the summer-subtractor's legs into G1P and G1M at Io = 0 (1.12 to 1.82 MHz, about 20 % apart). The block's ac bench gives at least 260.6 kHz at nine corners and three Io points (fs 85 C, Io = 0; `signoff run --only spec` at 7f6a150) |
 | R17 | tables at one width mispredict the other widths that the sizing uses | *Device tables*, sections "Finger widths" and "Proof": a table per device, corner and finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um, one per kit width bin in use); a lookup at any other width is refused (`tests/test_tables.py::test_untabled_width_is_refused`, `::test_file_of_another_width_fails`), as are a mirror and a stack at an untabled width (`tests/test_size.py::test_mirror_refuses_an_untabled_width`, `::test_stack_of_an_untabled_width_is_refused`); `sprygm.size` takes listed fingers only, and `tests/test_gaincell.py::test_every_device_of_the_block_has_a_tabled_finger_width` holds the gain cell, its drawn groups and the output mirror to the list. The proof draws W from the list with L, VGS, VDS and VSB (20 points per device, corner and width, 2,080 in CI, worst +3.91 %) and prints the worst error per width; the tenfold run (`studies/tables/proof_tenfold.sh`) misses at 2 of 62,400 comparisons under L = 0.158 um, listed as miss:tables_shortest_l |
-| R18 | at the drawn groups' density the block does not fit its area row | the gate-area report (`make area`, `sprygm.area`, in CI; `tests/test_area.py` holds it to a hand sum of sumsub and of qsq_bias) gives 8,601 um2 of gate, 9,517 um2 with dummies, after the area re-size (*Area and matching*), against 17,275 um2 before: 27,200 um2 of box at 35 % gate density, inside the row's 30,000 um2, but above the 21,400 um2 that the plan's 7,500 um2 would need (three attempts recorded there; the area row's pending reason gives the figure). `make check-layout` prints each drawn cell's gate density from its GDS: the dense groups hold 18 to 81 % (qsq_loop 60.9 %, was 15.4 %), each group of 500 um2 of gate or more at least 35 %, and the twelve groups' boxes sum to 18,057 um2 (*Dense groups*); `tests/test_checks.py` holds the GDS gate area of every drawn cell to its netlist within 1 %. Open: the area row after the top cell's layout (issue "Release 3, step 3") |
+| R18 | at the drawn groups' density the block does not fit its area row | the gate-area report (`make area`, `sprygm.area`, in CI; `tests/test_area.py` holds it to a hand sum of sumsub and of qsq_bias) gives 8,601 um2 of gate, 9,517 um2 with dummies, after the area re-size (*Area and matching*), against 17,275 um2 before: 27,200 um2 of box at 35 % gate density, inside the row's 30,000 um2, but above the 21,400 um2 that the plan's 7,500 um2 would need (three attempts recorded there; the area row's pending reason gives the figure). `make check-layout` prints each drawn cell's gate density from its GDS: the dense groups hold 18 to 81 % (qsq_loop 60.9 %, was 15.4 %), each group of 500 um2 of gate or more at least 35 %, and the twelve groups' boxes sum to 18,099 um2 (`make check-layout` at b67806b, *Dense groups*); `tests/test_checks.py` holds the GDS gate area of every drawn cell to its netlist within 1 %. Open: the area row after the top cell's layout (issue "Release 3, step 3") |
 | R19 | every read-out branch lands on OM, whose voltage follows the output mirror's diode | *Squarer study*, section "The read-out", "Holding OM": OM is held at T + VSG(MOR) by a regulated input to the output mirror (`qsq_reg`, MOR passes the standing leg Ik from OM to OG), 1.19 to 1.40 V over the corners and within 2 mV over the grid at each. Cascodes were not tried: the read-out is flat (c3 within 0.2 %) only from 0.7 V at -40 C and 0.9 V at 85 C, above the diode's lowest voltage (0.434 V) before a cascode's own Vdsat (`studies/readout/compliance.py`). `make fit` fits each corner on the output mirror's input and again with OM held at the lowest and highest voltage it took: c3 moves by at most 0.0013 % and the residual by less than 0.001 % FS (design/gaincell.fit.toml; `tests/test_fit.py::test_iom_on_the_output_mirror_input_leaves_out_the_standing_leg`, `::test_held_om_figures_name_the_change_between_the_ends`). The block's dcgrid bench holds OM on the same regulator with the real output mirror, and the fit and coefficient rows pass on the schematic at nine corners: fit 0.21 to 0.68 % FS, c3 0.5858 to 0.6031 /uA (`signoff run` in the `.ci/run` of commit 5ee2904) |
 | R20 | interpolation across a length bin edge | *Device tables*, section "Length bins": each short bin is closed just under its edge (`tests/test_tables.py::test_no_length_interval_straddles_a_short_bin_edge`), and the tables hold 0.185 and 0.21 um because ID dips inside the short bins (nfet W = 6 um at ff, 11 % between 0.18 and 0.19 um), found by the tenfold proof; the proof reports the worst error per length bin (CI: at most 3.91 % in every bin) |
 | R21 | the tables hold no sf or fs devices, so table-based headroom is optimistic | sf and fs are tabled at -40 and 85 C (*Device tables*, section "Corners": the slowest nfet at -40 C is fs, 12.0 mV above ss, the slowest pfet sf, 28.5 mV above ss) and proven like the rest; every headroom check of `sprygm.size` takes the worst process at each temperature (`tests/test_size.py::test_headroom_takes_the_worst_process_at_each_temperature`, with the worst placed first, last and in between; `::test_mirror_headroom_covers_sf_and_fs` finds fs and sf as the cold corners of a sized nfet and pfet) |
@@ -49,7 +49,7 @@ signoff/pending until then.
 | R23 | CI on 2 cores passes 45 minutes once the spec moves onto the extracted top | README, section "Time": `.ci/run` timed on 8 cores and pinned to 2 cores at this step, with `signoff run`'s share by check group. The extracted top is not built yet, so the rows still run on the schematic; each later step of Release 3 times itself the same way |
 | R24 | `flipped_y_sign` passes once the target-law check reads a copied extraction | open: brief:check:target_law (the check on the extracted view). On the schematic the fault is caught in `signoff run` (build `make map`, command `make check-law`); with the fewest-unit solver the flipped y gives I0c = 1/19 against 1/14 and c1 34.0 % off 0.074 (the fault's run in the `.ci/run` of ba81ab4). The patch was rewritten to apply without fuzz |
 | R25 | group tracks and the block router share met3 | every drawn group of the block routes inside itself on li1, met1 and met2 only (`sprygm.layout.dense`: met1 verticals over each contact column and gate, met2 tracks along the rows, met1 links beside them), with its pins on met2, and passes DRC, LVS and extraction in `signoff run` (*Dense groups*); the GDS of the groups holds no met3 or met4. Open: the block router on met3 and met4 and the top's LVS (issue "Release 3, step 3") |
-| R26 | a density bar on every group cannot be met, and two listed groups mix device kinds | `make check-layout` holds every group of 500 um2 of gate or more to 35 % gate in its box and prints the others' density; the twelve groups hold one device kind each (`design/groups.toml`, refused otherwise by `sprygm.groups` and tested in `tests/test_groups.py`), and the regulator MOR is drawn in qsq_out with the output mirror. The smaller groups print 18 to 54 %; the groups' boxes sum to 18,057 um2, under the issue's 19,000 um2 (*Dense groups*). The lesser notes: the area allocation carries the dead band as a second constraint (`sprygm.allocate`, bound 0.15 on the step ratio's sigma at every corner, *Area and matching*), and the terms are computed at nine corners, worst at ff -40 C (0.0941 uA) for the re-sized block |
+| R26 | a density bar on every group cannot be met, and two listed groups mix device kinds | `make check-layout` holds every group of 500 um2 of gate or more to 35 % gate in its box and prints the others' density; the twelve groups hold one device kind each (`design/groups.toml`, refused otherwise by `sprygm.groups` and tested in `tests/test_groups.py`), and the regulator MOR is drawn in qsq_out with the output mirror. The smaller groups print 18 to 54 %; the groups' boxes sum to 18,099 um2, under the issue's 19,000 um2 (`make check-layout` at b67806b, *Dense groups*). The lesser notes: the area allocation carries the dead band as a second constraint (`sprygm.allocate`, bound 0.15 on the step ratio's sigma at every corner, *Area and matching*), and the terms are computed at nine corners, worst at ff -40 C (0.0941 uA) for the re-sized block |
 
 ## Second review of the plan (cases filed with the issues)
 
