@@ -207,7 +207,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     plans = [_plan_row(r, supply, count, port_set, uniform) for r in rows]
     right = max(p[0][-1][1] for p in plans)
 
-    # Terminals per row: (x, net) of every met1 vertical.
+    # every vertical of each row
     terms = []
     for (strips, contacts, gates) in plans:
         t = [(x, n) for x, n, _ in contacts] + [(_down((g0 + g1) / 2), n) for g0, g1, n, _ in gates]
@@ -218,7 +218,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
             rows_of.setdefault(n, set()).add(r)
     multi = [n for n in sorted(rows_of, key=lambda n: min(x for t in terms for x, m in t if m == n))
              if n != supply and len(rows_of[n]) > 1]
-    # Links stand on the side the net's terminals lean to.
+    # links beside the rows, on the side the net's terminals lean to
     side, left_links, right_links = {}, [], []
     for n in multi:
         xs = [x for t in terms for x, m in t if m == n]
@@ -237,7 +237,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     right_edge = max([right + LINK_GAP] + [x + VERT // 2 for x in link_x.values()])
     supply_x = left_edge - R.RING_CLEAR        # reaches the ring's met1 (its inner edge is there)
 
-    # Tracks per row: span of each net's verticals, out to its link or the ring.
+    # tracks per row, out to their link or the ring
     levels = []
     for r, t in enumerate(terms):
         spans = {}
@@ -253,7 +253,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
             intervals.append((lo - TRACK_END, hi + TRACK_END, n))
         levels.append((_pack(intervals), intervals))
 
-    # Rows bottom up; tap bars where the latch-up distance asks.
+    # rows bottom up, with tap bars where the latch-up reach asks
     y = 0
     last_tap = -R.POLY_ENDCAP - R.RING_CLEAR   # the ring's inner edge below the first row
     row_y, bars = [], []
@@ -330,7 +330,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     inner = inner.enlarged(R.RING_CLEAR, R.RING_CLEAR)
     ring = guard_ring(layout, f"{name}_ring", "ptap" if kind == "nfet" else "ntap", inner, bars)
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    # each bar also carries met1 over the rows' span, so that its middle is not reached through li1 alone
+    # Each bar carries met1 over the rows' span too, so that its middle is not fed through li1 alone.
     for b in bars:
         y0 = R.snap(b - R.RING_WIDTH / 2) + (R.RING_WIDTH - R.MCON) // 2
         for x in _row(0, right, R.MCON, R.MCON + R.MCON_SPACE):
@@ -343,7 +343,7 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
             box(cell, "met2", inner.left - R.RING_WIDTH, ty, inner.left, ty + TRACK)
             _via(cell, ring_x, ty + TRACK // 2)
 
-    # ports: a pin on the first track of each port net; the supply on the ring
+    # pins
     done = set()
     for r in range(len(rows)):
         where, intervals = levels[r]

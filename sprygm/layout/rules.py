@@ -119,19 +119,16 @@ LINK_CLEAR = 300                  # dense groups: diffusion end to a link's met1
 LATCHUP_REACH = 14000
 
 
-# Layout checks' bars.
-# A copy's centroid offset from its mirror's reference is held against the copy's own random term.
-# The kit's models carry no gradient term, so a threshold gradient of 10 uV/um is assumed (an
-# assumption, not a kit figure); the gradient's share over the offset may be a tenth of the random
-# dVt sigma of the copy against its reference, A_VT sqrt(1/A_copy + 1/A_ref) with the kit's
-# per-device constants (plan 1.4). For a 2/20 um nfet unit against four such units that is 0.59 mV,
-# so 5.9 um of offset.
+# layout checks
+# A copy's centroid may stand off its mirror's reference by a tenth of their random dVt sigma,
+# A_VT sqrt(1/A_copy + 1/A_ref), over a threshold gradient of 10 uV/um. The kit's models carry no
+# gradient term, so the gradient is an assumption, not a kit figure; the A_VT are the kit's
+# per-device constants. A 2/20 um nfet unit against four such units gets 0.59 mV, so 5.9 um.
 GRADIENT_UV_PER_UM = 10.0
 GRADIENT_SHARE = 0.1
 AVT_MV_UM = {"nfet": 3.356, "pfet": 5.856}
-# Gate density of the block's groups (plan 3.6, Density; design review R18 and R26): 35 % gate in
-# the box for every group of 500 um2 of gate or more, and the groups' boxes summed held to
-# 19,000 um2 (issue "Release 3, step 2").
+# Groups of 500 um2 of gate or more hold 35 % gate in their box, and the block's groups' boxes sum
+# to 19,000 um2 at most, which leaves the top cell's floorplan and router room in 22,500 um2.
 DENSITY_MIN_PERCENT = 35
 DENSITY_GATE_UM2 = 500
 GROUP_BOXES_MAX_UM2 = 19000
