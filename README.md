@@ -76,7 +76,8 @@ On a fresh machine two commands do all the set-up:
 Other targets: `make lock` (copies the locked specification from the shared lock; the pending list
 is the project's own), `make size` (sizes the gain cell's and the block's mirrors from the tables
 into `design/gaincell.sizing.toml` and `design/block.sizing.toml`), `make netlist` (writes
-`cells/*.spice`, the block's `cells/qsmult.spice` among them), `make fit` (the gain
+`cells/*.spice`: the block's `cells/qsmult.spice`, and each drawn group's netlist from it and
+`design/groups.toml`), `make fit` (the gain
 cell's product-form and bilinear fits at nine corners, into the committed `design/gaincell.fit.toml`),
 `make map` (the mapping solver: the block's mirrors and offsets from that fit, into the committed
 `design/mapping.sizing.toml`), `make chain` (the report *Design chain*, `docs/design-chain.md`:
@@ -146,30 +147,33 @@ sizing record's header); the gain cell's sizes come from the tables and the squa
 
 ## Time
 
-Measured on 2026-12-24 with `.ci/run` on clean clones of main at commit ba81ab4 (the re-sized
-block), empty HOME, venv installed from PyPI in the run: on this machine's 8 cores alone, and
-pinned to 2 cores with `taskset -c 0,1`. During the first minute of the pinned run a study ran
-pinned to the other six cores. The step times are those that the run prints (pytest and `signoff
-run`'s checks). The columns before the re-size were measured on 2026-12-23 the same way, on 8 cores
-at f028f19 and pinned to 2 cores at 41f7a38, two commits that differ in studies, docs and 42 fast
-tests only.
+Measured on 2026-12-24 with `.ci/run` on clean clones of main beside ../shared, empty HOME, venv
+installed from PyPI in the run: on this machine's 8 cores at 25bc85c, and pinned to 2 cores with
+`taskset -c 0,1` at ac05560, which differs from 25bc85c in comments only. During the table build of
+the 8-core run, a 20 s pytest run of three test files ran beside it. The step times are those that
+the run prints (pytest and `signoff run`'s checks). The columns of the re-sized block before the
+dense groups were measured the same way at ba81ab4.
 
-| what | 8 cores | pinned to 2 cores | 8 cores at f028f19 | 2 cores at 41f7a38 |
+| what | 8 cores | pinned to 2 cores | 8 cores at ba81ab4 | 2 cores at ba81ab4 |
 |---|---|---|---|---|
-| `.ci/run`, whole | 701 s | 1798 s | 710 s | 1763 s |
-| pytest: 833 tests and 1 listed miss (725 at f028f19, 683 at 41f7a38) | 195 s | 194 s | 194 s | 209 s |
-| `signoff run`: DRC, LVS and PEX of six drawn cells | 34 s | 147 s | 16 s | 126 s |
-| `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 72 s | 340 s | 85 s | 359 s |
-| `signoff run`: its four faults | 140 s | 409 s | 146 s | 386 s |
+| `.ci/run`, whole | 949 s | 1916 s | 701 s | 1798 s |
+| pytest: 999 tests and 1 listed miss (833 at ba81ab4) | 264 s | 245 s | 195 s | 194 s |
+| `signoff run`: DRC, LVS and PEX of 14 drawn cells (six at ba81ab4) | 59 s | 152 s | 34 s | 147 s |
+| `signoff run`: the spec rows (seven benches, nine corners, 80 one-sample runs at tt) | 96 s | 316 s | 72 s | 340 s |
+| `signoff run`: its four faults | 208 s | 392 s | 140 s | 409 s |
 
-`signoff run` takes 246 s of the 701 s on 8 cores and 896 s of the 1798 s on 2 cores. The rest is
-the venv install, the layouts and their checks, the gate-area report, the device tables, their
-proof, the Pelgrom Monte Carlo, the target-law check and the read-out checks. The term table
-(`make terms`, about 2 minutes on 8 cores) and the Monte Carlo of *Area and matching* run outside
-CI. The tables take 1,326 MB on disk in `build/tables/`, and signoff's fault runs copy them.
+DRC, LVS and PEX of the 14 drawn cells take 13, 16 and 30 s on 8 cores and 11, 57 and 84 s on
+2 cores. signoff gives no time per cell. Against the six cells at ba81ab4, the nine new groups and
+the dense redraw of qsq_loop, qsq_bias and qsq_read add 25 s on 8 cores and 5 s on 2 cores.
+`signoff run` takes 363 s of the 949 s on 8 cores and 860 s of the 1916 s on 2 cores. The rest is
+the venv install, the netlists and layouts with their checks, the gate-area report, the device
+tables, their proof, the Pelgrom Monte Carlo, the target-law check and the read-out checks. The
+term table (`make terms`, about 2 minutes on 8 cores) and the Monte Carlo of *Area and matching*
+run outside CI. The tables take 1,326 MB on disk in `build/tables/`, and signoff's fault runs copy
+them.
 
 CI's budget is 60 minutes on 2 cores, and a step that would push `.ci/run` past 45 minutes on
 2 cores is redesigned (*Sprygm — architecture and design plan*, section 5). On 2 cores `.ci/run`
-now takes 30.0 minutes. The 40-sample rows run at tt only, as the specification names them. The
+now takes 31.9 minutes. The 40-sample rows run at tt only, as the specification names them. The
 extracted top, which Release 3 moves the rows onto, is not drawn yet, so these figures hold the
 schematic (design review R23).
