@@ -100,12 +100,19 @@ def device_name(instance: str) -> str:
 
 def flatten(cells: dict, top: str = TOP, path: str = INSTANCE, dummies: bool = False) -> list:
     """Every kit device under `top` as a dict. Dummies (all four terminals on one net) are left out
-    unless `dummies` is set."""
+    unless `dummies` is set. "nets" are the device's own subcircuit's names; "block_nets" are the
+    names at `top`, where a subcircuit's inner net keeps its local name, prefixed by its instance
+    path where two instances would share it."""
     if top not in cells:
         raise AreaError(f"no subcircuit {top}")
-    out = []
+    out, owner = [], {}
 
-    def walk(cell, prefix, chain):
+    def block_name(local, prefix):
+        name = local.upper()
+        where = prefix[len(path):].lstrip(".")
+        return name if owner.setdefault(name, where) == where else f"{where.replace('.', '_').upper()}_{name}"
+
+    def walk(cell, prefix, chain, mapped):
         if cell in chain:
             raise AreaError(f"subcircuit {cell} instantiates itself")
         for name, nets, kind, w, l, mult, label in cells[cell]["devices"]:
@@ -116,15 +123,17 @@ def flatten(cells: dict, top: str = TOP, path: str = INSTANCE, dummies: bool = F
                         "subcircuit": (chain + (cell,))[1] if chain else cell,
                         "group": "/".join((chain + (cell,))[1:]) or cell, "label": label,
                         "device": device_name(name), "kind": kind, "w_um": w, "l_um": l, "mult": mult,
-                        "area_um2": w * l * mult, "dummy": dummy, "nets": nets})
+                        "area_um2": w * l * mult, "dummy": dummy, "nets": nets, "cell": cell,
+                        "block_nets": tuple(mapped.get(n) or block_name(n, prefix) for n in nets)})
         for name, nets, sub in cells[cell]["instances"]:
             if sub not in cells:
                 raise AreaError(f"{cell} instantiates {sub}, which is not defined")
             if len(nets) != len(cells[sub]["ports"]):
                 raise AreaError(f"{cell}.{name}: {len(nets)} nets on {sub}'s {len(cells[sub]['ports'])} ports")
-            walk(sub, f"{prefix}.x{name}", chain + (cell,))
+            inner = {p: mapped.get(n) or block_name(n, prefix) for p, n in zip(cells[sub]["ports"], nets)}
+            walk(sub, f"{prefix}.x{name}", chain + (cell,), inner)
 
-    walk(top, path, ())
+    walk(top, path, (), {p: p.upper() for p in cells[top]["ports"]})
     if not out:
         raise AreaError(f"no kit devices under {top}")
     return out

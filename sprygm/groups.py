@@ -3,7 +3,6 @@ design/groups.toml and the block's schematic.
 
     python -m sprygm.groups          writes cells/<group>.spice for every group (make netlist does)
 """
-import re
 import string
 import sys
 import tomllib
@@ -68,34 +67,13 @@ class Group:
 def device_of(path: str) -> str:
     """A path's device: the unit and segment suffixes of its last name dropped."""
     head, _, last = path.rpartition(".")
-    return (head + "." if head else "") + re.sub(r"(_\d+)+$", "", last)
+    return (head + "." if head else "") + area.device_name(last).lower()
 
 
 def flatten(texts: list, names: list, top: str = "qsmult") -> list:
     """Every kit device under `top` with the block's net names, dummies included."""
-    cells = area.parse_cells(texts, names)
-    if top not in cells:
-        raise GroupError(f"no subcircuit {top} in the block")
-    out, owner = [], {}
-
-    def name_of(local: str, prefix: str) -> str:
-        n = local.upper()
-        key = owner.setdefault(n, prefix)
-        return n if key == prefix else f"{prefix.replace('.', '_').upper()}_{n}"
-
-    def walk(cell: str, prefix: str, nets: dict):
-        for name, terms, kindname, w, l, mult, _ in cells[cell]["devices"]:
-            mapped = tuple(nets.get(t) or name_of(t, prefix) for t in terms)
-            path = f"{prefix}.x{name}" if prefix else f"x{name}"
-            out.append(Device(path, mapped, kindname, w, l, mult, cell))
-        for name, terms, sub in cells[cell]["instances"]:
-            if sub not in cells:
-                raise GroupError(f"{cell} instantiates {sub}, which is not defined")
-            inner = {p: nets.get(t) or name_of(t, prefix) for p, t in zip(cells[sub]["ports"], terms)}
-            walk(sub, f"{prefix}.x{name}" if prefix else f"x{name}", inner)
-
-    walk(top, "", {p: p.upper() for p in cells[top]["ports"]})
-    return out
+    return [Device(d["path"].lstrip("."), d["block_nets"], d["kind"], d["w_um"], d["l_um"], d["mult"], d["cell"])
+            for d in area.flatten(area.parse_cells(texts, names), top, path="", dummies=True)]
 
 
 def load(path: Path = GROUPS) -> list:
@@ -248,7 +226,7 @@ def place(counts: list, rows: int, row_step: float = 3.0, col_step: float = 1.0)
     return [[grid[(r, c)] for c in range(cols)] for r in range(rows)]
 
 
-def spice(g: Group, groups: list, devices: list, dummies: list) -> str:
+def spice(g: Group, devices: list, dummies: list) -> str:
     """The group's netlist: each member as the block has it, with the block's net names, and one line
     per dummy on the supply. Ports: every net that reaches a device outside the group or a pin."""
     body = SUPPLY[g.kind]
@@ -296,16 +274,13 @@ def bound(path: Path = GROUPS, block=area.NETLISTS) -> tuple:
 
 
 def rows(g: Group) -> tuple:
-    """(dense rows bottom up, [(W, L) um of each dummy], {device: reference device} of the mirror
-    blocks). Each block's rows come from place(); an empty slot is a dummy unit of the block's
-    length, and every row ends in a dummy of its neighbour's length up to END_DUMMY_L_UM."""
+    """(dense rows bottom up, [(W, L) um of each dummy]). Each block's rows come from place(); an
+    empty slot is a dummy unit of the first unit's length, and every row ends in a dummy of its
+    neighbour's length up to END_DUMMY_L_UM."""
     from .layout.dense import Row
-    out, dummies, refs = [], [], {}
+    out, dummies = [], []
     for b in g.blocks:
         per = [units(g, sel) for sel in b["devices"]]
-        if b["mirror"]:
-            for sel in b["devices"][1:]:
-                refs[sel] = b["devices"][0]
         ws = {u.w_um for us in per for u in us}
         if len(ws) != 1:
             raise GroupError(f"group {g.name}: a block's units differ in W ({sorted(ws)})")
@@ -340,7 +315,7 @@ def rows(g: Group) -> tuple:
             lengths = [min(lengths[0], END_DUMMY_L_UM)] + lengths + [min(lengths[-1], END_DUMMY_L_UM)]
             dummies += [(w, lengths[0]), (w, lengths[-1])]
             out.append(Row(sizing.nm(w), [sizing.nm(l) for l in lengths], fingers, letters))
-    return out, dummies, refs
+    return out, dummies
 
 
 def write_all(out: Path = ROOT / "cells") -> list:
@@ -349,9 +324,9 @@ def write_all(out: Path = ROOT / "cells") -> list:
     gs, devices = bound(block=[out / p.name for p in area.NETLISTS])
     written = []
     for g in gs:
-        _, dummies, _ = rows(g)
+        _, dummies = rows(g)
         p = Path(out) / f"{g.name}.spice"
-        p.write_text(spice(g, gs, devices, dummies))
+        p.write_text(spice(g, devices, dummies))
         written.append(p)
     return written
 

@@ -1,6 +1,10 @@
 """Shared fixtures: the record, the cells built from it once per session, and a synthetic device table."""
 import copy
+import subprocess
+import sys
+from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
@@ -31,6 +35,24 @@ def build(rec, tmp_path):
         write_gds(top, p)
         return p
     return _build
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def checks_cli(*args):
+    """python -m sprygm.layout.checks with `args`, from the project's root."""
+    return subprocess.run([sys.executable, "-m", "sprygm.layout.checks", *map(str, args)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def edited_copy(src, dst, edit):
+    """Read `src`, let edit(layout, top) change it, write `dst`."""
+    layout = db.Layout()
+    layout.read(str(src))
+    edit(layout, layout.top_cell())
+    layout.write(str(dst))
+    return dst
 
 
 UT = 0.05   # V, slope of the synthetic exponential device

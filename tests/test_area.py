@@ -126,3 +126,21 @@ def test_an_instance_on_the_wrong_ports_fails(tmp_path):
         area.area([edited(tmp_path, "XU2 A B VSS unit", "XU2 A VSS unit")])
     with pytest.raises(AreaError, match="no subcircuit qsmult"):
         area.area([BLOCK], top="qsmult2")
+
+
+def test_block_nets_follow_ports_and_keep_inner_names_apart():
+    text = """.subckt leg A B
+XM1 A G N B sky130_fd_pr__nfet_01v8 W=1 L=1
+XM2 N G B B sky130_fd_pr__nfet_01v8 W=1 L=1
+.ends leg
+.subckt top IN VSS
+X1 IN VSS leg
+X2 OUT VSS leg
+.ends top
+"""
+    devices = area.flatten(area.parse_cells([text]), "top", path="")
+    nets = {d["path"]: d["block_nets"] for d in devices}
+    # ports take the top's names; inner nets keep theirs at the first instance and are prefixed at the second
+    assert nets[".x1.xm1"] == ("IN", "G", "N", "VSS")
+    assert nets[".x2.xm1"] == ("OUT", "X2_G", "X2_N", "VSS")
+    assert nets[".x2.xm2"] == ("X2_N", "X2_G", "VSS", "VSS")

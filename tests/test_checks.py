@@ -1,8 +1,6 @@
 """sprygm.layout.checks: clean cells pass; a cut ring, a moved centroid, a missing end dummy and
 unreadable inputs fail; the density line's gate area is the netlist's."""
 import dataclasses
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -11,24 +9,13 @@ import pytest
 from sprygm import area
 from sprygm.layout import checks as C
 from sprygm.layout import rules as R
+from conftest import checks_cli as cli, edited_copy
 from sprygm.layout.build import cells
 
 CELLS = ("qsq_pair", "pmirror")
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def cli(*args):
-    return subprocess.run([sys.executable, "-m", "sprygm.layout.checks", *map(str, args)],
-                          capture_output=True, text=True, cwd=ROOT)
-
-
-def edited_copy(src, dst, edit):
-    """Read `src`, let edit(layout, top) change it, write `dst`."""
-    layout = db.Layout()
-    layout.read(str(src))
-    edit(layout, layout.top_cell())
-    layout.write(str(dst))
-    return dst
 
 
 def named(ex, rec):

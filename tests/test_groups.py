@@ -140,9 +140,8 @@ def test_place_refuses_a_block_without_units_or_rows(counts, rows):
 
 # loading and binding
 
-def case(name, text, error, message, fault=None):
-    marks = [pytest.mark.xfail(strict=True, reason=fault)] if fault else []
-    return pytest.param(text, error, message, id=name, marks=marks)
+def case(name, text, error, message):
+    return pytest.param(text, error, message, id=name)
 
 
 BLOCK = '[[group.block]]\ndevices = ["{}"]\n'
@@ -206,7 +205,7 @@ def test_two_parallel_copies_are_two_units():
 def test_rows_end_in_short_dummies_as_the_netlists_count(bound):
     end = sizing.nm(groups.END_DUMMY_L_UM)
     for g in bound[0]:
-        rows, dummies, _ = groups.rows(g)
+        rows, dummies = groups.rows(g)
         for row in rows:
             assert len(row.letters) == len(row.fingers), g.name
             assert (row.fingers[0], row.fingers[-1], row.letters[0], row.letters[-1]) == (None, None, "D", "D")

@@ -2,8 +2,6 @@
 copy's centroid just past its limit, a ring opened by one shape, a density just under its bar, a
 box sum just over its bar, a netlist the drawing does not match and garbled GDS fail."""
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +10,7 @@ import pytest
 from sprygm import groups, kit
 from sprygm.layout import checks as C
 from sprygm.layout import rules as R
+from conftest import checks_cli as cli, edited_copy
 from sprygm.layout.build import cells
 from sprygm.layout.cells import write_gds
 from sprygm.layout.dense import Row, dense_group
@@ -22,17 +21,6 @@ SPECS = groups.load()
 GROUPS = tuple(g.name for g in SPECS)
 
 
-def cli(*args):
-    return subprocess.run([sys.executable, "-m", "sprygm.layout.checks", *map(str, args)],
-                          capture_output=True, text=True, cwd=ROOT)
-
-
-def edited_copy(src, dst, edit):
-    layout = db.Layout()
-    layout.read(str(src))
-    edit(layout, layout.top_cell())
-    layout.write(str(dst))
-    return dst
 
 
 @pytest.mark.parametrize("cell", GROUPS)

@@ -115,7 +115,7 @@ def mor_row(g, rows, pattern):
 ], ids=["finger_twice", "dummy_more"])
 def test_wrong_mor_row_fails_readback(tmp_path, pattern, extra):
     g, devices = qsq_out()
-    rows, _, _ = groups.rows(g)
+    rows, _ = groups.rows(g)
     rows[-1] = mor_row(g, rows, pattern)
     ex = C.read(draw_rows(rows, devices, g, tmp_path / "wrong.gds"))
     want = netlist_fingers((ROOT / "cells" / "qsq_out.spice").read_text())
@@ -124,7 +124,7 @@ def test_wrong_mor_row_fails_readback(tmp_path, pattern, extra):
 
 def test_row_without_end_dummy_refused(tmp_path):
     g, devices = qsq_out()
-    rows, _, _ = groups.rows(g)
+    rows, _ = groups.rows(g)
     rows[-1] = mor_row(g, rows, "DG")
     with pytest.raises(ValueError, match="must end in dummies"):
         draw_rows(rows, devices, g, tmp_path / "open.gds")

@@ -54,7 +54,7 @@ def build_cell(cell: str, rec: dict, bound=None) -> tuple:
     g = next((g for g in gs if g.name == cell), None)
     if g is None:
         raise KeyError(cell)
-    rows, _, _ = groups.rows(g)
+    rows, _ = groups.rows(g)
     top, _ = dense_group(layout, cell, g.kind, rows, groups.SUPPLY[g.kind], groups.group_ports(g, devices))
     return layout, top
 

@@ -219,15 +219,10 @@ def dense_group(layout: db.Layout, name: str, kind: str, rows: list, supply: str
     multi = [n for n in sorted(rows_of, key=lambda n: min(x for t in terms for x, m in t if m == n))
              if n != supply and len(rows_of[n]) > 1]
     # links beside the rows, on the side the net's terminals lean to
-    side, left_links, right_links = {}, [], []
+    left_links, right_links = [], []
     for n in multi:
         xs = [x for t in terms for x, m in t if m == n]
-        if sum(xs) / len(xs) < right / 2:
-            side[n] = "left"
-            left_links.append(n)
-        else:
-            side[n] = "right"
-            right_links.append(n)
+        (left_links if sum(xs) / len(xs) < right / 2 else right_links).append(n)
     link_x = {}
     for k, n in enumerate(right_links):
         link_x[n] = R.snap(right + LINK_GAP + VERT // 2 + k * VERT_SPACE)

@@ -117,7 +117,7 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | `qsq_pair`: matched NMOS squaring pair, DABBAD common centroid, p+ guard ring | `sprygm/layout/cells.py`, `cells/qsq_pair.spice` | DRC, LVS, PEX pass in `signoff run` |
 | `pmirror`: 1:1 PMOS mirror, interdigitated DABABD, n-well guard ring | same | DRC, LVS, PEX pass in `signoff run` |
 | dense group generator: rows on shared diffusion (series inner nodes uncontacted), gate heads at the row edge, met1 verticals and met2 tracks over the devices, met1 links beside the rows, one ring per group, tap bars where the latch-up distance asks | `sprygm/layout/dense.py` | drawn; `tests/test_dense.py` |
-| the block's twelve drawn groups, one device kind each, every device of `cells/qsmult.spice` in exactly one: `qsq_loop` (eleven loop devices and copies, three rows common centroid), `qsq_bias`, `qsq_read` from the sizing record's patterns; `qsq_cin`, `qsq_cio`, `qsq_offn`, `qsq_refn`, `qsq_auxn` (nfet), `qsq_refp`, `qsq_ssp`, `qsq_flip`, `qsq_out` (pfet, with the regulator MOR) from `design/groups.toml`, ratioed mirrors point-symmetric from their unit counts | `sprygm/layout/build.py`, `sprygm/groups.py` (writes `cells/<group>.spice` from the block's netlist), *Dense groups* in docs/ | DRC, LVS, PEX pass in `signoff run`; 9,794 um2 of gate in boxes summing to 18,099 um2, 54.1 % (`make check-layout` at b67806b) |
+| the block's twelve drawn groups, one device kind each, every device of `cells/qsmult.spice` in exactly one: `qsq_loop` (eleven loop devices and copies, three rows common centroid), `qsq_bias`, `qsq_read` from the sizing record's patterns; `qsq_cin`, `qsq_cio`, `qsq_offn`, `qsq_refn`, `qsq_auxn` (nfet), `qsq_refp`, `qsq_ssp`, `qsq_flip`, `qsq_out` (pfet, with the regulator MOR) from `design/groups.toml`, ratioed mirrors point-symmetric from their unit counts | `sprygm/layout/build.py`, `sprygm/groups.py` (writes `cells/<group>.spice` from the block's netlist), *Dense groups* in docs/ | DRC, LVS, PEX pass in `signoff run` (`.ci/run` of 43cb4e2); 9,794 um2 of gate in boxes summing to 18,099 um2, 54.1 % (`make check-layout` at b67806b) |
 | layout checks and device read-back: guard rings, end dummies, common centroids of the record groups, each ratioed mirror's copy centroid against its own limit, gate density (35 % on groups of 500 um2 of gate or more, the groups' boxes summed to 19,000 um2 at most), every finger against the record or the group's netlist | `sprygm/layout/checks.py`, `sprygm/layout/readback.py`, bars in `sprygm/layout/rules.py` | in `make check-layout` and pytest |
 | device tables of nfet_01v8 and pfet_01v8 per finger width (nfet 2, 4, 6, 10 um; pfet 0.5, 1.5, 6, 10 um) at 13 corners (tt, ss, ff at -40, 27, 85 C; sf, fs at -40, 85 C; L 0.15 to 20 um; VSB to 1.0 V), gm/ID lookups, Pelgrom coefficients, plots | `sprygm/characterise.py`, `sprygm/tables.py`, `sprygm/mismatch.py`, `sprygm/plots.py`; *Device tables* in docs/ | rebuilt by `make tables` in every CI run (104 tables, 1,326 MB on disk, not committed) |
 | table proof: 20 random bias points per device, corner and width (2,080) against direct ngspice, ID, gm and Vdsat within 10 %, worst error per width | `sprygm/proof.py` (`make check-tables`), fault `swapped_table_axes` | in CI; the fault is caught in `signoff run`. The tenfold run outside CI misses at 2 of 62,400 comparisons under L = 0.158 um (miss:tables_shortest_l) |

@@ -48,7 +48,7 @@ signoff/pending until then.
 |---|---|---|
 | R23 | CI on 2 cores passes 45 minutes once the spec moves onto the extracted top | README, section "Time": `.ci/run` timed on 8 cores and pinned to 2 cores at each step, with `signoff run`'s share by check group. With the twelve dense groups it takes 949 s on 8 cores (25bc85c) and 1916 s, 31.9 minutes, pinned to 2 cores (ac05560); their DRC, LVS and PEX take 59 and 152 s of that. The extracted top is not built yet, so the rows still run on the schematic; each later step of Release 3 times itself the same way |
 | R24 | `flipped_y_sign` passes once the target-law check reads a copied extraction | open: brief:check:target_law (the check on the extracted view). On the schematic the fault is caught in `signoff run` (build `make map`, command `make check-law`); with the fewest-unit solver the flipped y gives I0c = 1/19 against 1/14 and c1 34.0 % off 0.074 (the fault's run in the `.ci/run` of ba81ab4). The patch was rewritten to apply without fuzz |
-| R25 | group tracks and the block router share met3 | every drawn group of the block routes inside itself on li1, met1 and met2 only (`sprygm.layout.dense`: met1 verticals over each contact column and gate, met2 tracks along the rows, met1 links beside them), with its pins on met2, and passes DRC, LVS and extraction in `signoff run` (*Dense groups*); the GDS of the groups holds no met3 or met4. Open: the block router on met3 and met4 and the top's LVS (issue "Release 3, step 3") |
+| R25 | group tracks and the block router share met3 | every drawn group of the block routes inside itself on li1, met1 and met2 only (`sprygm.layout.dense`: met1 verticals over each contact column and gate, met2 tracks along the rows, met1 links beside them), with its pins on met2, and passes DRC, LVS and extraction in `signoff run` (`.ci/run` of 43cb4e2, *Dense groups*); the GDS of the groups holds no met3 or met4. Open: the block router on met3 and met4 and the top's LVS (issue "Release 3, step 3") |
 | R26 | a density bar on every group cannot be met, and two listed groups mix device kinds | `make check-layout` holds every group of 500 um2 of gate or more to 35 % gate in its box and prints the others' density; the twelve groups hold one device kind each (`design/groups.toml`, refused otherwise by `sprygm.groups` and tested in `tests/test_groups.py`), and the regulator MOR is drawn in qsq_out with the output mirror. The smaller groups print 18 to 54 %; the groups' boxes sum to 18,099 um2, under the issue's 19,000 um2 (`make check-layout` at b67806b, *Dense groups*). The lesser notes: the area allocation carries the dead band as a second constraint (`sprygm.allocate`, bound 0.15 on the step ratio's sigma at every corner, *Area and matching*), and the terms are computed at nine corners, worst at ff -40 C (0.0941 uA) for the re-sized block |
 
 ## Second review of the plan (cases filed with the issues)
