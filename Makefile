@@ -2,9 +2,9 @@
 #   make          set up the venv in build/ and run the main job (netlists, layouts, layout checks,
 #                 the gate-area report and the area allocation, device tables and their proof, plots,
 #                 the gain cell's fit, the mapping solver, the target-law check, the read-out probe
-#                 and margins, signoff)
+#                 and margins, the follower loops' phase margins, signoff)
 #   make test     the tables and their proof, the gate-area report, the target-law check, the
-#                 read-out checks, pytest, then `signoff run signoff/qsmult.toml`, whole
+#                 read-out checks, the phase margins, pytest, then `signoff run signoff/qsmult.toml`, whole
 # Tools used from the machine: ngspice, magic, netgen, klayout, signoff (see README).
 
 PYTHON   ?= python3
@@ -14,9 +14,9 @@ STAMP    := $(VENV)/.installed
 PACKAGES := numpy scipy matplotlib pytest klayout
 CONFIG   := signoff/qsmult.toml
 
-.PHONY: all venv lock size netlist layout check-layout area terms allocate tables check-tables plots fit map chain check-law check-readout signoff test pending clean
+.PHONY: all venv lock size netlist layout check-layout area terms allocate tables check-tables plots fit map chain check-law check-readout check-stability signoff test pending clean
 
-all: netlist layout check-layout area allocate tables check-tables plots fit map chain check-law check-readout signoff
+all: netlist layout check-layout area allocate tables check-tables plots fit map chain check-law check-readout check-stability signoff
 
 $(STAMP):
 	$(PYTHON) -m venv $(VENV)
@@ -103,6 +103,11 @@ check-readout: $(STAMP)
 	$(PY) -m sprygm.probe
 	$(PY) -m sprygm.margins
 
+# The squarers' five follower loops broken at their followers: the phase margin at every crossing
+# of 0 dB, at nine corners and the DC grid's corners, at least 45 degrees.
+check-stability: $(STAMP)
+	$(PY) -m sprygm.stability
+
 # signoff and test read the committed cells/*.spice: `make netlist` rewrites them, so CI must not,
 # or the test that holds the committed netlists to the generator could never fail.
 signoff: layout
@@ -112,7 +117,7 @@ pending:
 	@echo "== signoff/pending: what is unmet or not built yet"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: layout check-layout area tables check-tables check-law check-readout
+test: layout check-layout area tables check-tables check-law check-readout check-stability
 	$(PY) -m pytest -q tests
 	signoff run -v $(CONFIG)
 

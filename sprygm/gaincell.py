@@ -13,6 +13,11 @@ the cell sinks from OM, is (I1p + I3p) - (I1m + I3m) = a (I1 + x)(Ic + y): M3P a
 from OM, and PRO sources the m sum, read by M1CM and M3CM at XR, into it. No input current reaches OM
 except through a squarer. OM is held at T + VSG(MOR): the output mirror's input device (drain OM,
 gate OG, outside the cell) carries Iom + Ik, with the standing leg Ik sunk from OG through MOR.
+
+Five follower loops hold the squarers: the flip mirrors' (XP, XM through NFP, NFM), the read-out
+mirror's (XR through NFR) and the level shifts' (D2P, D2M through NLP, NLM). A gate capacitor on
+each of those high-impedance nodes (comp) sets the loop's dominant pole; without them every loop
+oscillates.
 """
 import math
 
@@ -47,6 +52,8 @@ SQUARERS = {
     "tail_ref": [("MR", "VR", "VR", "VSS")],
     "tail_follower": [("MQ", "Q", "VR", "T")],
     "tail_sink": [("MT", "T", "Q", "VSS")],
+    "comp": [("CXP", "VSS", "XP", "VSS"), ("CXM", "VSS", "XM", "VSS"), ("CXR", "VSS", "XR", "VSS"),
+             ("CD2P", "VSS", "D2P", "VSS"), ("CD2M", "VSS", "D2M", "VSS")],
 }
 ROLES = {
     "i1n": "I1's copies into P1 and sunk from G1M",
@@ -63,6 +70,7 @@ ROLES = {
     "tail_ref": "tail reference",
     "tail_follower": "tail follower",
     "tail_sink": "tail sink",
+    "comp": "compensation of the follower loops: gate on the loop's high-impedance node",
 }
 # P4 and the tail's references are units of the drawn group qsq_bias, outside it
 UNITS = {"sources": "qsq_bias"}

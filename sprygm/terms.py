@@ -43,6 +43,7 @@ UNIT_TABLES = {
     ("squarers", "shift"): "gaincell.shift", ("squarers", "follower"): "gaincell.follower",
     ("squarers", "read_follower"): "gaincell.read_follower", ("squarers", "tail_ref"): "gaincell.tail_ref",
     ("squarers", "tail_follower"): "gaincell.tail_follower", ("squarers", "tail_sink"): "gaincell.tail_sink",
+    ("squarers", "comp"): "gaincell.comp",
     ("converters", "iin"): "gaincell.i1n", ("converters", "io"): "block.io", ("converters", "cascode"): "io_cascode",
     ("mirrors", "cascode"): "io_cascode",
     ("mirrors", "io"): "block.io", ("mirrors", "nb"): "gaincell.ref", ("mirrors", "offp"): "block.offp",

@@ -89,8 +89,8 @@ def test_nets_of_the_mappings(rec):
     lower = {x[1] for x in d if x[2] == "IO" and x[6] == 20}
     assert lower == {".XCV.IOD", ".XMR.BCD", ".XMR.B11D"}
     assert {x[3] for x in d if x[2] == "IO" and x[1] not in lower} == lower
-    # Ik and I0o on one diode of 18 units
-    assert current_units(d, ".XMR.RK", ".XMR.RK")[0] == 18
+    # Ik and I0o on one diode of 17 units
+    assert current_units(d, ".XMR.RK", ".XMR.RK")[0] == 17
     assert current_units(d, "IOUT", ".XMR.RK")[0] == 11
     # the output mirror: its input on OM (a net of qsmult, held by the regulator), 9 units into IOUT
     assert current_units(d, "IOUT", ".OG")[0] == 9 and current_units(d, ".OM", ".OG")[0] == 1
@@ -135,8 +135,8 @@ def test_a_record_that_cannot_be_drawn_fails(rec, damage):
 
 def test_separate_diodes_where_ik_and_i0o_differ(rec):
     r = copy.deepcopy(rec)
-    r["mapping"]["solved"]["i0o"] = [11, 17]
+    r["mapping"]["solved"]["i0o"] = [11, 18]
     d = kit_devices(r)
-    assert current_units(d, ".XMR.RO", ".XMR.RO")[0] == 17
+    assert current_units(d, ".XMR.RO", ".XMR.RO")[0] == 18
     assert current_units(d, "IOUT", ".XMR.RO")[0] == 11
     assert current_units(d, "IOUT", ".XMR.RK")[0] == 0

@@ -186,7 +186,7 @@ def test_check_layout_checks_every_drawn_cell(gds, tmp_path):
     r = cli("--gds", gds["qsq_out"].parent)
     checked = [l.split()[1] for l in r.stdout.splitlines() if l.split()[2].rstrip(":") == "guard_ring"]
     assert sorted(checked) == sorted(cells())
-    assert "block's groups (12): " in r.stdout
+    assert "block's groups (13): " in r.stdout
     folder = tmp_path / "short"
     shutil.copytree(gds["qsq_out"].parent, folder)
     (folder / "qsq_cin.gds").unlink()

@@ -194,6 +194,14 @@ def test_chain_of_three_is_a_unit():
     assert set(keys) == {(frozenset({"G"}), frozenset({"A", "B"}), 3)}
 
 
+def test_a_gate_capacitor_is_a_unit_of_one():
+    # source and drain both on the supply, gate on a loop's node
+    keys = _unit_keys(_segment("c0", "VSS", "VSS", g="XP"), _segment("c1", "VSS", "VSS", g="XP"))
+    assert set(keys) == {(frozenset({"XP"}), frozenset({"VSS"}), 1)}
+    inner = _unit_keys(_segment("c0", "$1", "$1", g="XP"))
+    assert inner[0][2] == 0
+
+
 @pytest.mark.parametrize("devices", [
     [("A", "$1"), ("$1", "B"), ("$1", "B")],          # two segments in parallel
     [("A", "$1"), ("$1", "$2"), ("$1", "B")],         # a branch, $2 left open

@@ -90,3 +90,11 @@ def test_the_slowest_response_is_found_in_either_order():
     a = {("tt", 0.0): {"bw_khz": 300.0}, ("ss_hot", 0.0): {"bw_khz": 250.0}, ("tt", "mirror_low"): 1.0}
     b = dict(reversed(list(a.items())))
     assert probe.least_exit(a) == probe.least_exit(b) == (250.0, "ss_hot", 0.0)
+
+
+def test_the_mirror_alone_carries_its_compensation_capacitor(rec):
+    text = probe.mirror_deck(rec, "tt", 2.0, 1.3)
+    caps = [l.split() for l in text.splitlines() if l.startswith("XCXR")]
+    units = rec["gaincell"]["comp"]["counts"][[d[0] for d in gaincell.SQUARERS["comp"]].index("CXR")]
+    assert len(caps) == units and all(c[1:5] == ["VSS", "XR", "VSS", "VSS"] for c in caps)
+    assert not any(l.startswith(("XCXP", "XCXM", "XCD2")) for l in text.splitlines())

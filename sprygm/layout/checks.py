@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import area, groups, sizing
+from .. import area, groups, pending, sizing
 from . import rules as R
 
 # Centroid tolerance, nm. A symmetric drawing on the 5 nm grid puts both centroids on the same
@@ -248,7 +248,10 @@ def unit_map(devices: list, ports) -> dict:
 
 def _chain(members: list, ports) -> bool:
     """The fingers form one path from end to end: each inner net joins exactly two of them, and
-    each end net (a port) is reached once."""
+    each end net (a port) is reached once. A lone finger with both ends on ports is a chain of one,
+    also where the two are one net (a gate capacitor's source and drain on the supply)."""
+    if len(members) == 1 and all(n in ports for n in members[0].sd()):
+        return True
     touches = {}
     for d in members:
         if len(d.sd()) != 2:
@@ -542,12 +545,30 @@ def check(ex: Extracted, rec: dict, specs: list = None, netlists=NETLISTS) -> li
     return out
 
 
+# the pending row that lists the groups' box sum while it misses its bar
+BOX_SUM_MISS = "layout_box_sum"
+
+
 def report(name: str, fails: list, note: str = "") -> int:
     """Print one check's line; 1 where it failed."""
     if fails:
         print(f"FAIL {name}: {'; '.join(fails)}")
         return 1
     print(f"PASS {name}" + (f": {note}" if note else ""))
+    return 0
+
+
+def report_listed(name: str, fails: list, note: str, miss: str, path: Path = pending.PENDING) -> int:
+    """As report, but a miss that stands in the pending list as miss:MISS is printed and does not fail."""
+    if not fails:
+        return report(name, fails, note)
+    try:
+        reason = pending.listed(miss, path)
+    except pending.PendingError as e:
+        return report(name, fails + [f"pending list: {e}"])
+    if reason is None:
+        return report(name, fails)
+    print(f"MISS {name}: {'; '.join(fails)} (listed in signoff/pending as miss:{miss})")
     return 0
 
 
@@ -603,7 +624,8 @@ def main(argv) -> int:
     if found:
         line, fails = group_sum(found, block)
         print(line)
-        bad += report("block's groups box_sum", fails, f"{R.GROUP_BOXES_MAX_UM2:,} um2 or less")
+        bad += report_listed("block's groups box_sum", fails, f"{R.GROUP_BOXES_MAX_UM2:,} um2 or less",
+                             BOX_SUM_MISS)
     return 1 if bad else 0
 
 

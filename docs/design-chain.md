@@ -51,47 +51,47 @@ Where they agree and where they do not:
 
 ## The mapping
 
-The gain cell's bilinear fit at tt gives a = c3 = 0.52543 /uA, x = c2 / c3 = 0.00441 uA and y = c1 / c3 = -0.01126 uA. b1, bc and I01 are the record's choices. bo, I0c, b11, Ik and I0o are solved in that order from the four conditions and the standing-current constraint, each from the values already rounded. Each takes the ratio with the fewest units (output plus input, at most 40 on either side, offsets as ratios of IBIAS = 1 uA) whose effect on the coefficient it sets stays inside that coefficient's share at every corner: c3 within 2 %, c1 within 5 %, c2 x 2.5 uA within 0.5 % and c0 within 0.5 % of 7.778 uA. Ik is rounded up and held to c0's share as though I0o did not take it up. Ik and I0o stand on one diode, whose input count gives the two the fewest units in all.
+The gain cell's bilinear fit at tt gives a = c3 = 0.52531 /uA, x = c2 / c3 = 0.00429 uA and y = c1 / c3 = -0.01016 uA. b1, bc and I01 are the record's choices. bo, I0c, b11, Ik and I0o are solved in that order from the four conditions and the standing-current constraint, each from the values already rounded. Each takes the ratio with the fewest units (output plus input, at most 40 on either side, offsets as ratios of IBIAS = 1 uA) whose effect on the coefficient it sets stays inside that coefficient's share at every corner: c3 within 2 %, c1 within 5 %, c2 x 2.5 uA within 0.5 % and c0 within 0.5 % of 7.778 uA. Ik is rounded up and held to c0's share as though I0o did not take it up. Ik and I0o stand on one diode, whose input count gives the two the fewest units in all.
 
 | quantity | ratio (units out / in) | value | unrounded | sets | rounding's effect | share |
 |---|---|---|---|---|---|---|
 | b1, Iin to I1 | 1 / 4 | 0.25 | | | | |
 | bc, Io to Ic | 1 / 2 | 0.5 | | | | |
-| bo, Iom + Ik to IOUT | 9 / 1 | 9 | 9.0233 | c3, % of 0.59264 /uA | 0.265 | 2 |
-| b11, Io removed at IOUT | 1 / 6 | 0.16667 | 0.1582 | c2 x 2.5 uA, % FS | 0.272 | 0.5 |
+| bo, Iom + Ik to IOUT | 9 / 1 | 9 | 9.0253 | c3, % of 0.59264 /uA | 0.288 | 2 |
+| b11, Io removed at IOUT | 1 / 6 | 0.16667 | 0.15788 | c2 x 2.5 uA, % FS | 0.282 | 0.5 |
 | I01 (uA) | 1 / 16 | 0.0625 | | | | |
-| I0c (uA) | 1 / 14 | 0.071429 | 0.073688 | c1, % of 0.074 | 3.708 | 5 |
-| Ik, the standing leg (uA) | 1 / 18 | 0.055556 | 0.054034 | c0, % FS | 0.176 | 0.5 |
-| I0o (uA) | 11 / 18 | 0.61111 | 0.62075 | c0, % FS | 0.124 | 0.5 |
+| I0c (uA) | 1 / 14 | 0.071429 | 0.072592 | c1, % of 0.074 | 1.909 | 5 |
+| Ik, the standing leg (uA) | 1 / 17 | 0.058824 | 0.055471 | c0, % FS | 0.388 | 0.5 |
+| I0o (uA) | 11 / 17 | 0.64706 | 0.63819 | c0, % FS | 0.114 | 0.5 |
 
 Constraints:
 
 - Squarer headroom and weak-side current: I1 spans 0.0625 .. 1.3125 uA and Ic 0.0714 .. 1.3214 uA, inside the range the gain cell was fitted and checked live over at nine corners (I1 0.0325 .. 1.3425 uA, Ic 0.0453 .. 1.3553 uA).
-- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5337 uA at fs_hot.
-- Supply: the estimate below is at most 32.61 uA (sf_cold) against a budget of 36 uA.
-- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.125 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.329 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
+- Standing current: bo (Iom + Ik) at Iin = 0 is at least 4 x 0.13 = 0.520 uA at Io = 0 and 2.5 uA at every corner; the least is 0.5502 uA at fs_hot.
+- Supply: the estimate below is at most 35.36 uA (sf_cold) against a budget of 36 uA.
+- Output compliance: the output mirror, pfet 1 : 9 units of W = 0.5 um x 4, L = 7.115 um (device tables, ratio sigma 1 %), has its largest Vdsat 0.329 V (ss_85) against 0.9 V across it at IOUT = 0.9 V.
 
 Predicted block coefficients (exact for a bilinear cell; each corner's own cell fit with the tt mapping): c3 and c1 against the law's 0.59264 /uA and 0.074, c0 and c2 x 2.5 uA in % of 7.778 uA.
 
 | corner | c3 (1/uA) | c3 error | c1 | c1 error | c0 (% FS) | c2 x 2.5 uA (% FS) | standing out (uA) | supply estimate (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.59111 | -0.26 % | 0.07114 | -3.87 % | 0.124 | 0.272 | 0.6207 | 32.30 |
-| ss_cold | 0.60644 | +2.33 % | 0.07297 | -1.39 % | 0.940 | 0.072 | 0.6842 | 32.51 |
-| ss_hot | 0.58149 | -1.88 % | 0.06865 | -7.23 % | 0.294 | 0.440 | 0.5883 | 32.13 |
-| ff_cold | 0.60655 | +2.35 % | 0.07518 | +1.59 % | 0.768 | 0.077 | 0.6709 | 32.57 |
-| ff_hot | 0.58349 | -1.54 % | 0.07118 | -3.82 % | 0.456 | 0.437 | 0.5756 | 32.21 |
-| sf_cold | 0.60740 | +2.49 % | 0.07357 | -0.58 % | 1.696 | 0.186 | 0.7430 | 32.61 |
-| sf_hot | 0.58413 | -1.44 % | 0.06981 | -5.66 % | 0.255 | 0.357 | 0.6310 | 32.24 |
-| fs_cold | 0.60543 | +2.16 % | 0.07505 | +1.42 % | 0.065 | 0.009 | 0.6162 | 32.47 |
-| fs_hot | 0.58072 | -2.01 % | 0.07035 | -4.93 % | 0.995 | 0.503 | 0.5337 | 32.10 |
+| tt | 0.59098 | -0.28 % | 0.07242 | -2.14 % | 0.114 | 0.282 | 0.6382 | 35.07 |
+| ss_cold | 0.60631 | +2.31 % | 0.07445 | +0.61 % | 0.703 | 0.063 | 0.7017 | 35.26 |
+| ss_hot | 0.58134 | -1.91 % | 0.07010 | -5.28 % | 0.540 | 0.453 | 0.6051 | 34.90 |
+| ff_cold | 0.60640 | +2.32 % | 0.07645 | +3.31 % | 0.531 | 0.067 | 0.6883 | 35.32 |
+| ff_hot | 0.58330 | -1.58 % | 0.07249 | -2.04 % | 0.700 | 0.450 | 0.5926 | 34.98 |
+| sf_cold | 0.60727 | +2.47 % | 0.07480 | +1.08 % | 1.458 | 0.176 | 0.7605 | 35.36 |
+| sf_hot | 0.58393 | -1.47 % | 0.07097 | -4.09 % | 0.011 | 0.373 | 0.6479 | 35.01 |
+| fs_cold | 0.60528 | +2.13 % | 0.07675 | +3.71 % | 0.172 | 0.019 | 0.6336 | 35.22 |
+| fs_hot | 0.58061 | -2.03 % | 0.07223 | -2.39 % | 1.246 | 0.514 | 0.5502 | 34.87 |
 
 Supply estimate at sf_cold, branch by branch (full scale; the cell's figure is simulated, the rest computed from the mapping; the block's supply bench measures the whole):
 
 | branch | uA |
 |---|---|
-| cell, largest over the grid (simulated) | 18.211 |
+| cell, largest over the grid (simulated) | 20.935 |
 | I01 / b1 into IIN's converter | 0.250 |
-| output mirror input Iom + Ik | 1.015 |
-| output mirror output bo (Iom + Ik) | 9.135 |
+| output mirror input Iom + Ik | 1.017 |
+| output mirror output bo (Iom + Ik) | 9.156 |
 | references of the offsets, 3 x IBIAS | 3.000 |
 | IBIAS | 1.000 |
