@@ -1,11 +1,13 @@
 * qsmult held in time: constant inputs, a transient from the DC operating point
 XDUT vdd 0 iin io ibias iout qsmult
 
+* IBIAS is 1 uA in every signoff run; --at ibias_ua=0.9 moves it
+.param ibias_ua = 1
 VDD vdd 0 {vdd}
 VSRC vsrc 0 {vdd}
 IIN vsrc iin 2.5u
 IIO vsrc io 1.25u
-IBIAS vsrc ibias 1u
+IBIAS vsrc ibias {ibias_ua * 1e-6}
 VOUT iout 0 0.9
 
 .control

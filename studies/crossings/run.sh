@@ -1,5 +1,5 @@
 #!/bin/sh
-# corner crossings of qsmult on its schematic, dcgrid and ac at Io = 0
+# corner crossings of qsmult on its schematic, dcgrid, ac at Io = 0 and hold
 # usage: sh studies/crossings/run.sh  (from the project's root; writes studies/crossings/results/)
 set -eu
 out=studies/crossings/results
@@ -14,7 +14,7 @@ run() {
     } > "$out/$name.txt" 2>&1 || { echo "crossings: FAIL: $name"; cat "$out/$name.txt"; exit 1; }
 }
 
-for bench in dcgrid ac; do
+for bench in dcgrid ac hold; do
     at=""
     [ $bench = ac ] && at="--at io_ua=0"
 

@@ -1,6 +1,6 @@
 # Dense groups
 
-Every kit device of the block's schematic `cells/qsmult.spice` (dummies aside) sits in one of twelve
+Every kit device of the block's schematic `cells/qsmult.spice` (dummies aside) sits in one of thirteen
 drawn groups. Each group is a cell of signoff's library. Its DRC (the kit's KLayout deck and Magic's
 full rules), LVS and RC extraction pass on their own in `signoff run`, before a top cell uses it
 (the `.ci/run` named in the README, section Time). The groups hold one device kind each. They route
@@ -65,7 +65,7 @@ every device sits in exactly one group.
 
 ## The groups
 
-Figures are from `make check-layout` on the GDS that `make layout` draws at commit b67806b. Gate is
+Figures are from `make check-layout` on the GDS that `make layout` draws at commit 80c2024. Gate is
 poly over diffusion with the dummies, and box is the cell's bounding box with its ring. The last
 column gives the copy nearest its limit, in um.
 
@@ -76,18 +76,23 @@ column gives the copy nearest its limit, in um.
 | qsq_read | pfet | 2 | 2,134 | 2,642 | 113.3 x 23.3 | 80.8 % | common centroid (10 nm) |
 | qsq_cin | nfet | 2 | 243 | 475 | 66.0 x 7.2 | 51.1 % | MI1A 1.46 (6.00) |
 | qsq_cio | nfet | 2 | 408 | 782 | 108.6 x 7.2 | 52.2 % | MB11 1.44 (5.73) |
-| qsq_offn | nfet | 10 | 1,960 | 3,365 | 108.7 x 31.0 | 58.2 % | NK 1.49 (5.45) |
-| qsq_refn | nfet | 3 | 372 | 693 | 68.8 x 10.1 | 53.7 % | NLSM 6.13 (8.39) |
+| qsq_offn | nfet | 10 | 1,960 | 3,361 | 108.6 x 31.0 | 58.3 % | NK 1.20 (5.46) |
+| qsq_refn | nfet | 3 | 552 | 1,045 | 103.0 x 10.2 | 52.8 % | NR01 0.28 (5.31) |
 | qsq_auxn | nfet | 3 | 326 | 947 | 33.7 x 28.1 | 34.4 % | no ratioed mirror |
 | qsq_refp | pfet | 9 | 1,164 | 2,592 | 137.1 x 18.9 | 44.9 % | PTQ 2.37 (8.25) |
 | qsq_ssp | pfet | 4 | 353 | 919 | 59.1 x 15.6 | 38.4 % | MP1P 9.40 (11.55) |
 | qsq_flip | pfet | 2 | 330 | 736 | 116.6 x 6.3 | 44.9 % | PCP 5.91 (9.20) |
-| qsq_out | pfet | 5 | 148 | 808 | 81.3 x 9.9 | 18.3 % | POUT 0.00 (16.35) |
+| qsq_out | pfet | 5 | 148 | 807 | 81.3 x 9.9 | 18.3 % | POUT 0.00 (16.35) |
+| qsq_comp | nfet | 2 | 2,640 | 3,262 | 140.6 x 23.2 | 80.9 % | no ratioed mirror |
 
-The twelve groups hold 9,794 um2 of gate in boxes that sum to 18,099 um2 (54.1 %), against the
-issue's 19,000 um2. Each group of 500 um2 of gate or more (qsq_loop, qsq_bias, qsq_read, qsq_offn,
-qsq_refp) holds 35 % or more. The gate includes 1,194 um2 of dummies: 916 um2 in the record groups,
-as in the schematic, and 278 um2 in the others. qsq_out (18.3 %) and qsq_auxn (34.4 %) are the
+The thirteen groups hold 12,614 um2 of gate in boxes that sum to 21,708 um2 (58.1 %), over the
+19,000 um2 bar of `make check-layout`, a listed miss (miss:layout_box_sum). qsq_comp, the follower
+loops' compensation capacitors (*Squarer study*, section "Stability"), came after the bar was set:
+the other twelve sum to 18,446 um2. Its gate capacitors have source and drain on VSS, so every
+finger shares its diffusion with the next and the group holds 80.9 %. Each group of 500 um2 of gate
+or more (qsq_loop, qsq_bias, qsq_read, qsq_offn, qsq_refn, qsq_refp, qsq_comp) holds 35 % or
+more. The gate includes about 1,234 um2 of dummies, the drawn gate less the schematic's 11,380 um2:
+916 um2 in the record groups, as in the schematic, and about 318 um2 in the others. qsq_out (18.3 %) and qsq_auxn (34.4 %) are the
 thinnest. qsq_out's 0.5 um wide units stand in rows whose height is set by their contacts and
 tracks. In qsq_auxn, neighbouring devices of short gates (L = 0.5 to 2 um) seldom share a net, so
 diffusion breaks take much of each row. Both hold under 500 um2 of gate, so they only print.
@@ -115,13 +120,14 @@ every group is inside its limit.
 
 ## The floorplan ahead
 
-`studies/groups/shelves.py` packs the twelve boxes into one nfet and one pfet column by first-fit
-shelves. It uses no spacing, no pins and no router, and tries every pair of column widths. At
+`studies/groups/shelves.py` packs the twelve boxes of b67806b, before qsq_comp, into one nfet and
+one pfet column by first-fit shelves. It uses no spacing, no pins and no router, and tries every pair of column widths. At
 b67806b the least box is 22,483 um2, with the columns stacked: nfet 162 x 65.2 um, pfet 163 x
 72.8 um (`studies/groups/shelves.txt`). That is the plan's 22,500 um2 with no room to spare. The
 widest groups, qsq_loop and qsq_bias at 161 and 162 um, are set by the record's patterns. The
 top cell (step 3) will need rings between the regions, pins and the router's straps. Its box will
-lie above 22,500 um2 unless the groups are reshaped, but inside the area row's 30,000 um2.
+lie above 22,500 um2 unless the groups are reshaped. qsq_comp adds a 3,262 um2 box to the nfet
+column; the shelves were not packed again with it.
 
 ## What is left, and where it differs from the plan's list
 

@@ -448,71 +448,56 @@ the point where PRO leaves saturation (PRO keeps 0.12 V of margin at sf -40 C, b
 Io = 0, 1.25 and 2.5 uA through bc and I0c, loads OM and OG with the output mirror (its input
 device, its nine output units into IOUT at 0.9 V and Ik from OG), and gives the lowest frequency at
 which |IOUT/Iin| over its DC value leaves -3..+3 dB, by interpolation in log f (`sprygm.measure`).
-The read-out before the repair was probed the same way, OM on the output mirror's diode and Ik from
-OM (`studies/readout/old_readout.py` on the cells of commit dc1e4fb). The figures after the repair are
-those of the `.ci/run` of commit 3d4ab56 (the same at 671df37).
+The figures are those of `make check-readout` at commit 80c2024, with the follower loops
+compensated (section "Stability").
 
-| corner | before, Io = 0 (kHz) | before, 1.25 | before, 2.5 | now, Io = 0 (kHz) | now, 1.25 | now, 2.5 | G1P leg (kHz) | G1M leg (kHz) | mirror alone, peak (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 51.2 | 325.5 | 333.6 | 310.6 | 491.3 | 600.2 | 1244 | 1527 | 1.20 |
-| ss_cold | 54.4 | 361.2 | 383.8 | 366.1 | 555.7 | 686.8 | 1420 | 1765 | 1.31 |
-| ss_hot | 45.8 | 281.3 | 277.3 | 257.9 | 429.0 | 525.1 | 1117 | 1356 | 1.30 |
-| ff_cold | 58.0 | 386.0 | 416.1 | 408.3 | 595.8 | 730.0 | 1453 | 1816 | 1.15 |
-| ff_hot | 49.4 | 304.9 | 307.4 | 267.8 | 451.8 | 552.0 | 1145 | 1400 | 1.19 |
-| sf_cold | 54.3 | 361.6 | 377.6 | 413.9 | 606.4 | 750.4 | 1436 | 1795 | 1.55 |
-| sf_hot | 46.9 | 280.1 | 276.5 | 272.3 | 452.3 | 555.3 | 1132 | 1382 | 1.34 |
-| fs_cold | 57.8 | 380.5 | 415.7 | 359.5 | 562.8 | 690.7 | 1435 | 1787 | 1.10 |
-| fs_hot | 48.1 | 301.8 | 307.5 | 252.9 | 433.7 | 529.7 | 1130 | 1374 | 1.28 |
+| corner | Io = 0 (kHz) | Io = 1.25 uA | Io = 2.5 uA | G1P leg (kHz) | G1M leg (kHz) | mirror alone, peak (dB) |
+|---|---|---|---|---|---|---|
+| tt | 58.7 | 174.2 | 214.3 | 1242 | 1526 | 0.73 |
+| ss_cold | 70.4 | 204.2 | 261.9 | 1418 | 1764 | 0.82 |
+| ss_hot | 50.3 | 152.8 | 184.8 | 1115 | 1355 | 0.70 |
+| ff_cold | 70.9 | 206.4 | 261.9 | 1451 | 1816 | 0.81 |
+| ff_hot | 51.1 | 155.2 | 187.2 | 1143 | 1400 | 0.70 |
+| sf_cold | 69.9 | 203.1 | 252.7 | 1435 | 1794 | 0.82 |
+| sf_hot | 50.7 | 153.2 | 184.4 | 1130 | 1381 | 0.71 |
+| fs_cold | 71.5 | 206.4 | 265.3 | 1434 | 1786 | 0.82 |
+| fs_hot | 51.0 | 154.5 | 186.8 | 1128 | 1373 | 0.70 |
 
-The worst corner is fs 85 C at Io = 0, 252.9 kHz, where the response falls without a peak. At
-Io = 0 the pole is the output mirror's own: gm of its input device over the gate capacitance of its
-ten units gives 315.5 kHz at tt against the probe's 310.6 kHz (`tests/test_probe.py`). The legs'
-columns are the -3 dB frequencies at Io = 0 of the summer-subtractor's currents into G1P (MP1P) and
-out of G1M (MI1M) from Iin. The two legs differ by about 20 %, which is the next limit on the
-bandwidth at Io = 0 (R16) but lies four times above the output mirror's pole.
+At Io = 0 the response rises by about 24 dB before it falls, and it leaves the band at 50.3 to
+71.5 kHz, under the row's 100 kHz. Section "Stability" gives the cause. At 1.25 and 2.5 uA every
+corner keeps 152.8 kHz or more. The figures of the earlier read-out and of this one before the
+compensation (at least 252.9 kHz) came from ac analyses about operating points at which the block
+oscillates, so they described no state of the block. The legs' columns are the -3 dB frequencies
+at Io = 0 of the summer-subtractor's currents into G1P (MP1P) and out of G1M (MI1M) from Iin.
 
-The read-out mirror alone (qsq_read with NFR, NFSR and the IBIAS diode, driven at XR with the
-largest and the least m sum on the grid, 2.218 and 2.000 uA, its output held at the highest OM of
-the fit) peaks by at most 1.55 dB (sf -40 C). The follower loop is damped by the follower's current
-and a lightly loaded XR (`studies/readout/mirror_damping.py`, worst of nine corners):
-
-| follower sink | follower W/L (um) | peak (dB) |
-|---|---|---|
-| 1 x IBIAS/4 | 4/1 | 3.02 |
-| 2 x IBIAS/4 | 4/1 | 2.08 |
-| 2 x IBIAS/4 | 4/0.5 | 1.77 |
-| 3 x IBIAS/4 | 4/1 | 1.78 |
-| 3 x IBIAS/4 (chosen) | 4/0.5 | 1.55 |
-| 4 x IBIAS/4 | 4/0.5 | 1.44 |
-| 3 x IBIAS/4, 0.1 pF on XR | 4/0.5 | 4.82 |
-| 3 x IBIAS/4, 1 pF on XR | 4/0.5 | 19.46 |
-
-A capacitor on XR makes the peak worse. The fourth sink unit would take the mapping solver's supply
-estimate past its 36 uA budget, so three were kept. The peak also rises as PRO nears triode (1.30,
-1.56, 1.95 and 2.94 dB at fs 85 C with its output at 1.2, 1.3, 1.35 and 1.4 V), so the probe takes it
-at the voltage the block holds OM to.
+The read-out mirror alone (qsq_read with NFR, its six sink units, the IBIAS diode and its six
+compensation units on XR, driven at XR with the largest and the least m sum on the grid, its
+output held at the highest OM of the fit) peaks by at most 0.82 dB against the 2 dB bar. Without
+the capacitor on XR its loop has no phase margin, and the ac peak of such a mirror does not show
+it.
 
 ### Margins, supply, sigma and area
 
 `sprygm.margins` sweeps the cell over the fit's grid on the output mirror's input at nine corners
-and takes every device's |VDS| - |VDSAT| (the drain-end segment of a series unit; `.ci/run` of
-commit 3d4ab56):
+and takes every device's |VDS| - |VDSAT| (the drain-end segment of a series unit; `make check-readout`
+at commit 80c2024, with the follower loops compensated):
 
 | corner | least margin (V) | device | NFSR (V) |
 |---|---|---|---|
-| tt | 0.142 | NFSM | 0.240 |
-| ss_cold | 0.112 | NFSM | 0.198 |
-| ss_hot | 0.136 | P4 | 0.259 |
-| ff_cold | 0.121 | MFM | 0.222 |
-| ff_hot | 0.149 | M2P | 0.285 |
-| sf_cold | 0.086 | NFSM | 0.173 |
-| sf_hot | 0.118 | M2P | 0.234 |
-| fs_cold | 0.120 | P2M | 0.247 |
-| fs_hot | 0.109 | MOR | 0.310 |
+| tt | 0.148 | MFM | 0.285 |
+| ss_cold | 0.119 | P2M | 0.235 |
+| ss_hot | 0.131 | P4 | 0.310 |
+| ff_cold | 0.120 | MFM | 0.258 |
+| ff_hot | 0.169 | MFM | 0.334 |
+| sf_cold | 0.118 | PRO | 0.210 |
+| sf_hot | 0.148 | M2P | 0.284 |
+| fs_cold | 0.098 | P2M | 0.284 |
+| fs_hot | 0.086 | PIP | 0.360 |
 
-The new follower's sink keeps 0.173 V above its knee at sf -40 C, the kit's slowest pfet, where
-PGR is lowest. Every margin at ss, sf and fs at -40 C is 0.086 V or more (NFSM, the m flip's
-follower sink, which the repair did not change). MOR, PRO and the output mirror's input device set
+The read-out follower's sink keeps 0.210 V above its knee at sf -40 C, the kit's slowest pfet, where
+PGR is lowest. Every margin at ss, sf and fs at -40 C is 0.098 V or more. The least, 0.086 V, is PIP
+at fs 85 C, whose drain XP rose with the flip follower's larger sink. MOR, PRO and the output
+mirror's input device set
 MOR's length (`studies/readout/regulator.py`, least over nine corners):
 
 | MOR (um) | MOR (V) | PRO (V) | input device (V) |
@@ -523,24 +508,25 @@ MOR's length (`studies/readout/regulator.py`, least over nine corners):
 
 A longer MOR lifts OM, which gives MOR room at 85 C and takes it from PRO and the input device.
 
-The cell's supply at full scale (Iin = 5, Io = 2.5 uA, `studies/readout/supply.py`) is 18.22 uA at
-tt and 18.28 uA at ff 85 C, of which the read-out mirror takes 3.96 uA (PRI and PRO) and its follower
-0.75 uA. Before the repair the two copies of I3m (POM) and the copy of Ic into OM (MPCO) took about
-3.3 uA, from the m flip's 0.99 uA per copy and the Ic copies' 1.32 uA in the table below. The
-mapping solver's block estimate is 35.94 uA at its worst corner (sf -40 C) against its 36 uA budget
-(*Design chain*).
+The cell's supply at full scale (Iin = 5, Io = 2.5 uA, `studies/readout/supply.py` at commit 9a67965)
+is 20.92 uA at tt and 21.01 uA at ff 85 C, of which the read-out mirror takes 3.94 uA (PRI and PRO)
+and its follower 1.49 uA. The followers' sinks were raised for the loops' phase margin (section
+"Stability"), 2.7 uA in all. The mapping solver's block estimate is 35.36 uA at its worst corner
+(sf -40 C) against its 36 uA budget (*Design chain*).
 
 | branch at full scale, tt | uA |
 |---|---|
-| read-out mirror PRI, PRO | 1.98, 1.98 |
+| read-out mirror PRI, PRO | 1.97, 1.97 |
+| read-out follower NFR | 1.49 |
 | summer-subtractor: Ic diode and copies (MPC, MPCM, MPCP) | 1.32, 1.32, 1.32 |
 | summer-subtractor: I1 diode and copy (MP1, MP1P) | 1.31, 1.29 |
+| flip followers NFP, NFM | 1.00, 0.99 |
 | squarers' sources P2P, P2M, P4 | 0.99 each |
 | m flip PIM, PCM | 0.99 each |
-| read-out follower NFR | 0.75 |
-| followers, level shifts, bias diode, tail references (NFP, NFM, NLP, NLM, PB0, PTQ, PTR) | 0.25 each |
+| level shifts NLP, NLM | 0.50 each |
+| bias diode, tail references (PB0, PTQ, PTR) | 0.25 each |
 | p flip PIP, PCP | 0.14 each |
-| total | 18.22 |
+| total | 20.92 |
 
 The output sigma at the sigma point (Iin = 0, Io = 1.25 uA, tt, bo = 9.075) is 0.0592 uA by
 threshold steps (`studies/squarer/gaincell_terms.py`) and 0.0567 uA by a 300-sample Monte Carlo
@@ -555,6 +541,66 @@ The cell's gate area is 9,541 um2, against 8,001 um2 before: the read-out mirror
 and the two copies 576 um2, and POM, MPCO and MI1O gave back 1,229 um2. The drawn groups are
 `qsq_loop` (eleven three-segment devices in three rows of eleven, 16,502 um2), `qsq_read`
 (4,161 um2) and `qsq_reg` (65 um2), each DRC, LVS and PEX clean in `signoff run`.
+
+## Stability
+
+Five local loops hold each squarer pair at its operating point, each closed through a source
+follower from a high-impedance drain node to the gates it controls:
+
+| loop | high-impedance node | follower, sink (IBIAS/4 units) | gates driven | capacitor (10/10 um units) |
+|---|---|---|---|---|
+| p flip | XP (M3CP against PIP) | NFP, NFSP (4) | PIP, PCP | CXP (3) |
+| m flip | XM (M3M against PIM) | NFM, NFSM (4) | PIM, PCM | CXM (9) |
+| read-out | XR (M1CM, M3CM against PRI) | NFR, NFSR (6) | PRI, PRO | CXR (6) |
+| p level shift | D2P (M2P against P2P) | NLP, NLSP (2) | MFP | CD2P (4) |
+| m level shift | D2M (M2M against P2M) | NLM, NLSM (2) | MFM | CD2M (4) |
+
+The drain node carries only device capacitance while the follower drives large gates (162 um2 for
+a flip pair, 1,600 um2 for the read-out mirror), so without help the drain node is not the dominant
+pole and every loop oscillates. Each loop now has an nfet gate capacitor on its drain node, source,
+drain and body on VSS. A 10/10 um unit gives about 0.75 pF over the 0.9 to 1.5 V these nodes take at
+the nine corners. The followers' sinks set the second pole, the follower's gm over the gates it
+drives. At one IBIAS/4 unit the flip followers fell behind PIM and PCM where I3m is largest, so they
+take four, the level shifts two and the read-out follower six, 2.7 uA more supply in all. CXM is the
+largest because the m flip's loop also closes through the m squarer's loop devices, whose gain from
+PCM's current to I3m exceeds one where I3m exceeds I1m (Iin 5 uA, Io 0). The capacitors are the
+group qsq_comp, 2,640 um2 of gate in a 3,262 um2 box (80.9 %).
+
+`sprygm.stability` (`make check-stability`, in CI) breaks each loop where its follower drives the
+gates: the follower's source and its sink move to a node of their own, joined to the gates by a 0 V
+source, and a current source feeds that node. One ac run injects through each, and Middlebrook's
+general formula gives the return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances on
+either side. Every crossing of |T| = 1 must keep 45 degrees of phase margin at nine corners and at
+Iin, Io = 0/0, 5/0, 0/2.5, 5/2.5 and 2.5/0 uA, the last the bandwidth row's point.
+`tests/test_stability.py` holds the return ratio of a two-pole loop of ideal elements to its hand
+value (margin within 0.5 degree), and the block with a fifth of the compensation misses at ff -40 C,
+Iin 5 uA, Io 0.
+
+| loop | least margin before (degrees) | corner, Iin/Io (uA) | crossing | least margin now (degrees) | corner, Iin/Io (uA) | crossing |
+|---|---|---|---|---|---|---|
+| p flip | -64.9 | sf_cold, 5/2.5 | 9.2 MHz | 56.7 | ff_cold, 0/0 | 527 kHz |
+| m flip | -55.5 | sf_cold, 0/2.5 | 9.7 MHz | 51.1 | ff_cold, 5/0 | 374 kHz |
+| read-out | -126.5 | sf_cold, 0/0 | 5.6 MHz | 53.8 | sf_cold, 5/0 | 339 kHz |
+| p level shift | -140.5 | sf_cold, 0/0 | 11.0 MHz | 55.8 | ss_cold, 5/2.5 | 884 kHz |
+| m level shift | -144.4 | tt, 2.5/0 | 9.9 MHz | 59.4 | ss_cold, 0/2.5 | 944 kHz |
+
+"Before" is `make check-stability` run on the block of commit 3a3bc99, where all 225 loops, corners
+and points missed; "now" is `make check-stability` at commit 80c2024. The hold row (a 40 us
+transient from the DC point with constant inputs, `benches/hold.sp`) then departs by 6.3e-5 % FS at
+most at nine corners, against 268.7 to 343.6 % FS before (`signoff run` in `make test` at 80c2024).
+From a 1 us ramp of VDD and the inputs with no initial condition, at tt, ss and ff at -40 and 85 C
+and at Iin/Io = 2.5/1.25, 0/0 and 5/2.5 uA, Ialpha6 comes within 2 % FS of its DC value after 36 to
+57 us and stays within 0.0153 % FS of it over the last 100 us of 300 us
+(`studies/stability/startup.py` at 80c2024, results/startup.json).
+
+The compensation costs the bandwidth at Io = 0. There the output is about a sixth of either
+squarer path, and each path's level shift must hold M2's current at IB while I3 moves. With 45
+degrees of margin its loop crosses over near 1 MHz at best, because M2's 32 um channel adds about
+30 degrees of phase at 1 MHz and 50 at 3 MHz (exploratory runs with M2 shortened, not kept), so M2's
+current departs from IB by about f over the crossover. I3p and
+I3m move in opposite directions, so the two paths' errors add in the output instead of cancelling,
+and |H/H0| rises by about 24 dB before it falls. The first exit at Io = 0 is 50.3 to 71.5 kHz, under
+the row's 100 kHz (section "Bandwidth"); the attempts to lift it are recorded with commit 80c2024.
 
 ## Doubled W
 
@@ -586,11 +632,10 @@ The up-down loop is chosen. It holds the coefficient (-1.6 to +2.8 %), the cell 
 nine corners, and its sigma (0.058 uA in the study cell, 0.064 uA as built with the summer-subtractor) leaves about
 half of the 0.13 uA design target to the block's mappings, output mirror and subtracted currents. It costs more devices than the stacked
 loop (local follower loops and active flips) and about 5,600 um2 of matched gate area. None of its
-budgets binds at this sizing. The bandwidth at Io = 0 (56.5 kHz in the probe above) was set by the
-read-out's direct copy of Ic - I1. With the m sum read by copies of M1M and M3M and OM regulated,
-the gain cell's first exit is at least 252.9 kHz at nine corners and three Io points (fs 85 C,
-Io = 0, set by the output mirror's pole), and the nearest budget is now the block's supply
-estimate (35.9 of the solver's 36 uA).
+budgets binds at this sizing except the bandwidth: with its five follower loops compensated, the
+first exit at Io = 0 is 50.3 to 71.5 kHz against the row's 100 kHz (section "Stability"), while
+1.25 and 2.5 uA keep 152.8 kHz or more. The nearest other budget is the block's supply estimate
+(35.36 of the solver's 36 uA).
 
 ## Limits of these figures
 
