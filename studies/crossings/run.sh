@@ -6,12 +6,15 @@ out=studies/crossings/results
 mkdir -p "$out"
 commit=$(git rev-parse --short HEAD)
 
+# a missed row is a result and is kept; a run that judged no row failed
 run() {
     name=$1; shift
     {
         echo "# signoff sim signoff/qsmult.toml $* at $commit"
-        signoff sim signoff/qsmult.toml "$@"
-    } > "$out/$name.txt" 2>&1 || { echo "crossings: FAIL: $name"; cat "$out/$name.txt"; exit 1; }
+        signoff sim signoff/qsmult.toml "$@" || true
+    } > "$out/$name.txt" 2>&1
+    grep -q "^row .*, \(met\|missed\) on the schematic" "$out/$name.txt" ||
+        { echo "crossings: FAIL: $name"; cat "$out/$name.txt"; exit 1; }
 }
 
 for bench in dcgrid ac hold; do
