@@ -8,7 +8,8 @@ regulated OM; and gaincell, which adds I1's diode (MI1) so that the cell can be 
 Ic is the current drawn from PC, the diode of its pfet copies.
 
 The loop devices with their read-out copies are the drawn group qsq_loop, the squarers' bias
-sources qsq_bias, the m sum's read-out mirror qsq_read and the regulator qsq_reg. Iom, the current
+sources qsq_bias and the m sum's read-out mirror qsq_read; the regulator is the subcircuit qsq_reg,
+whose MOR is drawn in qsq_out, and the compensation capacitors are drawn in qsq_comp. Iom, the current
 the cell sinks from OM, is (I1p + I3p) - (I1m + I3m) = a (I1 + x)(Ic + y): M3P and M1CP sink the p sum
 from OM, and PRO sources the m sum, read by M1CM and M3CM at XR, into it. No input current reaches OM
 except through a squarer. OM is held at T + VSG(MOR): the output mirror's input device (drain OM,

@@ -1,4 +1,4 @@
-"""Phase margin of the squarers' five follower loops at nine corners over the DC grid's corners.
+"""Phase margin of the squarers' five follower loops at nine corners and five DC points.
 
     python -m sprygm.stability [--record FILE] [--runs DIR] [-j WORKERS]     (make check-stability)
 

@@ -71,7 +71,7 @@ of the block before the compensation gave 0.0703 uA at tt and 0.0847 uA at ff -4
 estimate of 0.0780 and 0.0941 uA, the largest of the nine corners (*Area and matching*); the
 estimate is 0.0782 and 0.0943 uA with it (`make terms` at 80c2024). `make area` gives the
 schematic's gate area: 11,380 um2, or 12,297 um2 with the drawn groups' dummies, of which the
-compensation capacitors are 2,640 um2 (8,601 um2 before them, 17,275 um2 before the re-size),
+compensation capacitors are 2,600 um2 (8,601 um2 before them, 17,275 um2 before the re-size),
 against the 7,500 um2 that the plan sets for a 21,400 um2 box at 35 % gate density. Area and vamodel
 need the layout, and the rows stand in `signoff/pending` until the block is drawn and extracted.
 
@@ -100,7 +100,7 @@ the alpha6 line from the paper's Table 2 and the mapping), `make check-law` (the
 the dcgrid bench on the block's schematic at tt, its c0..c3 held to the whole law), `make check-readout` (the gain cell's small-signal probe at
 nine corners and three Io points, the read-out mirror's own peak, and every saturation margin over
 the grid), `make check-stability` (the phase margin of the squarers' five follower loops at nine
-corners over the grid's corners), `make layout` (builds
+corners, at the grid's corners and at Iin = 2.5 uA, Io = 0), `make layout` (builds
 `build/gds/*.gds`), `make check-layout` (the project's guard-ring, centroid, dummy and density checks
 and the device read-back against the sizing record and the groups' netlists, on every drawn cell), `make tables` (characterises both devices at 13
 corners and every listed finger width into `build/tables/`, with the Pelgrom coefficients),
@@ -140,17 +140,17 @@ corners on the extracted netlists, the lock and the faults. Its last line is the
 | squarer study: stacked, up-down and PMOS translinear loops and the paper's cell at nine corners with transistor bias and read-out, supply by branch, sigma by term against Monte Carlo, doubled-W study | `studies/squarer/` (`run.sh`), *Squarer study* in docs/ | run outside CI; results committed |
 | sizing of mirrors from the tables in listed finger widths, with headroom at the worst process of each temperature, and the headroom check of a stacked loop | `sprygm/size.py` (`make size`: `design/gaincell.request.toml` and `design/block.request.toml` into the generated `design/gaincell.sizing.toml` and `design/block.sizing.toml`) | tests simulate each sized mirror's ratio and Monte Carlo sigma; the up-down loop's own devices keep the study's sizes |
 | gain cell: the summer-subtractor (`sumsub`) and the two up-down translinear squarers with bias, both sums read out by copies of their loop devices, and the output mirror's regulated input (`squarers`), from the sizing record | `sprygm/gaincell.py`, `cells/gaincell.spice` | netlisted; `make fit` fits a (I1 + x)(Ic + y) and the bilinear form at nine corners on the output mirror's input and with OM held at both ends of its range |
-| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; every row with a bench met on it in `signoff run` (nine corners, the sigma and deadband rows over 40 samples at tt); its devices are drawn in groups, and the top cell is not drawn |
+| the block `qsmult`: converters of IIN and IO, the gain cell's `sumsub` and `squarers`, the offset and scaling mirrors (b1 and I01, bc and I0c, b11, Ik and I0o from one diode, IBIAS references) and the 1 : 9 output mirror | `sprygm/block.py`, `cells/qsmult.spice` | schematic; every row with a bench but bandwidth met on it in `signoff run` (nine corners, the sigma and deadband rows over 40 samples at tt); its devices are drawn in groups, and the top cell is not drawn |
 | dcgrid bench (121 points, IOUT at 0.9 V) and its post script (bilinear fit: fit_dev_pct, k_ioiin, k_iin, k_zero_pct; vpin_max); supply bench (largest current into VDD plus IBIAS, every branch at full scale in its log) | `benches/dcgrid.sp`, `benches/supply.sp`, `sprygm/measure.py` | in `signoff run`; the post script is held by `tests/test_dcgrid.py`, the supply figure by `tests/test_supply.py` |
 | ac bench (Iin = 2.5 uA DC plus AC, Io = 0, 1.25, 2.5 uA) and its post script (first exit of \|H/H0\| from -3..+3 dB); mc bench (IOUT signed at Iin = 0, Io = 1.25 uA, one sample a run); deadband bench (the step from Iin = 0 to 0.5 uA at Io = 0 over the law's 0.037 uA); noise bench (output noise density at 1 kHz); psrr bench (the locked row's ratio at 1 kHz) | `benches/ac.sp`, `benches/mc.sp`, `benches/deadband.sp`, `benches/noise.sp`, `benches/psrr.sp`, `sprygm/measure.py` (`ac` mode) | in `signoff run`, the mc and deadband rows over 40 samples at tt; the post script is held by `tests/test_measure.py` |
 | fault `m_path_pole`: 20 pF from G1M to VSS in the squarers, a pole in the m path alone (design review R14) | `tests/faults/m_path_pole.patch` | caught in `signoff run` by `make check-readout`: the Io = 0 exit falls to 13.4 to 18.8 kHz, under the listed miss's 40 kHz floor |
 | block mismatch: 300-sample mc, every kit device's term at the sigma point, the gain spread at full scale | `studies/block/mc300.py`, `studies/block/terms.py`, `studies/block/mc_fullscale.py`, *Block mismatch* in docs/ | run outside CI; results committed |
-| corner crossings: dcgrid and ac at Io = 0 at the cold corners, ff 85 C, 1.62 V, IBIAS 0.9 and 1.1 uA | `studies/crossings/run.sh`, *Corner crossings* in docs/ | run outside CI; ss -40 C at 1.62 V misses zero_terms (miss:crossing_ss_cold_1v62) |
+| corner crossings: dcgrid, ac at Io = 0 and hold at the cold corners, ff 85 C, 1.62 V, IBIAS 0.9 and 1.1 uA | `studies/crossings/run.sh`, *Corner crossings* in docs/ | run outside CI (at f6e7296): every case holds its DC point; ss -40 C at 1.62 V misses zero_terms and iin_term (miss:crossing_ss_cold_1v62) |
 | noise and supply rejection: every noise generator at 1 kHz, the output stage by hand, the psrr figure against DC differences | `studies/noise/output_stage.py`, `studies/psrr/dc_check.py`, *Noise and supply rejection* in docs/ | run outside CI; results committed |
 | cell study: the chosen block, the stacked loop, the paper's literal cell and a translinear multiplier-divider at nine corners | `studies/squarer/study35.py`, `studies/rival/`, *Cell study* and *Rival study* in docs/ | run outside CI; results committed |
 | fault `doubled_square_w`: a second unit of M1P in the sizing record | `tests/faults/doubled_square_w.patch` | caught by spec:fit/schematic in `signoff run` at every corner |
 | read-out checks: first exit of \|H/H0\| from -3..+3 dB at nine corners and Io = 0, 1.25, 2.5 uA (at least 100 kHz), the read-out mirror alone (under 2 dB of peak), saturation margins over the grid (above zero at -40 C, the read-out follower's sink 0.1 V above its knee at sf -40 C); the bandwidth post script | `sprygm/probe.py`, `sprygm/margins.py`, `sprygm/measure.py` (`make check-readout`) | in CI: first exit 50.3 kHz at Io = 0 (ss 85 C, a listed miss held above 40 kHz) and 152.8 kHz at least at 1.25 and 2.5 uA, the mirror alone with its capacitor on XR 0.82 dB, least cold margin 0.098 V, the read-out follower's sink 0.210 V above its knee at sf -40 C (`make check-readout` at 80c2024) |
-| read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping, the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
+| read-out repair study: compliance of the read-out against V(OM), the read-out before the repair probed alike, the mirror's damping (an ac peak, taken about a loop that had no phase margin), the regulator's length, supply by branch, the output mirror's ratio | `studies/readout/`, *Squarer study*, section "The read-out" | run outside CI; results committed |
 | design chain: the alpha6 line recomputed from the paper's Table 2 with its rounding, equations 5 to 9 beside it, and the mapping solver (b1, I01, bc, I0c, bo, I0o, b11 and the standing leg Ik as unit-count ratios, under the squarer's checked range, the standing current of case S1, a supply estimate and the output mirror's compliance) | `sprygm/chain.py`, `sprygm/mapping.py` (`make map`, `make chain`), *Design chain* in docs/ | tests against hand solutions; the mapping is in the sizing record |
 | target-law check (design review R8) and its fault `flipped_y_sign` | `sprygm/law.py` (`make check-law`), `tests/faults/flipped_y_sign.patch` | in CI on the block's schematic at tt with the dcgrid bench; the fault is caught in `signoff run` |
 | gate-area report: W x L x mult per subcircuit, drawn group and label, dummies apart; each drawn cell's gate density from its GDS | `sprygm/area.py` (`make area`), `sprygm/layout/checks.py` | in CI; held to hand sums of sumsub and qsq_bias, and the GDS gate area of each drawn cell to its netlist within 1 % |

@@ -5,10 +5,14 @@ sigma point (Iin = 0, Io = 1.25 uA) was 0.0583 uA over 300 samples, 0.37 of the 
 (*Block mismatch*). Its gate area, 17,275 um2 with dummies (`make area` at f0ab5a6), would need a
 49,000 um2 box at 35 % gate density against the area row's 30,000 um2. The re-size trades the sigma
 margin for area, one unit table at a time, under a Pelgrom estimate of 0.10 uA at every corner
-(*Sprygm — architecture and design plan*, section 3.8). The block now holds 8,601 um2 of gate, or
-9,517 um2 with its dummies (`make area` at c12910c), and meets every schematic row, at nine corners
-and, for sigma and the dead band, over 40 samples at tt. Its gate area misses the plan's 7,500 um2
-after the three attempts below, and the area row says so in `signoff/pending`.
+(*Sprygm — architecture and design plan*, section 3.8). After it the block held 8,601 um2 of gate, or
+9,517 um2 with its dummies (`make area` at c12910c), and met every schematic row, at nine corners
+and, for sigma and the dead band, over 40 samples at tt. Its gate area missed the plan's 7,500 um2
+after the three attempts below, and the area row says so in `signoff/pending`. Since then the
+compensation of the squarers' follower loops (*Squarer study*, section "Stability") added 2,600 um2
+of gate capacitors and 220 um2 of follower sinks, 11,380 um2 in all or 12,297 um2 with dummies
+(`make area` at 80c2024), and the bandwidth row misses at Io = 0. The figures below are the
+re-size's.
 
 ## Method
 
@@ -140,7 +144,7 @@ fit of the same run, which the sigma row does not count.
 | attempt | gate area without dummies (um2) | with dummies (um2) | outcome |
 |---|---|---|---|
 | 1. the allocation of the block at f0ab5a6, its unit counts as they were | 10,753 | not drawn | IO's converter and the offsets' diodes at 2/20 um, 5,440 um2 together, could not shrink |
-| 2. fewest units, IO's mirror cascoded, the allocation's shapes at tabled widths (the committed block) | 8,601 | 9,517 | every schematic row met, the estimate 0.0941 uA at most |
+| 2. fewest units, IO's mirror cascoded, the allocation's shapes at tabled widths (committed at c12910c) | 8,601 | 9,517 | every schematic row met, the estimate 0.0941 uA at most |
 | 3. the read-out mirror at its next tabled width, 6 um (576 um2), by the term table alone | 7,577 | about 8,150 | refused, since the estimate reaches 0.108 uA at ff -40 C (not simulated) |
 
 The plan's figure assumed every group could take its allocated area. The gap lies in the shapes the
@@ -149,8 +153,10 @@ against 932, bias 1,449 against 586) and in the dummies (916 um2, 533 of them th
 segments). At their W/L the second allocation's shapes need finger widths of about 4.4 um for a loop
 device, 7.6 um for a read-out unit and 1 um for a bias unit, none of them tabled. Tables at such
 widths, two fingers a segment in the drawn groups, or shorter dummies might close much of the gap.
-None of these was tried. At 35 % gate density the block as it stands needs 27,200 um2 of box, inside
-the area row, with less room for the top cell's routing than the plan's 21,400 um2 would leave.
+None of these was tried. At 35 % gate density the re-sized block needed 27,200 um2 of box, inside
+the area row. With the compensation capacitors it needs 35,100 um2 at 35 %, over the row's
+30,000 um2, so the top cell must hold 41 % of gate or more; the thirteen drawn groups' boxes hold
+58.1 % (*Dense groups*).
 
 ## What the re-size changed
 
@@ -174,7 +180,7 @@ The noise rose and the supply rejection fell. Neither row has a limit, and neith
 by device again. The loop's box shrank less than its devices, from 16,502 to 10,794 um2 around 1,664
 um2 of gate (15.4 %, `make check-layout` in the `.ci/run` of ba81ab4), which the dense groups of the
 next step address. At Io = 0 the response is no longer the output mirror's single pole. The probe's
-first exit at tt is 429 kHz (`make check-readout` in the `.ci/run` of ba81ab4), against 319 kHz from
+first exit at tt was 429 kHz (`make check-readout` in the `.ci/run` of ba81ab4), against 319 kHz from
 that pole by hand (the test's own print in pytest at c12910c), and a probe of the response at
 c12910c, not kept, gave 39 degrees of lag at 100 kHz where the magnitude had fallen 0.28 dB. The
 test that compared them stands as miss:probe_io_zero_pole. The corner crossings ran again on the

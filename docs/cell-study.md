@@ -10,7 +10,7 @@ schematics on nfet_01v8 and pfet_01v8 at 1.8 V, at the nine signoff corners.
 
 | cell | level | coefficient over nine corners (1/uA) | fit, largest (% FS) | supply, largest (uA) | bandwidth, least (kHz) | sigma, 40 samples at tt (uA) | rows missed |
 |---|---|---|---|---|---|---|---|
-| up-down loop (chosen) | block | 0.5858 to 0.6031 | 0.68 (ff -40 C) | 32.4 (sf -40 C) | 260.6 (fs 85 C, Io = 0) | 0.0655 | none |
+| up-down loop (chosen) | block | 0.5813 to 0.6099 | 0.61 (ff -40 C) | 35.1 (sf -40 C) | 50.5 (ss 85 C, Io = 0) | 0.0859 | bandwidth at Io = 0 at every corner |
 | stacked loop | cell, mapped | 0.5910 to 0.6056 | 1.53 (fs -40 C) | 35.2 (sf -40 C) | 18.1 (sf 85 C, Io = 0) | 0.133 | bandwidth at every corner |
 | paper's literal cell | cell, mapped | 0.5926 at tt, collapsed at 8 corners | 5.32 (tt) | 32.1 (tt) | 203.7 (tt, Io = 0) | 0.098 | fit at tt; every row at 8 corners |
 | translinear multiplier-divider | whole cell, qsmult's pins | 0.5830 to 0.5898 | 0.54 (ss -40 C) | 23.1 (ff 85 C) | 989 (ff 85 C, Io = 2.5 uA) | 1.0e-6 (leakage) | none; the sigma row does not see its gain spread |
@@ -77,22 +77,26 @@ gain error instead. Both cells were sampled at full scale (Iin = 5 uA, Io = 2.5 
 | up-down block | 7.787 | 0.181 | 2.3 | 17,275 |
 | rival | 7.718 | 0.227 | 2.9 | 3,894 |
 
-The block's sample at Iin = 0, Io = 1.25 uA in the same run gives 0.0655 uA, the sigma row's
-figure, so the seeds draw alike in both runs.
+The up-down row is from `signoff run` in `make test` at commit 80c2024, with the block's five
+follower loops compensated (*Squarer study*, section "Stability"); before that the block oscillated
+with constant inputs and its ac figures described no state it held. The other rows are from their
+own study runs, whose ac figures were taken without a check of their loops' phase margin.
 
 
 ## Choice
 
-The up-down loop meets every row at every corner with margin: 1.3 % FS on the fit, 7.6 uA on
-supply and 160 kHz on bandwidth, and its 300-sample sigma of 0.0583 uA (*Block mismatch*) is under
-half the design target. The stacked loop fits the supply and the coefficient, but at Io = 0 its
+The up-down loop meets every DC row at every corner with margin (1.4 % FS on the fit, 4.9 uA on
+supply), and its sigma is about half the design target, but since its follower loops were
+compensated it misses the bandwidth row at Io = 0, by about half (*Squarer study*, section
+"Stability"). The stacked loop fits the supply and the coefficient, but at Io = 0 its
 gain from I1 is only 0.015 to 0.020 while its squarer paths and the add-back carry large shares of
 opposite sign, so the response peaks by 34 to 37 dB and leaves the band at 18 to 30 kHz. Its
 40-sample sigma (0.133 uA, 300 samples 0.131 uA) also sits over the 0.13 uA target. The literal
 cell is kept as the paper's reference: even at tt its residual is 2.7 times the fit row.
 
 The rival meets every locked row that it measures, with more margin than the chosen cell on
-supply (16.9 uA) and bandwidth (889 kHz), on a quarter of the gate area. Its weaknesses lie where
+supply (16.9 uA), and it meets the bandwidth row that the chosen cell misses (889 kHz, its loops'
+phase margin not checked), on a quarter of the gate area. Its weaknesses lie where
 the specification does not look: a gain spread at full scale 1.25 times the block's, a dead-band
 step that falls to 0.73 of the law at -40 C (not sampled under mismatch there), and no noise,
 supply-rejection or crossing figures yet. The up-down block stays the chosen cell for this

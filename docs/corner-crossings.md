@@ -3,8 +3,7 @@
 The specification holds qsmult at nine corners, all at 1.8 V with IBIAS at 1 uA. The crossings
 below take the block's schematic to the combinations a designer expects to hurt: the slow and
 cold corners, fast and hot, the supply at 1.62 V (for the datasheet, outside the specification's
-range), and IBIAS at 0.9 and 1.1 uA against ss -40 C and ff 85 C. The block has no resistors or
-capacitors, so there is no crossing of passives against transistors.
+range), and IBIAS at 0.9 and 1.1 uA against ss -40 C and ff 85 C.
 
 Each case ran the three shortest benches once, outside CI: dcgrid (fit, coefficient, iin_term,
 zero_terms and pin_voltage rows), ac at Io = 0 (the bandwidth row's least point at every corner) and

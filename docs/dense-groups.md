@@ -38,7 +38,7 @@ next step and are not built.
 
 qsq_loop, qsq_bias and qsq_read keep the sizing record's patterns. qsq_loop is drawn at one gate
 pitch (L plus a break's width), because its centroids come from the pattern's columns alone. The
-other nine groups come from `design/groups.toml`. There, a block is a list of the block's devices
+other ten groups come from `design/groups.toml`. There, a block is a list of the block's devices
 and a row count. `sprygm.groups` forms the units (a kit instance of mult k gives k units, a series
 chain gives one) and fills the rows point-symmetrically about the block's centre. Slots are ranked
 by their distance from the centre in um, from a slot's width and a row's pitch.
@@ -55,7 +55,8 @@ that centroid by up to 0.21 um (P01 in qsq_refp).
 
 An end dummy is at most 1 um long. It gives the last finger its poly neighbour. Where that finger's
 outer net is the supply, the dummy also carries on its diffusion; at 28 of the 80 row ends of the
-nine groups it stands on a diffusion of its own after a break. An empty slot inside a row keeps its
+nine groups of b67806b it stood on a diffusion of its own after a break; qsq_comp's four row ends
+sit on VSS, which its gates' diffusion carries. An empty slot inside a row keeps its
 full length, which keeps the row symmetric. The record groups' dummies keep the record's lengths.
 
 `sprygm.groups` writes each group's netlist `cells/<group>.spice` from the block's netlist, with the

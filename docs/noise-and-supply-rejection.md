@@ -9,7 +9,9 @@ over (|dIout/dVDD| x 1 V).
 
 ## Figures at nine corners
 
-From `signoff run signoff/qsmult.toml --only spec` at 7f6a150:
+From `signoff run signoff/qsmult.toml --only spec` at 7f6a150, before the area re-size and the
+follower loops' compensation. `signoff run` in `make test` at 80c2024 gives 23.61 pA/rtHz at most
+(ff -40 C) and 15.4 dB at least (sf -40 C); the breakdown below was not run again.
 
 | corner | noise at 1 kHz (pA/rtHz) | psrr at 1 kHz (dB) |
 |---|---|---|

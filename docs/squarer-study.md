@@ -9,8 +9,9 @@ simulated as ideal currents, the cell's I1 Ic coefficient stays within -1.6 to +
 value over the nine signoff corners, its bilinear residual is at most 0.39 % of the block's full
 scale, the block's supply is estimated at 30.7 uA at full scale, every device keeps at least
 0.097 V above its Vdsat at the cold corners, and the output sigma at Iin = 0 is 0.059 uA by
-Pelgrom and 0.058 uA by a 300-sample Monte Carlo. No budget binds at this sizing. Supply is the
-nearest to its limit (30.7 of 40 uA), and most of it lies outside the cell.
+Pelgrom and 0.058 uA by a 300-sample Monte Carlo. These are the study's figures. The block built
+on the cell, with its five follower loops compensated, misses the bandwidth row at Io = 0 (section
+"Stability"), and its supply is 35.1 of 40 uA.
 
 The stacked loop with M3's drain on VDD, the candidate of the plan, stays within every row's limit
 too but with less margin: 1.53 % FS of residual and 0.132 uA of sigma, just over the 0.13 uA design
@@ -395,7 +396,7 @@ diode, so V(OM) follows Iom + Ik over the grid, and every read-out branch on OM 
 Since the read-out repair the m sum is read as the p sum is: M1CM (gate G1M, source T) and M3CM
 (gate G3, source SM), copies of M1M and M3M in the common centroid of `qsq_loop`, sink I1m + I3m
 from XR. A pfet mirror (`qsq_read`, PRI and PRO, two units of 10/40 um each, the flips' unit) whose
-gate PGR is driven from XR by a follower (NFR, 4/0.5 um, with a sink of three IBIAS/4 units) sources
+gate PGR is driven from XR by a follower (NFR, 4/0.5 um, with a sink of six IBIAS/4 units) sources
 it 1:1 into OM. M3P and M1CP sink the p sum from OM as before. No input current reaches OM except
 through a squarer. POM, MPCO and MI1O are gone.
 
@@ -405,12 +406,13 @@ through a squarer. POM, MPCO and MI1O are gone.
 | M3CM | nfet | XR / G3 / SM | read-out copy of I3m | 6/48 |
 | PRI, PRO | pfet | XR, OM / PGR / VDD | m sum's mirror, 1:1 onto OM | 2 x 10/40 each |
 | NFR | nfet | VDD / XR / PGR | the mirror's follower | 4/0.5 |
-| NFSR | nfet | PGR / IBIAS / VSS | the follower's sink, 0.75 uA | 3 x 2/20 |
+| NFSR | nfet | PGR / IBIAS / VSS | the follower's sink, 1.5 uA | 6 x 2/10 |
+| CXR | nfet | VSS / XR / VSS | the follower loop's compensation | 6 x 10/10 |
 | MOR | pfet | OG / T / OM | the output mirror's regulated input | 0.5/1 |
 
 ### Holding OM
 
-On the output mirror's diode (the mapping's unit, 4 x 0.5/7.17 um) OM would take 0.434 V (sf -40 C,
+On the output mirror's diode (the mapping's unit, 4 x 0.5/7.17 um, at the time) OM would take 0.434 V (sf -40 C,
 at the grid's largest Iom + Ik) to 0.997 V (fs 85 C, at Ik alone). With OM held at fixed voltages the new read-out keeps c3
 within 0.2 % of its value at 1.2 V from 0.9 V up at 85 C and from 0.7 V up at -40 C. Below that a
 read-out copy leaves saturation (c3 -21 to -22 % at 0.6 V at 85 C). Above 1.4 V PRO nears triode
@@ -540,7 +542,9 @@ copies of Ic and I1 into G1P and G1M now reach OM only through a squarer, so the
 The cell's gate area is 9,541 um2, against 8,001 um2 before: the read-out mirror adds 1,600 um2
 and the two copies 576 um2, and POM, MPCO and MI1O gave back 1,229 um2. The drawn groups are
 `qsq_loop` (eleven three-segment devices in three rows of eleven, 16,502 um2), `qsq_read`
-(4,161 um2) and `qsq_reg` (65 um2), each DRC, LVS and PEX clean in `signoff run`.
+(4,161 um2) and `qsq_reg` (65 um2), each DRC, LVS and PEX clean in `signoff run` at the time. The
+groups are drawn dense since (*Dense groups*), and the compensation capacitors add 2,600 um2 of gate
+(section "Stability").
 
 ## Stability
 
